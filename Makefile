@@ -1,0 +1,76 @@
+# Suwave: build, simulate and check.
+#   make                          the leaf schematics from their tables (into build/gen, to compare with the
+#                                 committed ones), their netlists, the synthesised search logic as kit cells
+#   make sim BENCH=chain CORNER=tt one bench at one corner (signoff sim)
+#   make chain-tt                 the main job: the whole chain at tt and docs/chain_tt.png
+#   make test                     pytest, then `signoff run` whole on each configuration in signoff/
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+CELLS    := rect limiter ripple ref ldo por demod_core
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+HD       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[1] TRIM0=trim[0] \
+  $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,TAP$(i)=tap[$(i)]) READY=ready
+BENCH    ?= chain
+CORNER   ?= tt
+
+.PHONY: all netlists sar sim test clean
+all: schematics netlists sar
+
+netlists: $(NETLISTS)
+
+# xschem writes each leaf schematic as a .subckt whose ports are its pin symbols, in file order.
+# It runs with its own HOME (xschem wants $HOME/.xschem) and an in-memory undo, so parallel runs are safe.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
+
+# The leaf schematics and symbols are generated: xschem/gen/schgen.py places each block's device table
+# (xschem/gen/CELL.py). `schematics` writes them into build/gen/, to compare with the committed ones
+# (diff -r -x gen build/gen xschem); `schematics-update` writes them into xschem/, after a table changes.
+.PHONY: schematics schematics-update
+schematics:
+	@mkdir -p build/gen
+	$(PYTHON) xschem/gen/schgen.py build/gen $(CELLS)
+schematics-update:
+	$(PYTHON) xschem/gen/schgen.py xschem $(CELLS)
+
+# The search logic: Yosys (read_slang) to sky130_fd_sc_hd, then the gate netlist as a SPICE subcircuit of
+# the kit's cells (with the clock buffer and DATA-load cells that the levels above and benches use).
+sar: build/sar/sar.spice build/sar/sar_evt.spice
+# The same logic as event-driven XSPICE gates behind kit port cells, for the carrier-rate benches
+build/sar/sar_evt.spice: rtl/sar.sv rtl/sar_evt.tcl tools/gl2xspice.py tools/gl2spice.py
+	@mkdir -p build/sar
+	TMPDIR=/tmp yosys -c rtl/sar_evt.tcl > build/sar/yosys_evt.log 2>&1 || { tail -20 build/sar/yosys_evt.log; exit 1; }
+	$(PYTHON) tools/gl2xspice.py build/sar/sar_evt.json $(HD)/spice/sky130_fd_sc_hd.spice $@ --top sar \
+	  --name sar_evt --ports "$(SAR_PORTS)" --extra sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dfrtp_1
+build/sar/sar.spice: rtl/sar.sv rtl/sar.tcl tools/gl2spice.py
+	@mkdir -p build/sar
+	LIB=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib TMPDIR=/tmp yosys -c rtl/sar.tcl > build/sar/yosys.log 2>&1 \
+	  || { tail -20 build/sar/yosys.log; exit 1; }
+	$(PYTHON) tools/gl2spice.py build/sar/sar_gl.json $(HD)/spice/sky130_fd_sc_hd.spice $@ --top sar \
+	  --ports "$(SAR_PORTS)" --extra sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfrtp_1
+
+sim: all
+	signoff sim signoff/suwave.toml $(BENCH) --corner $(CORNER)
+
+# The main job: the whole chain at the typical corner, and a PNG of VRECT, VREG and DATA from its waveforms
+chain-tt: all
+	signoff sim signoff/suwave.toml chain --corner tt
+	$(PYTHON) tools/plot_chain.py build/signoff/suwave.sim.chain/spec/chain/tt/chain_waves.txt docs/chain_tt.png
+
+# pytest, then signoff run whole on each configuration in signoff/ (its verdict's exit code stands);
+# then each bench's wall time and the open list
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: all
+	$(PYTHON) -m pytest -q
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$c .toml)/report.json || status=1; done; \
+	  echo "---- signoff/pending (open items) ----"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

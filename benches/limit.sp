@@ -1,0 +1,95 @@
+Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 V with the limiter left out
+* Two circuits in one deck (shared/architecture.md, Conditions: Drive):
+*   search set  xs_*: coil + rect + suwave_core, no limiter. The EMF amplitude EMF_S (a DC source, altered
+*                     between runs) is found by secant iteration on the settled VRECT of short transients,
+*                     bounded by an iteration count, for VRECT = 7.0 V.
+*   whole set   xdut: coil + suwave (rect, limiter, core), no load. Its EMF is EMF_M x SHAPE: switched on
+*                     in 1 us, held, then stepped by 1.5x at 20 us with a 50 ns edge; vrect_v is the mean
+*                     over 17-19 us, vrect_step_v over 30-32 us.
+* Both sets use the event-driven variants (suwave_evt, suwave_core_evt: the same synthesised search logic as
+* XSPICE gates behind its kit port cells); as transistor gates the core costs about 70 s per microsecond.
+* Each set is idle (EMF 0) while the other runs. VRECT does not come from {vdd}: the drive is the one that
+* gives 7.0 V with the limiter left out, whatever the corner.
+* The search clock is held low through 1 kohm: the limiter's figures do not depend on the search logic.
+* h_peak_v is the peak of the demodulator's top envelope node ENV (its own peak detector on RF1, the top of
+* its divider and its highest rail), for the 5 V devices' ratings.
+.include $ROOT/spice/suwave.spice
+.include $ROOT/spice/suwave_core.spice
+.include $ROOT/benches/coil.inc
+
+* ---- search set: no limiter ----
+VEMFS ENVS 0 dc 0
+xs_coil RF1S RF2S ENVS coil
+xs_rect RF1S RF2S VRS 0 rect
+xs_core VRS RF1S CLKS VREGS PGOODS DATAS READYS TS3 TS2 TS1 TS0 0 suwave_core_evt
+RCLKS CLKS 0 1k
+
+* ---- whole circuit: field-on in 1 us, 1.5x step at 20 us ----
+VEMFM EMFM 0 dc 0
+VSHAPE SHAPE 0 pwl(0 0 1u 1 20u 1 20.05u 1.5)
+BENV ENVM 0 V = v(EMFM)*v(SHAPE)
+xcoil RF1 RF2 ENVM coil
+xdut RF1 RF2 VRECT CLK VREG PGOOD DATA READY T3 T2 T1 T0 0 suwave_evt
+RCLK CLK 0 1k
+
+.control
+set num_threads=1
+save v(VRS) v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2)
++ @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
+* secant search on the EMF amplitude a: f(a) = settled VRECT(a) - 7.0, settled = mean over 5-6 us.
+* Figures pass between runs as control variables ($...): each tran's vectors go with its plot.
+setplot const
+let target = 7.0
+let a0 = 0.44
+let a1 = 0.47
+alter vemfs dc = $&a0
+tran 4n 6u
+meas tran search_v0 avg v(vrs) from=5u to=6u
+set vsv = "$&search_v0"
+destroy all
+setplot const
+let f0 = $vsv - target
+let k = 0
+let done = 0
+while k < 8
+  alter vemfs dc = $&a1
+  tran 4n 6u
+  meas tran search_v1 avg v(vrs) from=5u to=6u
+  set vsv = "$&search_v1"
+  destroy all
+  setplot const
+  let f1 = $vsv - target
+  echo "search k = $&k emf = $&a1 vrect_err = $&f1"
+  if abs(f1) < 0.01
+    let done = 1
+    break
+  end
+  let a2 = a1 - f1*(a1 - a0)/(f1 - f0)
+  let a0 = a1
+  let f0 = f1
+  let a1 = a2
+  let k = k + 1
+end
+if done = 0
+  echo "search did not converge in 8 iterations"
+  quit 1
+end
+let emf = a1
+echo "emf_v = $&emf"
+alter vemfs dc = 0
+alter vemfm dc = $&emf
+tran 4n 32u
+meas tran vrect_v avg v(vrect) from=17u to=19u
+meas tran vrect_peak_v max v(vrect) from=0 to=32u
+meas tran h_peak_v max v(xdut.xcore.xafe.xdem.ENV) from=0 to=32u
+meas tran vrect_step_v avg v(vrect) from=30u to=32u
+let ichain = abs(@m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran chain_a avg ichain from=17u to=19u
+meas tran shunt_a avg @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id] from=17u to=19u
+let chain_ua = chain_a*1e6
+let shunt_ma = shunt_a*1e3
+echo "chain_ua = $&chain_ua"
+echo "shunt_ma = $&shunt_ma"
+.endc
+.end

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Write the results table of README.md and docs/datasheet.md from a signoff run's spec/table.md.
+
+    datasheet.py build/signoff/suwave RUN_NAME
+
+RUN_NAME says which run made the figures (for example "signoff run of 2026-12-22, CI on 8 cores"); every
+figure is from the schematic unless its Status says otherwise. The table replaces the text between the
+markers `<!-- results: begin -->` and `<!-- results: end -->` in both files. A missing table or marker fails.
+"""
+import json
+import os
+import re
+import sys
+
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+
+def rows_of(folder):
+    with open(os.path.join(folder, "spec", "table.md")) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.startswith("|")]
+    with open(os.path.join(folder, "report.json")) as f:
+        report = json.load(f)
+    names = [it["name"] for it in report["checks"]["spec"]["items"]]
+    body = lines[2:]
+    if len(body) != len(names):
+        sys.exit(f"datasheet: {len(body)} table rows for {len(names)} spec items")
+    return names, body, report
+
+
+def table(folder, run):
+    names, body, report = rows_of(folder)
+    out = [f"Figures from {run} (signoff {report['version']}, verdict {report['verdict']}); "
+           "'met on the schematic' means simulated from the xschem netlists, no layout extracted.", "",
+           "| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
+    for name, line in zip(names, body):
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        _about, limit, worst, unit, where, _least, _greatest, status = cells
+        out.append(f"| `{name}` | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
+    return "\n".join(out)
+
+
+def splice(path, text):
+    with open(path) as f:
+        s = f.read()
+    if BEGIN not in s or END not in s:
+        sys.exit(f"datasheet: {path} has no results markers")
+    s = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), BEGIN + "\n" + text + "\n" + END, s, flags=re.S)
+    with open(path, "w") as f:
+        f.write(s)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: datasheet.py build/signoff/suwave RUN_NAME", file=sys.stderr)
+        return 2
+    text = table(argv[1], argv[2])
+    for path in ("README.md", "docs/datasheet.md"):
+        splice(path, text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

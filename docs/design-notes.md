@@ -1,0 +1,115 @@
+# Design notes: failures met on the way, with cause and fix
+
+Each note names the run that showed it. "tt" is the typical corner (4.0 V, 27 C); runs are
+`signoff sim signoff/suwave.toml BENCH --corner C` unless said; block runs are the helpers' own decks in
+build/work (not committed).
+
+## Search logic and benches (top level)
+
+- **The search's gate netlist is too slow for carrier-rate benches.** A by-hand run of the 100-cell Yosys
+  netlist alone (kit cells as BSIM4 transistors, 2 ns steps, 2026-12-22) took 34 s for 4 us: about
+  8.5 s per us, where the whole chain is about 110 us. Cause: ~1,300 transistors evaluated at every carrier
+  time step. Fix (DR9): carrier-rate benches run the same logic event-driven behind its kit port cells;
+  the benches without a carrier (iq, startup, ldo_dc) keep the transistor gates.
+- **d_cosim (Icarus) ran once per ngspice process.** The chain deck runs three transients (core current,
+  drive search, whole circuit); after the first `reset` the co-simulator reported "mismatched
+  XSPICE/co-simulator input counts: 3/0" and the logic was dead (by-hand run, two transients, READY never
+  rose in the second). Cause: ivlng loads libvvp once. Fix: the same logic, synthesised by Yosys to
+  generic gates (rtl/sar_evt.tcl), runs as XSPICE d_and/d_or/d_dff gates (tools/gl2xspice.py, cell
+  `sar_evt`), which restart with each analysis; two transients gave READY at 39.5 us both times and the
+  code that the RTL gives.
+- **The IP's own current read 1,033 uA.** The chain's step 1 forced VRECT with the 1 mA VREG sink still
+  on (chain tt, 2026-12-22). Fix: the sink is off (lon = 0) while step 1 measures; it then read 33.7 uA.
+- **The drive search's secant steps diverged.** With VRECT clamped by the limiter above about 4.6 V, two
+  guesses on the flat clamp gave a negative slope and jumped to 2.6 V and then 0.05 V of EMF (chain tt).
+  Fix: regula falsi with the Illinois halving, on a bracket 0.15 to 0.8 V, at most 8 steps of 4 us runs.
+- **A search that never read data ended on the boundary.** With the lowest idle code at 1, trials 8, 4, 2
+  and 1 all read idle and the first rule gave code 1, with no margin (Icarus run of rtl/sar.sv over every
+  boundary). Cause: code 0 is never tried. Fix: with no data read the final code is 2, one or two codes
+  clear of the boundary.
+- **The search's gate netlist miscounted in ngspice at 2 ns steps.** In a by-hand run of the gate netlist
+  alone (kit cells, 1 MHz clock), the wait counter went 5, 4, 5, 4 instead of 5, 6, 7; at 0.5 ns steps it
+  counted right, and the same netlist in Icarus with the kit's functional models counted right. With the
+  iq bench (76 us at 5 ns steps) READY never rose. Cause: the time step at the kit flip-flops' clock edges,
+  not the logic. Fix for now: iq and ldo_dc run the event-driven logic (`sar_evt`) behind its transistor
+  port cells; startup keeps the transistor gates (its clock is held). Open: a gate-level transistor run at
+  a step fine enough for the flip-flops, within the bench time (pending `sar_gates`).
+- **A bit whose edges are a few ns apart read as two crossings.** With windows aligned on the first falling
+  edge, a later falling edge 11 ns earlier than the first fell inside the previous bit, which then had two
+  crossings (demodulator's by-hand 16-bit run at tt). Fix: crossings are counted in the bit's interior,
+  more than 1/8 bit from its ends (measure/chain.py, with a test for edges 15 ns apart).
+
+## Power path (ripple, ref, ldo, por)
+
+- **Native NMOS model bins.** W = 200 um, or L on a bin edge, gave "could not find a valid modelname"
+  (native bins stop at W = 100 um, L edges 1/2/4/8 um). Fix: two 100 um devices side by side, L = 1.5, 5, 3.
+- **PMOS length bin.** pfet_g5v0d10v5 at L = 50 um has no bin (20 um at most). Fix: the start-up pull-up is
+  three 0.5/20 devices in series.
+- **Reference too PTAT.** The first cut rose from 0.80 to 0.87 V over -40..85 C at tt: the PTAT term's slope
+  (1.1 mV/K) outweighed the diode's -0.4 mV/K. Fix: PTAT resistor 260k to 93k, divider tap 0.75 to 0.889;
+  VTOP flat within +-1.5 %, VREF 0.900 / 0.906 / 0.913 V at tt / ss_cold / ff_hot.
+- **Low phase margin at 0 mA.** 48 deg at 0 mA with 100 pF: the crossover (39 kHz) sat on the compensation
+  zero (40 kHz). Fix: the zero resistor doubled, later reworked as below.
+- **A load step dropped VREG to 1.25 V and PGOOD fell** (second review, case 5; ldo_step at tt, 12 pF Miller
+  capacitor, 400 pF on VREG). The light-load loop crossed at about 70 kHz and the Miller capacitor slewed
+  at 1 uA. A capacitor from VREG to the pass gate, a common-gate booster and a differentiator booster were
+  tried and failed (no effect; took over DC regulation; cut ss_cold PM at 1 mA to 18 deg). Fix: more gain
+  from the first stage's gm (degeneration 400k to 167k), Miller capacitor 4 pF, 800 pF on VREG, gate
+  pull-up 204k: VREG 1.646 to 1.918 V through 0-1-0 mA steps at all three corners, PGOOD held.
+- **Gain through the zero resistor.** Raising it to 2-2.6 Mohm put its pole with the gate node near the
+  crossover: PM at 1 mA fell to +12 and then -23 deg. Fix: gain from gm1, zero resistor 1.58 Mohm.
+- **Overshoot at ff_hot** reached 1.967 V: an error-amplifier offset of +14 mV and a slow pull-up of the
+  gate through 300k. Fix: 204k pull-up and a 1.765 V target (86k feedback resistor): 1.918 V.
+- **A startup measure that can fail.** "fall=last" found no crossing at ss_cold and would void the run.
+  Fix: the settle time is computed from vectors.
+- **PGOOD during the ramp from 0** reached 0.30 V at VREG 0.52 V (both inverters below threshold). Resized
+  inverters gave 0.23 V; still open (a pull-down for about 1 uA would end it).
+
+## Rectifier and limiter
+
+- **Limiter overshoot and collapse.** The first part 1 (a high-gain comparator into a follower on the shunt
+  gate) drove the gate to 3.35 V at the 1.5x step; with about 0.3 us of loop delay and all-or-nothing
+  attack, VRECT collapsed to 2.07 V and stayed there. Fix: a proportional fast shunt plus an integral path
+  at about 1 V/us, and a 2 pF gate capacitor (10 pF had let VRECT sag to 3.2 V for 100 us).
+- **Divider lag.** The sense divider's own capacitance to the substrate held its node 20 % behind VRECT at
+  field-on (VRECT peaked at 6.0 V). Fix: capacitors across the divider large enough to swamp it.
+- **Long-channel release device.** nfet_g5v0d10v5 W = 0.5 L = 40 has no bin. Fix: a stack of twenty
+  0.42/8 devices, bleeding about 5 nA: a release of about 50 us (second review, case 3).
+- **Part-2 chains conducted** 5-7 uA at the 4.75 V clamp with three devices. Fix: four (0.09 uA at tt,
+  0.87 uA at ff_hot).
+- **Well switch too small.** The top diode's n-well switch at 2 um left 0.45 V of forward bias at ss_cold
+  start-up. Fix: 10 um: 0.30 / 0.38 / 0.24 V at tt / ss_cold / ff_hot (rect bench).
+- **Overlapping labels** of resistor rows made xschem exit 10. Fix: separate rows.
+- **Drive searches in decks.** `meas` results vanished with their plot after `destroy all`, and an 8 ns
+  step did not converge. Fix: values pass between runs as control variables; 4 ns steps.
+- **Open: the top diode's reverse voltage.** VRECT - RF1 is 5.9 V settled at tt and up to 6.8 V after the
+  1.5x step: the reverse voltage is VRECT plus the bottom diode's drop, not VRECT as the plan had it. Under
+  5.5 V would need a clamp near 4.2 V, against 4.5 V operation at ff_hot (pending `rect_reverse_voltage`).
+
+## Demodulator (demod_core) and trim bench
+
+- **The peak diode's drop was not cancelled.** With the plan's NMOS peak diode (VAVE = M - Vgs) and an
+  NMOS-input inverter (trip = L + Vgs), the two drops add. Fix: a PMOS peak diode and a PMOS inverter input,
+  wells on their sources, both L = 1 um: VAVE = M - Vsg and trip = L - Vsg, so VAVE - trip = M - L scales
+  with the envelope. L becomes the inverter's upper rail; a higher code still raises the trip.
+- **Switch wells forward-biased.** PMOS tap switches with wells on L put up to 1 V forward on the wells of
+  the taps above L. Fix: all switch wells on N16, the ladder top.
+- **Switches stuck on at ff_hot.** With M at 0.55 ENV (L about 2.9 V), switches gated from VREG (1.95 V)
+  stayed on. Fix: M at 0.40 ENV, taps from 0.30 to 0.48 ENV.
+- **Low taps stuck off at ss_cold.** The PMOS switches could not pass taps near 1 V, so codes 0-3 never
+  reached L and L moved 23-26 % of the dip between DATA states. Fix: a native NMOS beside each PMOS switch.
+- **Model bin error.** nfet_g5v0d10v5 with 0.5 um fingers at L = 5 fails parameter checking (Pclm < 0).
+  Fix: fingers of 1 um or more at L = 4, or 0.5/1.
+- **A single 1 after a 0 was lost at 1 mA.** With the trip at 0.28 of the dip, DATA rose 0.77 us later than
+  it fell (the 1 mA envelope recovers slower than it falls) and bit 2 of the pattern was lost. Fix: the
+  trip placed by the peak diode's current density at about 0.45 of the dip at tt.
+- **Thresholds depended on the window's history.** With 1.6 us between trim windows VAVE did not recover
+  after each dip (steps up to 0.32 of the dip). Fix: 3.6 us windows.
+- **The L move read 14 % from unsettled levels.** Fix: a least-squares fit of L/ENV over the idle codes.
+- **A code at its trip read either way between windows** (ss_cold code 8). Fix: measure/dip.py counts a
+  code that reads 0 in any window as low.
+- **The acquisition time constant read low** when VAVE had not settled (1 - 1/e to 1 - 1/e^3 timing).
+  Fix: a fit of dV/dt against V over the approach.
+- **Open:** the inverter's delay is 224 ns at ss_cold (budget 200); the droop over four low bits is about
+  0.35 of the dip (budget 0.25); code 8 reads data with no dip at tt and ff_hot, so the untrimmed
+  demodulator does not decode there (untrimmed_index_pct reads 0).
