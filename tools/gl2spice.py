@@ -36,6 +36,39 @@ def kit_subckts(path):
     return cells
 
 
+def port_bits(mod, ports, top, tool):
+    """[(SPICE name, bit, direction)] for the --ports pairs, in order; every bit of every module port must
+    be named, once."""
+    out, seen = [], set()
+    for pair in ports.split():
+        spice, vname = pair.split("=")
+        m = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", vname)
+        if not m or m.group(1) not in mod["ports"]:
+            sys.exit(f"{tool}: no port {vname} in module {top}")
+        p = mod["ports"][m.group(1)]
+        idx = int(m.group(2) or 0)
+        if idx >= len(p["bits"]):
+            sys.exit(f"{tool}: {vname} is out of range")
+        out.append((spice, p["bits"][idx], p["direction"]))
+        seen.add(p["bits"][idx])
+    for pname, p in mod["ports"].items():
+        for b in p["bits"]:
+            if b not in seen:
+                sys.exit(f"{tool}: port bit {pname} ({b}) is not in --ports")
+    return out
+
+
+def write_with_kit_cells(path, lines, kit, kit_path, names, tool):
+    """Write the subcircuit lines, then the kit's definitions of the named cells, so the file stands alone."""
+    out = lines + ["", "* The kit's sky130_fd_sc_hd cells used above and by the levels above, copied from " + kit_path]
+    for name in sorted(names):
+        if name not in kit:
+            sys.exit(f"{tool}: cell {name} is not in the kit's SPICE")
+        out.append(kit[name][1].rstrip())
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("netlist")
@@ -53,21 +86,9 @@ def main():
     # net names: each Verilog port bit takes its SPICE port name; inner bits are n<bit>
     bitname = {0: "GND", 1: "VREG"}  # constant bits (none expected after hilomap)
     port_order = []
-    for pair in a.ports.split():
-        spice, vname = pair.split("=")
-        m = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", vname)
-        if not m or m.group(1) not in mod["ports"]:
-            sys.exit(f"gl2spice: no port {vname} in module {a.top}")
-        bits = mod["ports"][m.group(1)]["bits"]
-        idx = int(m.group(2) or 0)
-        if idx >= len(bits):
-            sys.exit(f"gl2spice: {vname} is out of range")
-        bitname[bits[idx]] = spice
+    for spice, bit, _direction in port_bits(mod, a.ports, a.top, "gl2spice"):
+        bitname[bit] = spice
         port_order.append(spice)
-    for pname, p in mod["ports"].items():
-        for b in p["bits"]:
-            if b not in bitname:
-                sys.exit(f"gl2spice: port bit {pname} ({b}) is not in --ports")
 
     def net(b):
         if isinstance(b, str):  # "0"/"1"/"x" constants
@@ -104,14 +125,7 @@ def main():
         safe = re.sub(r"[^A-Za-z0-9_]", "_", iname.lstrip("\\$"))
         out.append(f"X{safe} {' '.join(conn)} {ctype}")
     out.append(f".ends {a.top}")
-    out.append("")
-    out.append("* The kit's sky130_fd_sc_hd cells used above and by the levels above, copied from " + a.kit)
-    for name in sorted(used):
-        if name not in kit:
-            sys.exit(f"gl2spice: cell {name} is not in the kit's SPICE")
-        out.append(kit[name][1].rstrip())
-    with open(a.out, "w") as f:
-        f.write("\n".join(out) + "\n")
+    write_with_kit_cells(a.out, out, kit, a.kit, used, "gl2spice")
 
 
 if __name__ == "__main__":

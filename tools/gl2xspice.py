@@ -13,10 +13,10 @@ Why not d_cosim: Icarus (ivlng) runs once per ngspice process, and the chain dec
 A cell type this mapping does not know fails.
 """
 import argparse
-import re
+import json
 import sys
 
-from gl2spice import kit_subckts  # same folder
+from gl2spice import kit_subckts, port_bits, write_with_kit_cells  # same folder
 
 GATES = {  # Yosys cell -> (XSPICE model, input pin list with ~ for an inverted input)
     "$_NOT_": ("evt_inv", ["A"]),
@@ -54,22 +54,14 @@ def main():
     ap.add_argument("--extra", nargs="*", default=[])
     a = ap.parse_args()
 
-    import json
-
     with open(a.netlist) as f:
         mod = json.load(f)["modules"][a.top]
     kit = kit_subckts(a.kit)
 
     ports, dnet, inputs, outputs = [], {}, [], []
-    for pair in a.ports.split():
-        spice, vname = pair.split("=")
-        m = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", vname)
-        if not m or m.group(1) not in mod["ports"]:
-            sys.exit(f"gl2xspice: no port {vname} in module {a.top}")
-        p = mod["ports"][m.group(1)]
-        bit = p["bits"][int(m.group(2) or 0)]
+    for spice, bit, direction in port_bits(mod, a.ports, a.top, "gl2xspice"):
         ports.append(spice)
-        if p["direction"] == "input":
+        if direction == "input":
             dnet[bit] = f"d_{spice}"
             inputs.append(spice)
         else:
@@ -115,14 +107,7 @@ def main():
         out.append(f"xpo_{s} a_{s} GND GND VREG VREG {s} sky130_fd_sc_hd__buf_1")
     out.append(MODELS)
     out.append(f".ends {a.name}")
-    out.append("")
-    out.append("* The kit's sky130_fd_sc_hd cells used above and by the levels above, copied from " + a.kit)
-    for name in sorted(set(["sky130_fd_sc_hd__buf_1"] + a.extra)):
-        if name not in kit:
-            sys.exit(f"gl2xspice: cell {name} is not in the kit's SPICE")
-        out.append(kit[name][1].rstrip())
-    with open(a.out, "w") as f:
-        f.write("\n".join(out) + "\n")
+    write_with_kit_cells(a.out, out, kit, a.kit, set(["sky130_fd_sc_hd__buf_1"] + a.extra), "gl2xspice")
 
 
 if __name__ == "__main__":
