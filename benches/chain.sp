@@ -1,7 +1,7 @@
 * chain: coil to DATA at the corner: power-up, trim search, then the 16-bit pattern at m = 10% and m = 5%
-* (1 Mbps NRZ-L, 1 mA on VREG). Three steps in one deck (architecture, Conditions: Drive):
+* (1 Mbps NRZ-L, 1 mA on VREG, or {iload}). Three steps in one deck (architecture, Conditions: Drive):
 *   1. the IP's own current at VRECT = {vdd}, forced through a bench switch, no carrier;
-*   2. the EMF amplitude that gives VRECT = {vdd} on coil, rect and limiter loaded with 1 mA plus that
+*   2. the EMF amplitude that gives VRECT = {vdd} on coil, rect and limiter loaded with {iload} plus that
 *      current (a second, small set of instances), by safeguarded regula falsi, at most 8 steps;
 *   3. the whole circuit at that EMF: field on in 1 us, the search from PGOOD, the two patterns.
 * The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt, sar_evt): as
@@ -12,6 +12,10 @@
 .include $ROOT/spice/suwave.spice
 
 .param emf=0 emf_s=0 force=0 iload_s=1m lon=1
+* the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the deck at 0 (second
+* review, case 1: a weak field at light load, where VRECT alone could not follow a dip)
+.param iload=1m
+.csparam iload = {iload}
 * pattern starts (s); the control section and the post script (chain_params.txt) use the same 70 and 90 us
 .param t10=70u t5=90u
 * the corner's VRECT, for the control section
@@ -32,9 +36,9 @@ xdut RF1 RF2 VRECT CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 0 suwave_ev
 * 1 MHz bench clock, 10 ns edges, through 1 kohm into the IP's clock buffer
 Vclk CLKS 0 PULSE(0 {vreg} 0.5u 10n 10n 490n 1u)
 Rclk CLKS CLK 1k
-* 1 mA sink on VREG (the tag logic), with 0.1 V of compliance so it does not drive VREG below ground;
+* the load sink on VREG (the tag logic), with 0.1 V of compliance so it does not drive VREG below ground;
 * off (lon = 0) while step 1 measures the IP's own current
-Bload VREG 0 I = {lon} * 1m * tanh(max(v(VREG), 0) / 0.1)
+Bload VREG 0 I = {lon} * {iload} * tanh(max(v(VREG), 0) / 0.1)
 * DATA drives the search inside the IP; outside it sees one kit flip-flop's D pin
 xdload CLK DATA PGOOD 0 0 VREG VREG QD sky130_fd_sc_hd__dfrtp_1
 * step 1: VRECT forced to {vdd} through a bench switch (off in steps 2 and 3)
@@ -63,16 +67,17 @@ setplot const
 let icore = -tran.ivf
 let icore_ua = icore * 1e6
 echo "icore_ua = $&icore_ua"
-* ---- 2. drive search: VRECTS = vdd at 1 mA + icore ----
-let iload = 1m + icore
+* ---- 2. drive search: VRECTS = vdd at the load plus icore ----
+let iload_tot = iload + icore
 alterparam force = 0
 alterparam lon = 1
-alterparam iload_s = $&iload
+alterparam iload_s = $&iload_tot
 * Regula falsi keeping the bracket (Illinois), with a bisection step wherever the last step did not halve
 * the error: VRECTS rises with the EMF but flattens, and at ff_hot even falls, on the limiter's clamp, where
-* false-position steps crawl. Bracket 0.25 to 0.65 V of EMF (tt 0.44, ss_cold 0.39, ff_hot about 0.5), then
-* at most 8 steps. Each step is an 8 us run (field on in 1 us), averaged over its last us.
-let xa = 0.25
+* false-position steps crawl. Bracket 0.15 to 0.65 V of EMF (found at 1 mA: tt 0.44, ss_cold 0.39,
+* ff_hot 0.46; at 0 mA: tt 0.29), then at most 8 steps. Each step is an 8 us run (field on in 1 us),
+* averaged over its last us.
+let xa = 0.15
 let xb = 0.65
 alterparam emf_s = $&xa
 reset

@@ -3,7 +3,7 @@ from schgen import N5, P5, NVT, mos, res, cap, section, wire
 
 NT_DIV, NB_DIV = 118, 17   # divider units above and below VS: VS = 17/135 VRECT
 
-TITLE = ("limiter: part 1 discharges Cs2 (RF2 to GND) above its own threshold; "
+TITLE = ("limiter: part 1 shunts VRECT (integral path) and RF2 (fast path) to GND above its own threshold; "
          "part 2 clamps RF1-RF2 with diode chains")
 NOTES = [
     "Threshold: VS = VRECT x Rbot/(Rbot+Rtop) against VREFL = Vgs(MN0) - Vgs(MNAT) at the same current: the regular and",
@@ -69,9 +69,9 @@ DEVICES = (
         mos(N5, "MSH2", "RF2", "GF", "GND", "GND", W=80, L=0.5, nf=8,
             why="W = 80u nf = 8: the proportional shunt; catches field-on and steps while GSH integrates, "
                 "~0 when settled"),
-        cap("CT", "VRECT", "VS", W=21.54, L=21.54,
-            why="0.941 pF: CT/CB = Rbot/Rtop = 17/118, VS follows VRECT without the divider's delay; "
-                "large enough to swamp the resistors' own capacitance to the substrate "
+        cap("CT", "VRECT", "VS", W=22.6, L=22.6,
+            why="1.02 pF: CT/CB = 1.09 x Rbot/Rtop, VS leads VRECT by 9 % on fast edges (field-on peak "
+                "5.46 -> 5.19 V ss_cold); swamps the resistors' own capacitance to the substrate "
                 "(1.6/0.24 pF left VS 20% behind)"),
         cap("CB", "VS", "GND", W=57, L=57, why="6.53 pF"),
     ]
@@ -82,8 +82,10 @@ DEVICES = (
     + [cap(f"CG{i}", "GSH", "GND", W=22.2, L=22.2,
            why="Cg = 2 x 1 pF = 2 pF: release slew = Irel/Cg; a 4 us dip moves GSH about 10 mV" if i == 0 else "")
        for i in range(2)]
-    + [mos(N5, "MSH", "RF2", "GSH", "GND", "GND", W=80, L=0.5, nf=8,
-           why="W = 80u nf = 8: sinks >= 10 mA from Cs2 at Vds 2 V, Vgs 2.5 V (ss_cold)"),
+    + [mos(N5, "MSH", "VRECT", "GSH", "GND", "GND", W=80, L=0.5, nf=8,
+           why="W = 80u nf = 8: sinks >= 10 mA at Vgs 2.5 V (ss_cold); drain on VRECT, not RF2: both doubler "
+               "branches refill it, so the clamp takes 0.75 mA, not 1.9 mA (tt), with less carrier ripple; "
+               "step peak 5.64 -> 5.47 V ss_cold"),
        section("Part 2: diode chains RF1 - CA1..CA3 - RF2 (MCA0..3) and RF2 - CB1..CB3 - RF1 (MCB0..3)")]
 )
 CHAIN_A = ["RF1", "CA1", "CA2", "CA3", "RF2"]

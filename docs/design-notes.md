@@ -4,6 +4,22 @@ Each note names the run that showed it. "tt" is the typical corner (4.0 V, 27 C)
 `signoff sim signoff/suwave.toml BENCH --corner C` unless said; block runs are the helpers' own decks in
 build/work (not committed).
 
+## Where the design departs from the plan (architecture.md), and why
+
+- demod_core takes its envelope from its own detector on RF1, not from VRECT (second review, case 1):
+  ports RF1 VREG IB PGOOD TAP0..TAP15 DATA GND.
+- The peak diode and the inverter's input are 5 V PMOS with wells on their sources, so VAVE - trip = M - L;
+  L, the trimmed tap, is the inverter's upper rail and its lower rail is a 50 nA sink. There is no H tap.
+- The search's final code is one above the lowest code reading idle (second review, case 4), 2 where no
+  trial read data; it waits 24 clocks after PGOOD and reads DATA through a 2-flop synchroniser (READY about
+  37 clocks after PGOOD).
+- Carrier-rate benches run the search logic as event-driven XSPICE gates (sar_evt) behind its kit port
+  cells, not through d_cosim (below).
+- The limiter's main shunt drains VRECT; its fast path still discharges Cs2 (RF2): see the peak note below.
+- The ripple filter's time constant is 44 us (plan: >= 10 us) and VDH 2.07 V at ss_cold (plan: 2.0 V);
+  VDH moves 117 mV p-p during data at ss_cold against the plan's 20 mV budget.
+- VREG carries 800 pF on chip, for 0 to 1 mA load steps (second review, case 5).
+
 ## Search logic and benches (top level)
 
 - **The search's gate netlist is too slow for carrier-rate benches.** A by-hand run of the 100-cell Yosys
@@ -65,6 +81,15 @@ build/work (not committed).
 - **PGOOD during the ramp from 0** reached 0.30 V at VREG 0.52 V (both inverters below threshold). Resized
   inverters gave 0.23 V; still open (a pull-down for about 1 uA would end it).
 
+- **VREG ripple 119.5 mV at ss_cold** (sign-off run 2026-12-22 22:48, chain, m = 10 % pattern; 27.5 mV at tt).
+  The 14.7 us ripple filter let the follower's gate droop 200 mV over the eight low bits; VDH fell to
+  1.85 V and the LDO, with 0.24 V of headroom, dropped out. A doubled pass device did nothing (attempt 1);
+  a 28 pF filter held VDH but field-on settled in 146 us and then 118 us (attempts 2, 3). Fix: filter
+  capacitor 7 to 21 pF (tau 44 us), a native-diode fast path (10/1.5) that charges it at field-on, and the
+  shift-down resistor 112k to 80k for 0.30 V of LDO headroom: 13.6 mV (chain at ss_cold, 23:15), startup
+  81.4 us at ss_cold (was 55). VDH still moves 117 mV p-p, over the plan's 20 mV budget; the LDO's
+  headroom now keeps it off VREG.
+
 ## Rectifier and limiter
 
 - **Limiter overshoot and collapse.** The first part 1 (a high-gain comparator into a follower on the shunt
@@ -82,6 +107,15 @@ build/work (not committed).
 - **Overlapping labels** of resistor rows made xschem exit 10. Fix: separate rows.
 - **Drive searches in decks.** `meas` results vanished with their plot after `destroy all`, and an 8 ns
   step did not converge. Fix: values pass between runs as control variables; 4 ns steps.
+- **Peak VRECT at the 1.5x step was carrier ripple, not comparator delay** (row vrect_peak: 5.525 V at tt,
+  5.640 V at ss_cold, sign-off run 22:48). Attempt 1 (a 6 uA comparator tail) gained 0.05 V. The fast shunt
+  reached its full current within 70 ns of the step; but with the main shunt's drain on RF2 it was
+  refilled only through the bottom diode, once a cycle, and 9 mA of shunt current left 1.1 V p-p of
+  ripple on VRECT. Attempt 2: the main shunt's drain on VRECT, so both doubler branches refill it
+  (0.75 mA instead of 1.9 mA for the same clamp): 5.354 V at tt. Attempt 3: also CT 0.94 to 1.02 pF, so
+  the sense node leads VRECT by 9 % on fast edges: 5.330 / 5.427 / 5.347 V at tt / ss_cold / ff_hot
+  (signoff sim, 23:26-23:44), knee at ff_hot unchanged at 4.605 V. Part 1 now discharges Cs2 through its
+  fast path (drain on RF2) and both storage capacitors through its main shunt.
 - **Open: the top diode's reverse voltage.** VRECT - RF1 is 5.9 V settled at tt and up to 6.8 V after the
   1.5x step: the reverse voltage is VRECT plus the bottom diode's drop, not VRECT as the plan had it. Under
   5.5 V would need a clamp near 4.2 V, against 4.5 V operation at ff_hot (pending `rect_reverse_voltage`).
