@@ -11,19 +11,30 @@ import json
 import os
 import re
 import sys
+import tomllib
 
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 
-def rows_of(folder):
+def spec_names(config):
+    """Row names in the table's order: the included (locked) file's rows, then the configuration's own."""
+    with open(config, "rb") as f:
+        conf = tomllib.load(f)
+    names = []
+    if "include" in conf:
+        names += spec_names(conf["include"])
+    return names + [r["name"] for r in conf.get("spec", [])]
+
+
+def rows_of(folder, config="signoff/suwave.toml"):
     with open(os.path.join(folder, "spec", "table.md")) as f:
         lines = [ln for ln in f.read().splitlines() if ln.startswith("|")]
     with open(os.path.join(folder, "report.json")) as f:
         report = json.load(f)
-    names = [it["name"] for it in report["checks"]["spec"]["items"]]
+    names = spec_names(config)
     body = lines[2:]
     if len(body) != len(names):
-        sys.exit(f"datasheet: {len(body)} table rows for {len(names)} spec items")
+        sys.exit(f"datasheet: {len(body)} table rows for {len(names)} rows in {config}")
     return names, body, report
 
 

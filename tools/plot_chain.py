@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Plot VRECT, VREG and DATA of a chain run (the main job's PNG).
 
-    plot_chain.py build/signoff/suwave.sim.chain/spec/chain/tt/chain_waves.txt docs/chain_tt.png
+    plot_chain.py build/signoff/suwave.sim.chain/spec/chain/tt/chain_waves.txt docs/chain_tt.png [RUN]
+
+RUN names the run in the plot's title (default: make chain-tt).
 """
 import sys
 
@@ -15,8 +17,8 @@ from measure.waves import read_wrdata  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_chain.py WAVEFILE OUT.png", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plot_chain.py WAVEFILE OUT.png [RUN]", file=sys.stderr)
         return 2
     w = read_wrdata(argv[1], ["v(vrect)", "v(vreg)", "v(data)", "v(ready)"])
     t = w["time"] * 1e6
@@ -30,7 +32,8 @@ def main(argv):
     ax[2].set_ylabel("V")
     ax[2].legend(loc="lower left", fontsize=7)
     ax[2].set_xlabel("time (us): field on at 0; patterns at 70 us (m = 10%) and 90 us (m = 5%)")
-    fig.suptitle("Suwave chain, schematic, tt corner (make chain-tt)", fontsize=9)
+    run = argv[3] if len(argv) == 4 else "make chain-tt"
+    fig.suptitle(f"Suwave chain, schematic, tt corner ({run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[2])
     return 0

@@ -28,8 +28,45 @@ Block budgets and the plan are in the architecture; the design review table is `
 ## Results
 
 <!-- results: begin -->
+Figures from the CI run of commit 6f286b8, 2026-12-23 00:05 (bash .ci/run on a clean clone, 8 cores, 871 s) (signoff 1.6c, verdict OPEN); 'met on the schematic' means simulated from the xschem netlists, no layout extracted.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| `decode_tt` | at most 0 | 0 | bits | tt | met on the schematic |
+| `bit_errors` | at most 0 | 0 | bits | tt | met on the schematic |
+| `bit_errors_5pct` | at most 0 | - | bits | - | not measured (stretch) |
+| `search_time` | at most 60 | 37.415 | us | tt | met on the schematic |
+| `trim_step` | at most 0.333 | 0.25 | of the dip | ss_cold | met on the schematic |
+| `untrimmed_index` | no limit | 0 | % | tt | measured on the schematic (stretch) |
+| `vreg_low` | at least 1.6 | 1.7439 | V | tt | met on the schematic |
+| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | met on the schematic |
+| `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | met on the schematic |
+| `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | met on the schematic |
+| `ldo_pm_0ma` | at least 45 | 79.695 | deg | ff_hot | met on the schematic |
+| `ldo_pm_1ma` | at least 45 | 75.655 | deg | tt | met on the schematic |
+| `ripple` | at most 50 | 14.17 | mV | ff_hot | met on the schematic |
+| `limiter` | at most 5 | 4.8542 | V | ss_cold | met on the schematic |
+| `iq` | at most 80 | 33.092 | uA | tt | met on the schematic |
+| `startup` | at most 100 | 81.438 | us | ss_cold | met on the schematic |
+| `model_index` | at most 2 | - | pp | - | not measured |
+| `logic_bench` | at most 0 | - |  | - | not measured |
+| `logic_reset` | at most 0 | - |  | - | not measured |
+| `flow_slack_slow` | at least 0 | - | ns | - | not measured |
+| `flow_slack_fast` | at least 0 | - | ns | - | not measured |
+| `flow_violations` | at most 0 | - |  | - | not measured |
+| `drive_vrect` | at most 2 | 1.4033 | % | ff_hot | met on the schematic |
+| `found_code` | at least 1, at most 14 | 10 |  | tt | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.7513 | V | tt | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4272 | V | ss_cold | met on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | met on the schematic |
+| `load_step_low` | at least 1.6 | 1.6509 | V | tt | met on the schematic |
+| `load_step_high` | at most 1.95 | 1.9232 | V | ff_hot | met on the schematic |
+| `load_step_pgood` | at least 1.4 | 1.6509 | V | tt | met on the schematic |
+| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | met on the schematic |
+| `decode_0ma` | at most 0 | 2 | bits | ss_cold iload=0 | missed on the schematic |
 <!-- results: end -->
 
 ## Plots
 
-- `docs/chain_tt.png`: VRECT, VREG, DATA and READY of the whole chain at tt (`make chain-tt`).
+- `docs/chain_tt.png`: VRECT, VREG, DATA and READY of the whole chain at tt, from the CI run of commit
+  6f286b8 (`make chain-tt` makes it anew).

@@ -2,29 +2,30 @@
 
 Each finding of the plan's design review (DR1 to DR9) and of its second review (R2-1 to R2-5, cases found
 by reading the plan and the specification), the test or bench figure that covers it, and its state at the
-last run. "Last run" is the CI run of `signoff run signoff/suwave.toml` unless a by-hand run is named;
-figures are from the schematic (no block is drawn yet). Open items stand in `signoff/pending`.
+last run. Figures are from the schematic (no block is drawn yet), and three figures are tt / ss_cold / ff_hot. The
+last run is the CI run of commit 6f286b8 (2026-12-23 00:05) unless a by-hand run is named. Open items stand
+in `signoff/pending`.
 
 ## First review (DR1 to DR9)
 
 | finding | covered by | state at the last run |
 |---|---|---|
-| DR1 coil was a 17 kohm source | coil 0.3 uH, Q = 10 (benches/coil.inc); chain prints vrect_min_v, vreg_min_v and pgood_min_v through the 0000 run; row `pgood_held` | see the results table in README.md |
-| DR2 drive search loaded with 1 mA alone | chain step 1 measures the IP's own current at VRECT = vdd and loads the drive search with 1 mA plus it; row `drive_vrect` (vrect_err_pct <= 2 %); measure tests for no 1.6 V crossing / no READY | tt: 2.25 % (VRECT 4.090 V), missed, in pending: the whole circuit sits 90 mV above the rect-plus-limiter search |
-| DR3 search trimmed against the power-up peak | demod_core holds Cf while PGOOD is low; the search waits 24 clocks (about 5 acquisition time constants); chain prints vave_ready_v, vave_start_v and vave_drift_mv | tt: VAVE moved 0.28 mV between READY and the pattern. The variants with the pattern 150 us after READY and with 1 us / 100 us field ramps are not built (pending) |
-| DR4 peak-diode drop outside the trim range | matched cancelling device in the trip path (demod_core); the search saturates (rtl/sar.sv); rows `found_code` (chain, 1..14) and `trim_found_code` (trim, 2..13) | tt chain code 10; Icarus runs with the boundary at every code end at boundary + 1, saturating at 15 (a by-hand run; the logic's self-checking bench is stage 3, pending) |
-| DR5 ripple follower dropped out at every low bit | ripple block sized for VRECT - VDH >= ripple/2 + dip + Vdsat; chain prints follower_vds_min_v and vdh_pp_v; row `ripple` | tt: follower Vds min 0.38 V; VDH 232 mV p-p (the 20 mV budget is missed, VREG ripple 27.6 mV meets the row) |
-| DR6 rectifier dropped 1.6 to 2.2 V | one diode-connected g5v0d10v5 per branch (rect); row `vrect_peak` | drop 1.29 / 1.37 / 1.20 V at tt / ss_cold / ff_hot (rect bench, by hand); vrect_peak missed (5.53 V at tt), in pending |
-| DR7 limiter blind at field-on, stress unbounded | limiter part 1 with its own threshold from VRECT; limit bench field-on in 1 us and a 1.5x step; rows `limiter`, `vrect_peak` | limiter met at all corners; peak over 5.5 V after the step (pending); the run with the main reference held off is not built (pending) |
-| DR8 inverter could not switch cold, loaded its taps hot | 5 V devices on a taller ladder, inverter starved from IB; trim prints inv_delay_ns and hl_move_share | inverter delay over the 200 ns budget (see trim figures) |
-| DR9 CI time past its aim | carrier benches run the logic event-driven behind kit port cells; CI prints each bench's wall time | chain 455 s at tt on one thread; CI wall time in README |
+| DR1 coil was a 17 kohm source | coil 0.3 uH, Q = 10 (benches/coil.inc); chain prints vrect_min_v, vreg_min_v and pgood_min_v through the 0000 run; row `pgood_held` | met: VRECT trough 3.12 / 2.21 / 3.61 V, VREG min 1.753 / 1.754 / 1.784 V, PGOOD min 1.751 V or more (tt / ss_cold / ff_hot) |
+| DR2 drive search loaded with 1 mA alone | chain step 1 measures the IP's own current at VRECT = vdd (33.7 uA at tt) and loads the drive search with 1 mA plus it; row `drive_vrect` (vrect_err_pct <= 2 %); measure tests for no 1.6 V crossing / no READY | met: 0.75 / 0.75 / 1.40 % |
+| DR3 search trimmed against the power-up peak | demod_core holds Cf while PGOOD is low; the search waits 24 clocks (8 or more acquisition time constants: tau 1.9 / 2.9 / 1.6 us, trim bench); chain prints vave_drift_mv, VAVE at the pattern's start less VAVE at READY (the trip is not a node: with the drop cancelled, VAVE - trip = M - L, so VAVE's drift is what moves) | VAVE moved -0.36 / -0.08 / +0.28 mV; the variants with the pattern 150 us after READY and with 1 us / 100 us field ramps are not built (pending `dr3_variants`) |
+| DR4 peak-diode drop outside the trim range | PMOS peak diode and PMOS inverter input, wells on their sources, so VAVE - trip = M - L (demod_core); the search saturates (rtl/sar.sv); rows `found_code` (chain, 1..14) and `trim_found_code` (trim, 2..13) | met: chain code 10 at every corner; trim code 10 / 9 / 10. Icarus runs of rtl/sar.sv with the boundary at every code end at boundary + 1, saturating at 15 (by hand; the logic's self-checking bench is stage 3, pending) |
+| DR5 ripple follower dropped out at every low bit | ripple block: filter tau 44 us, VDH 2.07 V at ss_cold; chain prints follower_vds_min_v and vdh_pp_v; row `ripple` | ripple met: 12.2 / 13.5 / 14.2 mV. Follower Vds min 0.32 / 0.17 / 0.32 V (its Vdsat is not printed); VDH 88 / 116 / 122 mV p-p, over the plan's 20 mV budget, kept off VREG by the LDO's 0.30 V of headroom |
+| DR6 rectifier dropped 1.6 to 2.2 V | one diode-connected g5v0d10v5 per branch (rect); rect bench prints drop_v; row `vrect_peak` | drop 1.29 / 1.37 / 1.21 V at 1 mA (over the 1.2 V budget at tt and ss_cold); vrect_peak met: 5.33 / 5.43 / 5.35 V |
+| DR7 limiter blind at field-on, stress unbounded | limiter part 1 with its own threshold from VRECT (1 uA from a resistor to VRECT); limit bench field-on in 1 us and a 1.5x step; rows `limiter`, `vrect_peak` | met: settled 4.72 / 4.85 / 4.61 V, peak 5.33 / 5.43 / 5.35 V; the run with the main reference held off is not built (pending `dr7_ref_off`); part-2 current at the ff_hot clamp 2.1 uA (limit bench, by hand; the ff_hot chain figure is not printed) |
+| DR8 inverter could not switch cold, loaded its taps hot | 5 V devices, the inverter starved at 50 nA from IB; trim prints inv_delay_ns and hl_move_share | delay 173 / 210 / 146 ns (over the 200 ns budget at ss_cold); L moves 0.014 / 0.006 / 0.005 of the dip (budget 0.10) |
+| DR9 CI time past its aim | carrier benches run the logic event-driven behind kit port cells; CI prints each bench's wall time | CI 871 s on 8 cores; longest bench run 680 s (chain); a chain corner on one thread 9 to 11 minutes |
 
 ## Second review (R2-1 to R2-5)
 
 | case | what was held for the plan | covered by | state |
 |---|---|---|---|
-| R2-1 light load: VRECT cannot fall fast enough | at 0 mA only the core's current discharges the 150 pF of storage, so a dip is slew-limited | demod_core has its own envelope detector on RF1 with a bleed, not VRECT | fixed in the circuit; the 0 mA pattern run is not yet a row (pending `chain_0ma`) |
-| R2-2 parasitic bipolars of the rectifier | the top PMOS's well must follow the higher of RF1 and VRECT; the bottom NMOS injects into the substrate | rect: switched n-well; rect bench adds the kit's pnp_05v5 as the vertical PNPs; row `nwell_forward` | top well fixed; the bottom NMOS's isolated well is open (pending) |
-| R2-3 limiter loop removes the dip while acting | release must be much slower than a run of low bits | limiter: fast proportional attack, integral path with a 5 nA release (about 50 us) | fixed; 4 us 10 % dip at ff_hot kept whole (by-hand run); not yet a row (pending `limit_dip`) |
-| R2-4 search ends with no idle margin; short wait | final code one above the lowest code reading idle, higher codes raise L; wait of 24 clocks, VAVE tau <= 4.8 us | rtl/sar.sv; Icarus run over every boundary; demod tau from the trim bench | fixed |
-| R2-5 a load step drops VREG and resets the trim | a 0 to 1 mA step with too little VREG capacitance or a slow loop | ldo: 800 pF on VREG, faster error amplifier; ldo_step bench; rows `load_step_low`, `load_step_high`, `load_step_pgood` | fixed (see results) |
+| R2-1 light load: VRECT cannot fall fast enough | at 0 mA only the core's current discharges the 150 pF of storage, so a dip is slew-limited | demod_core has its own envelope detector on RF1 with a bleed; row `decode_0ma` (the chain with no load on VREG) | still open: 1 / 2 / 2 bits at tt / ss_cold / ff_hot (the single 0 after 11 comes late and short); pending |
+| R2-2 parasitic bipolars of the rectifier | the top PMOS's well must follow the higher of RF1 and VRECT; the bottom NMOS injects into the substrate | rect: switched n-well; the rect bench adds the kit's pnp_05v5 as the vertical PNPs; row `nwell_forward` | top well fixed: forward bias 0.30 / 0.38 / 0.24 V, PNP current 23-35 nA; the bottom NMOS's isolated well is not built (pending `rect_bottom_well`) |
+| R2-3 limiter loop removes the dip while acting | the release must be much slower than a run of low bits | limiter: fast proportional attack, integral path released by a 5 nA stack (about 50 us) | fixed in the circuit: a 4 us 10 % dip with the limiter acting kept 0.46 V of VRECT dip at tt (by hand); not a row yet (pending `limit_dip`) |
+| R2-4 search ends with no idle margin; short wait | the final code is one above the lowest code reading idle, higher codes raise L; the wait is at least 5 acquisition time constants | rtl/sar.sv; Icarus run over every boundary; trim prints each code's flip index either side | fixed: wait 24 us against tau 1.6-2.9 us; thresholds rise with the code at every corner, the found code's smallest flipping index 4.5 / 2.7 / 3.9 % against the 10 % dip |
+| R2-5 a load step drops VREG and resets the trim | a 0 to 1 mA step with too little VREG capacitance or a slow loop | ldo: 800 pF on VREG, a faster error amplifier; ldo_step bench; rows `load_step_low`, `load_step_high`, `load_step_pgood` | fixed: VREG 1.651 to 1.923 V, PGOOD held |
