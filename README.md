@@ -89,8 +89,8 @@ anew); the full datasheet is `docs/datasheet.md`.
 ## Use on a fresh machine
 
 The project needs `signoff`, the project's sign-off command (installed on the machine, `signoff help`),
-ngspice 45 with XSPICE, xschem, Yosys with read_slang, Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`. Only `signoff run`'s last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
+ngspice 45 with XSPICE, xschem, Yosys with read_slang, Python 3 with numpy, scipy, pytest and matplotlib
+(`.ci/run` installs these four) and the SKY130 kit under `$PDK_ROOT`. Only `signoff run`'s last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
 failed is on the open list `signoff/pending`.
 
     make chain-tt        # the main job: the whole chain at typical, and docs/chain_tt.png of VRECT, VREG, DATA
