@@ -18,8 +18,8 @@ mismatch, layout, the envelope model and the logic's flow come next (see `signof
                    |                 |                                  |
              +-----v------+    +-----v-------+ part 2: diode chains     |
              | rect       |    | limiter     | RF1 <-> RF2              |
-             | doubler    |<---+ part 1: Cs2 |                          |
-             +-----+------+    | discharge   |                          |
+             | doubler    |<---+ part 1:     |                          |
+             +-----+------+    | shunts VRECT|                          |
                    | VRECT     +-------------+                          |
      +-------------+-----------------------------------+                |
 +----v-----+ VDH +------+ VREF +-----+                 |                |

@@ -116,8 +116,8 @@ build/work (not committed).
   the sense node leads VRECT by 9 % on fast edges: 5.330 / 5.427 / 5.347 V at tt / ss_cold / ff_hot
   (signoff sim, 23:26-23:44), knee at ff_hot unchanged at 4.605 V. Part 1 now discharges Cs2 through its
   fast path (drain on RF2) and both storage capacitors through its main shunt.
-- **Open: the top diode's reverse voltage.** VRECT - RF1 is 5.9 V settled at tt and up to 6.8 V after the
-  1.5x step: the reverse voltage is VRECT plus the bottom diode's drop, not VRECT as the plan had it. Under
+- **Open: the top diode's reverse voltage.** VRECT - RF1 is 5.9 V settled at tt and was up to 6.8 V after
+  the 1.5x step (6.53 V at ss_cold once the limiter's main shunt moved to VRECT, by-hand run): the reverse voltage is VRECT plus the bottom diode's drop, not VRECT as the plan had it. Under
   5.5 V would need a clamp near 4.2 V, against 4.5 V operation at ff_hot (pending `rect_reverse_voltage`).
 
 ## Demodulator (demod_core) and trim bench
