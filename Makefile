@@ -1,6 +1,5 @@
 # Suwave: build, simulate and check.
-#   make                          the leaf schematics from their tables (into build/gen, to compare with the
-#                                 committed ones), their netlists, the synthesised search logic as kit cells
+#   make                          the leaf schematics' netlists (xschem), the synthesised search logic as kit cells
 #   make sim BENCH=chain CORNER=tt one bench at one corner (signoff sim)
 #   make chain-tt                 the main job: the whole chain at tt and docs/chain_tt.png
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
@@ -17,7 +16,7 @@ BENCH    ?= chain
 CORNER   ?= tt
 
 .PHONY: all netlists sar sim test clean
-all: schematics netlists sar
+all: netlists sar
 
 netlists: $(NETLISTS)
 
@@ -28,16 +27,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/netlist/$*.log)"; rm -f $@; exit 1; }
-
-# The leaf schematics and symbols are generated: xschem/gen/schgen.py places each block's device table
-# (xschem/gen/CELL.py). `schematics` writes them into build/gen/, to compare with the committed ones
-# (diff -r -x gen build/gen xschem); `schematics-update` writes them into xschem/, after a table changes.
-.PHONY: schematics schematics-update
-schematics:
-	@mkdir -p build/gen
-	$(PYTHON) xschem/gen/schgen.py build/gen $(CELLS)
-schematics-update:
-	$(PYTHON) xschem/gen/schgen.py xschem $(CELLS)
 
 # The search logic: Yosys (read_slang) to sky130_fd_sc_hd, then the gate netlist as a SPICE subcircuit of
 # the kit's cells (with the clock buffer and DATA-load cells that the levels above and benches use).
