@@ -3,6 +3,8 @@
 #   make sim BENCH=chain CORNER=tt one bench at one corner (signoff sim)
 #   make chain-tt                 the main job: the whole chain at tt and docs/chain_tt.png
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
+#   make crossings                each block's shortest bench at the crossings (sweeps/crossings.toml), outside
+#                                 CI, and docs/crossings.md from the runs
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -15,7 +17,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar sim test clean
+.PHONY: all netlists sar sim test clean crossings
 all: netlists sar
 
 netlists: $(NETLISTS)
@@ -60,6 +62,18 @@ test: all
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; \
 	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$c .toml)/report.json || status=1; done; \
 	  echo "---- signoff/pending (open items) ----"; cat signoff/pending; exit $$status
+
+# The crossings (outside CI): each block's shortest bench once at the four crossing corners, the chain at the
+# first two; a bench that misses or fails there is kept in the table, so the runs' exit codes don't stop it.
+XCORNERS := x_ss_cold_4v5,x_ff_hot_3v0,x_ss_rc_low,x_ff_rc_high
+XBLOCKS  := rect limit ldo_dc ldo_loop ldo_step startup trim
+crossings: all
+	-signoff sim sweeps/crossings.toml $(XBLOCKS) --corner $(XCORNERS) --samples 0 -j 4 --out build/crossings/blocks \
+	  > build/crossings-blocks.log 2>&1
+	-signoff sim sweeps/crossings.toml chain --corner x_ss_cold_4v5,x_ff_hot_3v0 --samples 0 -j 4 \
+	  --out build/crossings/chain > build/crossings-chain.log 2>&1
+	$(PYTHON) tools/crossings.py sweeps/crossings.toml "make crossings of $$(git describe --always --dirty), \
+	  $$(date -u '+%Y-%m-%d %H:%M')" build/crossings/blocks build/crossings/chain > docs/crossings.md
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
-* startup: VRECT ramped 0 to {vdd} in 1 us and in 100 us; time for VREG to settle within 2%, and PGOOD's rise
+* startup: VRECT ramped 0 to {vdd} in 1 us and in 100 us; time for VREG to settle within 2%, PGOOD's rise and
+* VREG at that rise (design review R3-4: PGOOD must not rise before VREG does; pgood_vreg_v, the lower of the two)
 * suwave_core with VRECT from the bench source through 100 ohm and the 150 pF storage capacitance; the 1 mA
 * load is a 1.8 kohm resistor on VREG (1 mA at 1.8 V, and no negative rail while VREG is still at 0);
 * RF1 tied to VRECT through 10 kohm, CLK held low through 10 kohm. The reference and the ripple filter start
@@ -15,6 +16,7 @@ RL VREG 0 1.8k
 .control
 set num_threads=1
 set worst = 0
+set pgv = 10
 foreach tr 1u 100u
   alterparam tramp=$tr
   reset
@@ -33,7 +35,11 @@ foreach tr 1u 100u
   let vpg = 0.5*vfin
   meas tran tpg when v(PGOOD)=vpg rise=1
   let pg_us = tpg*1e6
-  echo "ramp $tr: VREG final $&vfin V, settle $&settle us after VRECT 90%, PGOOD rises at $&pg_us us"
+  meas tran vreg_pg find v(VREG) at=tpg
+  if vreg_pg < $pgv
+    set pgv = "$&vreg_pg"
+  end
+  echo "ramp $tr: VREG final $&vfin V, settle $&settle us after VRECT 90%, PGOOD rises at $&pg_us us with VREG $&vreg_pg V"
   if settle > $worst
     set worst = "$&settle"
   end
@@ -44,5 +50,6 @@ foreach tr 1u 100u
   end
 end
 echo "settle_us = $worst"
+echo "pgood_vreg_v = $pgv"
 .endc
 .end

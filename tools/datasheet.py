@@ -16,14 +16,18 @@ import tomllib
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
 
-def spec_names(config):
-    """Row names in the table's order: the included (locked) file's rows, then the configuration's own."""
+def spec_rows(config):
+    """The [[spec]] rows in the table's order: the included (locked) file's rows, then the configuration's own."""
     with open(config, "rb") as f:
         conf = tomllib.load(f)
-    names = []
+    rows = []
     if "include" in conf:
-        names += spec_names(conf["include"])
-    return names + [r["name"] for r in conf.get("spec", [])]
+        rows += spec_rows(conf["include"])
+    return rows + conf.get("spec", [])
+
+
+def spec_names(config):
+    return [r["name"] for r in spec_rows(config)]
 
 
 def rows_of(folder, config="signoff/suwave.toml"):

@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 1030 64 0 1 {name=l12 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1280 64 0 0 {name=MI1 W=8 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 N 1300 34 1300 14 {lab=VX1}
 C {devices/lab_pin.sym} 1300 14 0 1 {name=l13 sig_type=std_logic lab=VX1}
-N 1260 64 1240 64 {lab=VREF}
-C {devices/lab_pin.sym} 1240 64 0 0 {name=l14 sig_type=std_logic lab=VREF}
+N 1260 64 1240 64 {lab=VREFD}
+C {devices/lab_pin.sym} 1240 64 0 0 {name=l14 sig_type=std_logic lab=VREFD}
 N 1300 94 1300 114 {lab=S1}
 C {devices/lab_pin.sym} 1300 114 0 1 {name=l15 sig_type=std_logic lab=S1}
 N 1300 64 1390 64 {lab=GND}
 C {devices/lab_pin.sym} 1390 64 0 1 {name=l16 sig_type=std_logic lab=GND}
-T {MI1, MI2 8/3 native: input pair, works at VREF 0.9 V} 1240 134 0 0 0.15 0.15 {}
+T {MI1, MI2 8/3 native: input pair, works at VREF 0.9 V (MI1 on VREFD)} 1240 134 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1640 64 0 0 {name=MI2 W=8 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 N 1660 34 1660 14 {lab=X}
 C {devices/lab_pin.sym} 1660 14 0 1 {name=l17 sig_type=std_logic lab=X}
@@ -201,3 +201,41 @@ N 200 1020 200 1040 {lab=GND}
 C {devices/lab_pin.sym} 200 1040 0 1 {name=l71 sig_type=std_logic lab=GND}
 T {Cw_PG: pass gate PG along MPASS's 16 fingers and back to MD,} 160 1060 0 0 0.15 0.15 {}
 T {about 130 um} 160 1069 0 0 0.15 0.15 {}
+T {Reference lag RREF1, RREF2, CREF: the POR's VREF leads the LDO's VREFD (design review R3-4)} 160 1160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1224 0 0 {name=RREF1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N 200 1194 200 1174 {lab=VREF}
+C {devices/lab_pin.sym} 200 1174 0 1 {name=l80 sig_type=std_logic lab=VREF}
+N 200 1254 200 1274 {lab=VRM1}
+C {devices/lab_pin.sym} 200 1274 0 1 {name=l81 sig_type=std_logic lab=VRM1}
+N 180 1224 160 1224 {lab=GND}
+C {devices/lab_pin.sym} 160 1224 0 0 {name=l82 sig_type=std_logic lab=GND}
+T {RREF1..4 4 x 0.93M = 3.7M: with CREF, tau 4 us; its charging current loads} 160 1294 0 0 0.15 0.15 {}
+T {the reference's 0.2M output by 5 % of VREF - VREFD at most; no DC current (MI1's gate)} 160 1303 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 560 1224 0 0 {name=RREF2 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N 560 1194 560 1174 {lab=VRM1}
+C {devices/lab_pin.sym} 560 1174 0 1 {name=l83 sig_type=std_logic lab=VRM1}
+N 560 1254 560 1274 {lab=VRM2}
+C {devices/lab_pin.sym} 560 1274 0 1 {name=l84 sig_type=std_logic lab=VRM2}
+N 540 1224 520 1224 {lab=GND}
+C {devices/lab_pin.sym} 520 1224 0 0 {name=l85 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 920 1224 0 0 {name=RREF3 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N 920 1194 920 1174 {lab=VRM2}
+C {devices/lab_pin.sym} 920 1174 0 1 {name=l86 sig_type=std_logic lab=VRM2}
+N 920 1254 920 1274 {lab=VRM3}
+C {devices/lab_pin.sym} 920 1274 0 1 {name=l87 sig_type=std_logic lab=VRM3}
+N 900 1224 880 1224 {lab=GND}
+C {devices/lab_pin.sym} 880 1224 0 0 {name=l88 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_high_po.sym} 1280 1224 0 0 {name=RREF4 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+N 1280 1194 1280 1174 {lab=VRM3}
+C {devices/lab_pin.sym} 1280 1174 0 1 {name=l89 sig_type=std_logic lab=VRM3}
+N 1280 1254 1280 1274 {lab=VREFD}
+C {devices/lab_pin.sym} 1280 1274 0 1 {name=l90 sig_type=std_logic lab=VREFD}
+N 1260 1224 1240 1224 {lab=GND}
+C {devices/lab_pin.sym} 1240 1224 0 0 {name=l91 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1224 0 0 {name=CREF model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+N 1640 1194 1640 1174 {lab=VREFD}
+C {devices/lab_pin.sym} 1640 1174 0 1 {name=l92 sig_type=std_logic lab=VREFD}
+N 1640 1254 1640 1274 {lab=GND}
+C {devices/lab_pin.sym} 1640 1274 0 1 {name=l93 sig_type=std_logic lab=GND}
+T {CREF 1.1 pF: VREFD lags VREF by 4 us, so while VREF rises VREG = 1.95 VREFD stays} 1600 1294 0 0 0.15 0.15 {}
+T {under the POR's trip 1.71 VREF: PGOOD waits for VREG (1 us ramp: 1.11 V at PGOOD before)} 1600 1303 0 0 0.15 0.15 {}

@@ -78,6 +78,17 @@ build/work (not committed).
   gate through 300k. Fix: 204k pull-up and a 1.765 V target (86k feedback resistor): 1.918 V.
 - **A startup measure that can fail.** "fall=last" found no crossing at ss_cold and would void the run.
   Fix: the settle time is computed from vectors.
+- **PGOOD rose while VREG was 1.1 V** (design review R3-4; by-hand deck of suwave_afe with VRECT stepped in
+  1 us, 2026-12-23 01:30: PGOOD through 0.9 V at 1.01 us with VREG 1.13 V at ff_hot, 1.68 us with 1.15 V at
+  tt). Cause: the POR compares VREG with the same VREF that the LDO scales (VREG = 1.95 VREF, trip at
+  1.71 VREF), so while VREF rises PGOOD is high whenever the LDO regulates. Fix: the POR's reference leads
+  the LDO's. The LDO's error amplifier takes VREFD, VREF through 3.7 Mohm into 1.1 pF (tau 4 us), so while
+  VREF rises VREG = 1.95 VREFD stays under 1.71 VREF. A first try with 1.86 Mohm and 2.1 pF loaded the
+  reference's 0.2 Mohm output while charging and pulled VREF itself down: 1.501 V at tt. With 3.7 Mohm the
+  startup bench gives VREG 1.521 / 1.541 / 1.541 V at PGOOD's rise (tt / ss_cold / ff_hot, lower of the two
+  ramps; signoff sim, 01:45), and a by-hand deck with 10 us and 30 us ramps 1.514 to 1.545 V. The 1 us-ramp
+  settle time at tt grew from 1.8 to 20.5 us (limit 100); ldo_step unchanged (1.657 to 1.918 V, tt and
+  ff_hot).
 - **PGOOD during the ramp from 0** reached 0.30 V at VREG 0.52 V (both inverters below threshold). Resized
   inverters gave 0.23 V; still open (a pull-down for about 1 uA would end it).
 
