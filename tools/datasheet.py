@@ -7,6 +7,7 @@ RUN_NAME says which run made the figures (for example "signoff run of 2026-12-22
 figure is from the schematic unless its Status says otherwise. The table replaces the text between the
 markers `<!-- results: begin -->` and `<!-- results: end -->` in both files. A missing table or marker fails.
 """
+import csv
 import json
 import os
 import re
@@ -42,14 +43,51 @@ def rows_of(folder, config="signoff/suwave.toml"):
     return names, body, report
 
 
-def table(folder, run):
-    names, body, report = rows_of(folder)
+def corner_names(config):
+    with open(config, "rb") as f:
+        conf = tomllib.load(f)
+    names = corner_names(conf["include"]) if "include" in conf else []
+    return names + [c["name"] for c in conf.get("corner", [])]
+
+
+def measured(folder):
+    """Each row's figures from spec/values.csv: {row: [(where, value)]}. A line that doesn't parse fails."""
+    out = {}
+    with open(os.path.join(folder, "spec", "values.csv"), newline="") as f:
+        lines = list(csv.reader(f))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        sys.exit("datasheet: spec/values.csv has no header row,where,value")
+    for line in lines[1:]:
+        try:
+            out.setdefault(line[0], []).append((line[1], float(line[2])))
+        except (IndexError, ValueError):
+            sys.exit(f"datasheet: unparsed line in spec/values.csv: {line}")
+    return out
+
+
+def partial_worst(spec, figures, corners):
+    """For a row with no worst in the table: the worst of the corners that gave a figure, and the corners
+    that gave none. A row with a lower limit is worst at its least figure, any other at its greatest."""
+    pick = min if spec.get("min") is not None and spec.get("max") is None else max
+    where, value = pick(figures, key=lambda wv: wv[1])
+    wanted = spec.get("corners", corners)
+    missing = [c for c in wanted if not any(w == c or w.startswith(c + " ") for w, _ in figures)]
+    return f"{value:.5g}", where + (f"; no figure at {', '.join(missing)}" if missing else "")
+
+
+def table(folder, run, config="signoff/suwave.toml"):
+    names, body, report = rows_of(folder, config)
+    specs = {r["name"]: r for r in spec_rows(config)}
+    corners = corner_names(config)
+    figures = measured(folder)
     out = [f"Figures from {run} (signoff {report['version']}, verdict {report['verdict']}); "
            "'met on the schematic' means simulated from the xschem netlists, no layout extracted.", "",
            "| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
     for name, line in zip(names, body):
         cells = [c.strip() for c in line.strip("|").split("|")]
         _about, limit, worst, unit, where, _least, _greatest, status = cells
+        if not worst and figures.get(name):
+            worst, where = partial_worst(specs[name], figures[name], corners)
         out.append(f"| `{name}` | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
     return "\n".join(out)
 
