@@ -15,8 +15,8 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar sim test clean
-all: netlists sar
+.PHONY: all netlists sar layout sim test clean
+all: netlists sar layout
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,15 @@ build/sar/sar.spice: rtl/sar.sv rtl/sar.tcl tools/gl2spice.py
 	  || { tail -20 build/sar/yosys.log; exit 1; }
 	$(PYTHON) tools/gl2spice.py build/sar/sar_gl.json $(HD)/spice/sky130_fd_sc_hd.spice $@ --top sar \
 	  --ports "$(SAR_PORTS)" --extra sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfrtp_1
+
+# demod_core's layout: Magic runs layout/demod_core.tcl, which places the kit's device generators and
+# draws the wires; it writes build/layout/demod_core.mag and the generated device cells beside it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/demod_core.mag
+build/layout/demod_core.mag: layout/demod_core.tcl
+	@rm -rf build/layout; mkdir -p build/layout
+	OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
+	@grep -q 'demod_core bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 
 sim: all
 	signoff sim signoff/suwave.toml $(BENCH) --corner $(CORNER)
