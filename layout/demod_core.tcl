@@ -47,8 +47,9 @@ proc v1 {x y} {cbox $x $y 0.26; sky130::via1_draw}
 proc v2 {x y} {cbox $x $y 0.28; sky130::via2_draw}
 proc v3 {x y} {cbox $x $y 0.32; sky130::via3_draw}
 proc v12 {x y} {v1 $x $y; v2 $x $y}
-proc v23 {x y} {v2 $x $y; v3 $x $y}
-proc v123 {x y} {v1 $x $y; v2 $x $y; v3 $x $y}
+# a via 2 under a via 3 lands on a metal 3 pad of the least area (0.24 um2)
+proc v23 {x y} {v2 $x $y; v3 $x $y; rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
+proc v123 {x y} {v1 $x $y; v23 $x $y}
 proc lab {name layer x y} {
     cbox $x $y 0.1
     label $name FreeSans 0.3um 0 0 0 c $layer
@@ -70,7 +71,9 @@ proc get {name key} {return [dict get $::D($name) $key]}
 
 # MOS, W the schematic's total width over nf fingers. Stripes s = 0..nf at xs (sources on even ones), at a
 # pitch of l + 0.29; the gate pads w/2 + 0.275 (n) or 0.32 (p) above the channel's centre; the ring's
-# bottom side in metal 1 (viagb).
+# bottom side in metal 1 (viagb). Gate pads top and bottom (the generator's default, which keeps the channel
+# at the cell's centre); under L = 0.35 a bottom pad is short of metal 1's least area, so a strip 0.4 um
+# wide is drawn over the bottom pads.
 proc mos {name gen x y w l {nf 1}} {
     set wf [expr {$w / double($nf)}]
     dev $name $gen $x $y [list w $wf l $l nf $nf viagb 100]
@@ -81,6 +84,10 @@ proc mos {name gen x y w l {nf 1}} {
     dict set ::D($name) rx [lindex $fb 2]
     dict set ::D($name) ry [lindex $fb 3]
     dict set ::D($name) g [expr {[string match *pfet* $gen] ? 0.32 : 0.275}]
+    if {$l < 0.35} {
+        set yb [expr {$y - $wf / 2.0 - [get $name g]}]
+        rect metal1 [expr {[xs $name 0.5] - 0.2}] [expr {$yb - 0.115}] [expr {[xs $name [expr {$nf - 0.5}]] + 0.2}] [expr {$yb + 0.115}]
+    }
 }
 # the ring's half width before placing (for the floorplan): MV and native 0.67, thin oxide 0.57 past the stripes
 proc mos_rx {gen l nf} {
@@ -294,7 +301,7 @@ lab RF1 metal2 {*}$pG
 set xe [rseg RT 4]; set ye [rtop RT]
 v12 $xe $ye; m2 $xe $ye {*}$pS
 lassign [cap CENV 19 93.5 27 27] cT cB
-v3 $xe $ye; m4 $xe $ye [lindex $cT 0] $ye; m4 [lindex $cT 0] $ye {*}$cT
+v23 $xe $ye; m4 $xe $ye [lindex $cT 0] $ye; m4 [lindex $cT 0] $ye {*}$cT
 # CM on N8: tap 8's line carried on up past the switches
 lassign [cap CM 40 72 10 10] mT mB
 m2 $xN8 $y2 $xN8 60; v23 $xN8 60; m4 $xN8 60 [lindex $mT 0] 60; m4 [lindex $mT 0] 60 {*}$mT
