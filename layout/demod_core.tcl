@@ -327,4 +327,6 @@ select top cell
 puts "demod_core bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"
 save demod_core
 writeall force
+# a GDS copy too, for the layout's picture (make layout-png)
+gds write demod_core
 quit -noprompt
