@@ -1,14 +1,17 @@
 * demod: smallest one-bit envelope dip that flips DATA, for each trim code of demod_core alone (extracted)
 *
 * Circuit: one demod_core, its RF1 fed by a bench carrier through a real source impedance, in place of the
-* coil and rect of benches/trim.sp. The carrier is 13.56 MHz, and the whole RF1 wave is scaled by the
-* envelope EMFV: at idle it swings from -0.9 V to vdd + 0.9 V (the doubler's input at VRECT = vdd: one
-* diode's drop below ground and above VRECT), and during a dip of index m every point of it is (1 - m)
-* times that, so the envelope (the peak, vdd + 0.9 V) dips by m. Rsrc = 256 ohm is the bench coil's
-* tank at resonance, Q x 2 pi f L = 10 x 25.6 ohm (benches/coil.inc). The block's own envelope detector
-* on RF1 does the rest. VREG comes from {vreg} through 10 ohm, IB is 1 uA sourced from a VDH-like rail,
-* TAPk and PGOOD come from VREG-level sources through 1 kohm, and DATA loads one sky130_fd_sc_hd__dfrtp_1
-* D pin, as in benches/trim.sp.
+* coil and rect of benches/trim.sp. The carrier is 13.56 MHz and swings, at idle, as the doubler's input
+* does at VRECT = vdd: from one bottom-diode drop below ground to one top-diode drop above vdd. The drops
+* come from replicas of rect's diodes (MBOT, nfet_g5v0d10v5 200/0.5; MTOP, pfet_g5v0d10v5 400/0.5 with its
+* well on its source) at 8 mA, the doubler's conduction peak at the 1 mA load: 0.95 V and 1.6 V at tt,
+* as coil + rect + 1.045 mA gave by hand (RF1 from -0.94 V to VRECT + 1.58 V at tt, -1.03 V to VRECT +
+* 1.70 V at ss_cold), so the swing follows the corner as the rect's does. During a dip of index m every
+* point of the wave is (1 - m) times its idle value, so the envelope (the peak) dips by m. Rsrc = 256 ohm
+* is the bench coil's tank at resonance, Q x 2 pi f L = 10 x 25.6 ohm (benches/coil.inc). The block's own
+* envelope detector on RF1 does the rest. VREG comes from {vreg} through 10 ohm, IB is 1 uA sourced from a
+* VDH-like rail, TAPk and PGOOD come from VREG-level sources through 1 kohm, and DATA loads one
+* sky130_fd_sc_hd__dfrtp_1 D pin, as in benches/trim.sp.
 *
 * Each run: PGOOD rises at 4 us, VAVE acquires until 14 us; then up to 16 windows of 3.6 us, one
 * code each (ascending): the code is set at the window start, DATA is read idle at +0.75..0.95 us, and
@@ -17,15 +20,25 @@
 * largest non-flipping and smallest flipping index. measure/dip.py (the trim bench's measure, run through
 * its command line) computes every figure from the waveforms (trim_run_N) and the schedule lines printed
 * here; step_of_dip is the largest change between adjacent codes as a share of the m = 10% dip.
-* VRECT here is the level that the idle swing stands for (envelope less 0.9 V), written for dip.py's columns.
+* Steps of at most 4 ns (18 a carrier period): at tt the brackets agree with 2 ns steps (by-hand runs of
+* both), in half the time. Gear integration: with the trapezoidal rule one ff_hot run stopped on a tap
+* change ("timestep too small").
+* VRECT here is the level that the idle swing stands for (peak less the top drop), written for dip.py's
+* columns.
 *
-.param pk={vdd+0.9} fc=13.56e6 rsrc=256
+.options method=gear
+.param fc=13.56e6 rsrc=256
 .param c0=0 c1=1 c2=2 c3=3 c4=4 c5=5 c6=6 c7=7 c8=8 c9=9 c10=10 c11=11 c12=12 c13=13 c14=14 c15=15
 .param m0=0.1 m1=0.1 m2=0.1 m3=0.1 m4=0.1 m5=0.1 m6=0.1 m7=0.1 m8=0.1 m9=0.1 m10=0.1 m11=0.1 m12=0.1 m13=0.1 m14=0.1 m15=0.1
-* the carrier: RF1's idle wave times EMFV/pk, through the tank's resistance
-Bsrc RFS 0 V = v(EMFV)/{pk}*({vdd/2} + {vdd/2+0.9}*sin(2*3.141592653589793*fc*time))
+* the diode drops: replicas of rect's MTOP and MBOT at 8 mA (VDT = top drop, VDB = minus the bottom drop)
+XRTOP 0 0 VDT VDT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+Itop 0 VDT 8m
+XRBOT 0 0 VDB 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+Ibot VDB 0 8m
+* the carrier: RF1's idle wave (VDB to vdd + VDT) times the envelope factor EMFV, through the tank's resistance
+Bsrc RFS 0 V = v(EMFV)*(({vdd} + v(VDT) + v(VDB))/2 + ({vdd} + v(VDT) - v(VDB))/2*sin(2*3.141592653589793*fc*time))
 Rsrc RFS RF1 {rsrc}
-Bvr VRECT 0 V = v(EMFV) - 0.9
+Bvr VRECT 0 V = v(EMFV)*({vdd} + v(VDT)) - v(VDT)
 Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 DATA 0 demod_core
 * DATA's load: one kit flip-flop's D pin (clock low, reset held)
 Xff FCK DATA FRB 0 0 VREG VREG FQ sky130_fd_sc_hd__dfrtp_1
@@ -41,25 +54,25 @@ Rpg PGS PGOOD 1k
 * bench references, read in .control
 Vsvdd SVDD 0 {vdd}
 Vsvreg SVREG 0 {vreg}
-* the envelope (RF1's peak): on in 1 us, then one dip of index m<w> per window
+* the envelope factor: on in 1 us, then one dip of index m<w> per window
 Vemf EMFV 0 PWL(0 0
-+ 1u {pk} 15.000u {pk} 15.050u {pk*(1-m0)} 16.000u {pk*(1-m0)}
-+ 16.050u {pk} 18.600u {pk} 18.650u {pk*(1-m1)} 19.600u {pk*(1-m1)}
-+ 19.650u {pk} 22.200u {pk} 22.250u {pk*(1-m2)} 23.200u {pk*(1-m2)}
-+ 23.250u {pk} 25.800u {pk} 25.850u {pk*(1-m3)} 26.800u {pk*(1-m3)}
-+ 26.850u {pk} 29.400u {pk} 29.450u {pk*(1-m4)} 30.400u {pk*(1-m4)}
-+ 30.450u {pk} 33.000u {pk} 33.050u {pk*(1-m5)} 34.000u {pk*(1-m5)}
-+ 34.050u {pk} 36.600u {pk} 36.650u {pk*(1-m6)} 37.600u {pk*(1-m6)}
-+ 37.650u {pk} 40.200u {pk} 40.250u {pk*(1-m7)} 41.200u {pk*(1-m7)}
-+ 41.250u {pk} 43.800u {pk} 43.850u {pk*(1-m8)} 44.800u {pk*(1-m8)}
-+ 44.850u {pk} 47.400u {pk} 47.450u {pk*(1-m9)} 48.400u {pk*(1-m9)}
-+ 48.450u {pk} 51.000u {pk} 51.050u {pk*(1-m10)} 52.000u {pk*(1-m10)}
-+ 52.050u {pk} 54.600u {pk} 54.650u {pk*(1-m11)} 55.600u {pk*(1-m11)}
-+ 55.650u {pk} 58.200u {pk} 58.250u {pk*(1-m12)} 59.200u {pk*(1-m12)}
-+ 59.250u {pk} 61.800u {pk} 61.850u {pk*(1-m13)} 62.800u {pk*(1-m13)}
-+ 62.850u {pk} 65.400u {pk} 65.450u {pk*(1-m14)} 66.400u {pk*(1-m14)}
-+ 66.450u {pk} 69.000u {pk} 69.050u {pk*(1-m15)} 70.000u {pk*(1-m15)}
-+ 70.050u {pk}
++ 1u 1 15.000u 1 15.050u {(1-m0)} 16.000u {(1-m0)}
++ 16.050u 1 18.600u 1 18.650u {(1-m1)} 19.600u {(1-m1)}
++ 19.650u 1 22.200u 1 22.250u {(1-m2)} 23.200u {(1-m2)}
++ 23.250u 1 25.800u 1 25.850u {(1-m3)} 26.800u {(1-m3)}
++ 26.850u 1 29.400u 1 29.450u {(1-m4)} 30.400u {(1-m4)}
++ 30.450u 1 33.000u 1 33.050u {(1-m5)} 34.000u {(1-m5)}
++ 34.050u 1 36.600u 1 36.650u {(1-m6)} 37.600u {(1-m6)}
++ 37.650u 1 40.200u 1 40.250u {(1-m7)} 41.200u {(1-m7)}
++ 41.250u 1 43.800u 1 43.850u {(1-m8)} 44.800u {(1-m8)}
++ 44.850u 1 47.400u 1 47.450u {(1-m9)} 48.400u {(1-m9)}
++ 48.450u 1 51.000u 1 51.050u {(1-m10)} 52.000u {(1-m10)}
++ 52.050u 1 54.600u 1 54.650u {(1-m11)} 55.600u {(1-m11)}
++ 55.650u 1 58.200u 1 58.250u {(1-m12)} 59.200u {(1-m12)}
++ 59.250u 1 61.800u 1 61.850u {(1-m13)} 62.800u {(1-m13)}
++ 62.850u 1 65.400u 1 65.450u {(1-m14)} 66.400u {(1-m14)}
++ 66.450u 1 69.000u 1 69.050u {(1-m15)} 70.000u {(1-m15)}
++ 70.050u 1
 + )
 * one-hot TAPk: code 8 until the first window, then code c<w> in window w (1 ns edges)
 VT0 TS0 0 PWL(0 {vreg*(0==8)}
@@ -243,11 +256,13 @@ set num_threads=1
 * control state lives in its own plot; each transient's results are copied in from its plot
 setplot new
 set sp = $curplot
-* the corner's levels (no drive search: the swing is set from vdd)
+* the corner's levels, and the replicas' drops (RF1 peaks at vdd + rf1_top; its trough is rf1_bottom)
 tran 10n 1u
 set tp = $curplot
 meas tran vdd_m avg v(svdd) from=0.2u to=1u
 meas tran vreg_m avg v(svreg) from=0.2u to=1u
+meas tran rf1_top avg v(vdt) from=0.2u to=1u
+meas tran rf1_bottom avg v(vdb) from=0.2u to=1u
 setplot $sp
 let vdd_v = {$tp}.vdd_m
 let vreg_v = {$tp}.vreg_m
@@ -286,7 +301,7 @@ while run le 7
   set runs = "$&run"
   reset
   let tstop = 14.0u + nw*3.6u
-  tran 2n $&tstop
+  tran 4n $&tstop
   set tp = $curplot
   wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.N8) v(pgood)
   setplot $sp
