@@ -241,19 +241,22 @@ m1 $xa $yRW $xz $yRW
 set row {
     MNIB  sky130_fd_pr__nfet_g5v0d10v5 20   2   4  GND  IB    IB   GND
     MNBL  sky130_fd_pr__nfet_g5v0d10v5 2.8  4   2  GND  IB    VAVE GND
-    MNIS  sky130_fd_pr__nfet_g5v0d10v5 0.5  1   1  GND  IB    OUT  GND
     MNRS  sky130_fd_pr__nfet_g5v0d10v5 0.42 0.5 1  GND  PGB   VAVE GND
-    MB1N  sky130_fd_pr__nfet_g5v0d10v5 0.42 1   1  GND  OUT   OB1  GND
     MPD   sky130_fd_pr__pfet_g5v0d10v5 1    1   1  N8   VAVE  VAVE N8
     MPIN  sky130_fd_pr__pfet_g5v0d10v5 1.3  1   1  L    VAVE  OUT  L
+    MNIS  sky130_fd_pr__nfet_g5v0d10v5 0.5  1   1  GND  IB    OUT  GND
+    MB1N  sky130_fd_pr__nfet_g5v0d10v5 0.42 1   1  GND  OUT   OB1  GND
     MB1P  sky130_fd_pr__pfet_g5v0d10v5 0.42 0.5 1  VREG OUT   OB1  VREG
     MPPG  sky130_fd_pr__pfet_01v8      0.42 0.15 1 VREG PGOOD PGB  VREG
     MB2P  sky130_fd_pr__pfet_01v8      0.84 0.15 1 VREG OB1   DATA VREG
     MNPG  sky130_fd_pr__nfet_01v8      0.42 0.15 1 GND  PGOOD PGB  GND
     MB2N  sky130_fd_pr__nfet_01v8      0.42 0.15 1 GND  OB1   DATA GND
 }
-# metal 3 tracks: the nets fed from above the row (N8, L, VREG, GND, VAVE) on the upper ones
-set tracks {N8 21.0 L 20.3 VREG 19.6 GND 18.9 VAVE 18.2 IB 17.5 OUT 16.8 OB1 16.1 DATA 15.4 PGOOD 14.7 PGB 14.0}
+# metal 3 tracks above the row. OUT, the starved inverter's output (50 nA), is the one net whose
+# capacitance sets a delay: its devices sit together (MPIN MNIS MB1N MB1P), its track is the lowest, so
+# its risers are short, with GND and VREG between it and OB1 (MB1's output, whose coupling to OUT counts
+# Miller-fold) and away from VAVE.
+set tracks {N8 21.0 L 20.3 VAVE 19.6 IB 18.9 PGOOD 18.2 PGB 17.5 DATA 16.8 OB1 16.1 VREG 15.4 GND 14.7 OUT 14.0}
 array set T $tracks
 array set TX {}
 proc to_track {net x y} {
