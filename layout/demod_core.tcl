@@ -253,10 +253,10 @@ set row {
     MB2N  sky130_fd_pr__nfet_01v8      0.42 0.15 1 GND  OB1   DATA GND
 }
 # metal 3 tracks above the row. OUT, the starved inverter's output (50 nA), is the one net whose
-# capacitance sets a delay: its devices sit together (MPIN MNIS MB1N MB1P), its track is the lowest, so
-# its risers are short, with GND and VREG between it and OB1 (MB1's output, whose coupling to OUT counts
-# Miller-fold) and away from VAVE.
-set tracks {N8 21.0 L 20.3 VAVE 19.6 IB 18.9 PGOOD 18.2 PGB 17.5 DATA 16.8 OB1 16.1 VREG 15.4 GND 14.7 OUT 14.0}
+# capacitance sets a delay: its devices sit together (MPIN MNIS MB1N MB1P), and its track runs just over
+# them (metal 3 crosses the other nets' metal 2 risers), its risers 1-2 um, away from OB1 (MB1's output,
+# whose coupling to OUT counts Miller-fold) and from VAVE.
+set tracks {N8 21.0 L 20.3 VAVE 19.6 IB 18.9 PGOOD 18.2 PGB 17.5 DATA 16.8 OB1 16.1 VREG 15.4 GND 14.7 OUT 9.0}
 array set T $tracks
 array set TX {}
 proc to_track {net x y} {
