@@ -147,3 +147,65 @@ build/work (not committed).
 - **Open:** the inverter's delay is 224 ns at ss_cold (budget 200); the droop over four low bits is about
   0.35 of the dip (budget 0.25); code 8 reads data with no dip at tt and ff_hot, so the untrimmed
   demodulator does not decode there (untrimmed_index_pct reads 0).
+
+## demod_core layout
+
+What is drawn: `layout/demod_core.tcl`, a Magic 8.3 Tcl script that places the kit's device generators
+(`magic::gencell_makecell` with the sky130 procs) and draws every wire itself; `make layout` runs it into
+build/layout/demod_core.mag (and a GDS copy for the picture, `make layout-png` ->
+docs/demod_core_layout.png). Floorplan: the bottom string RB3..RB1 (one generator, 3 segments) on the
+left; the 16 unit segments RU1..RU16 in one row in tap order, all the same way up, with a shorted dummy
+at each end (one generator, 18 segments); the top string RT5..RT1 beside them; the 16 tap switch columns
+(MSWk, MSNk, MINk, MIPk) in tap order, fed by a metal 3 fan-out from the unit row; the analog row below
+(bias, bleed, reset, MPD beside MPIN in the same orientation, the starved inverter and the buffers, the
+PGOOD inverter), its nets on metal 3 tracks above it; MDENV and the MIM capacitors (CENV, CM, CF, CL) on
+top. Bounding box 136.0 x 118.6 um = 16,118 um2 with CF, whose cell is 43.9 x 42.4 um (1,860 um2): about
+0.0143 mm2 without it, against the plan's 0.02 mm2.
+
+Configuration: `signoff/demod_core.toml` (kind analog, includes the locked
+`signoff/demod_core.limits.toml`), bench `demod` (benches/demod.sp, measured by measure/dip.py through its
+command line), and the planted fault `fault_layout` (tests/faults/fault_layout.patch: the port labels of
+tap columns 7 and 8 exchanged; caught by LVS, DRC stays clean, as run on a patched copy by hand).
+
+Wiring capacitance as extracted (`signoff extract`, Magic, "c"): L 80 fF, ENV 75 fF, VAVE 185 fF (beside
+CF's 3.5 pF), N8 44 fF, N16 97 fF, OUT 4.5 fF, OB1 10 fF; the schematic's estimates were 25, 15 and 10 fF
+on L, ENV and VAVE.
+
+Failures met, with cause and fix:
+
+- **Metal 1 under its least area (met1.6, 36 places).** The generator puts a gate contact at both ends of a
+  device by default; under L = 0.35 um the unused bottom pad is 0.29 x 0.23 um. Turning the bottom
+  contact off (botc 0) centres the cell on the whole device, which moves the channel off the cell's
+  centre, and the script's wires then hit the gate pad (met1.2, 404 places). Fix: both pads kept, a metal 1
+  strip 0.4 um wide drawn over the bottom ones.
+- **Metal 3 under its least area at via 3 stacks (met3.6).** Fix: every via 2 under a via 3 lands on a
+  0.5 x 0.5 um metal 3 pad.
+- **LVS refused the schematic's ideal wire capacitors** (Cw_L, Cw_ENV, Cw_VAVE). Fix: the section
+  "Estimated wire loads" dropped from xschem/demod_core.sch; the drawn block carries its own.
+- **VAVE never acquired at ss_cold on the bench.** With RF1 from -0.9 V to vdd + 0.9 V, ENV was 2.45 V
+  and N8 0.97 V at 3.0 V, under what the peak diode MPD needs at -40 C: VAVE stayed at 1 mV, codes 0..13
+  read 0 and measure/dip.py stopped ("VAVE does not acquire"). Cause: the rect's top diode drops more than
+  0.9 V; coil + rect + 1.045 mA, run by hand, put RF1 from -0.94 V to VRECT + 1.58 V at tt and from
+  -1.03 V to VRECT + 1.70 V at ss_cold. Fix: the bench takes its swing from replicas of rect's MTOP and
+  MBOT at 8 mA (tt 1.57 / -0.88 V, ss_cold 1.67 / -0.97 V, ff_hot 1.47 / -0.81 V). With N8 at 0.97 V
+  at ss_cold the block did not acquire: a margin for the circuit to keep, not tested elsewhere.
+- **One ff_hot bisection run stopped at a tap change** ("timestep too small", trapezoidal rule). Fix: the
+  bench integrates with gear.
+- **core_step 0.344 at ss_cold on the first layout** (0.266 for the schematic on the same bench). The row
+  is set by the step from the last code reading 0 to the first reading idle (8 to 9), where the
+  inverter's delay adds straight to the threshold: it was 328 ns extracted against 92 ns on the
+  schematic. Cause: OUT, the 50 nA inverter's output, had 10.5 fF of wiring, 2.2 fF of it to OB1 (MB1's
+  output, so Miller-fold), on a metal 3 track that crossed the whole analog row. Fix: MPIN, MNIS, MB1N and
+  MB1P side by side and OUT's track just over them: 4.5 fF; ss_cold 0.297 with a 196 ns delay.
+- Steps of 4 ns against 2 ns: the same thresholds at ss_cold (0.34375 both, delays 328.0 and 328.8 ns,
+  on the first layout), in 3.4 against 5.7 minutes.
+
+To change the drawn circuit (the script follows xschem/demod_core.sch by name):
+- A resized transistor of the analog row is its line in `row` (W total, L, nf as in the schematic); a new
+  one is a line there with its four nets, and a new net a track in `tracks` (metal 3 heights above the row;
+  keep OUT's low and away from OB1 and VAVE). The row is placed left to right with the spacing each kind
+  needs; a device that must sit beside another is put next to it in the list.
+- A tap switch or its inverter is its `mos` line in the column loop; the string's segments are the `res`
+  lines (L per segment, segment count); a MIM is its `cap` line (W, L); MDENV has its own lines above.
+- Then `make layout`, `signoff extract signoff/demod_core.toml demod_core` (seconds: LVS and the
+  extracted netlist) and `signoff run signoff/demod_core.toml -j 2`.
