@@ -6,14 +6,14 @@
 # Floorplan (x right, y up):
 #   left    RB3..RB1 (one generator, 3 segments), the unit row (dummy, RU1..RU16 in tap order, dummy; one
 #           generator, all the same way up: N(k-1) at the bottom of RUk, Nk at its top), RT5..RT1.
-#   bottom  the analog row (bias, bleed, starving sink, reset, the peak diode MPD beside the input MPIN,
-#           the buffers, the PGOOD inverter), its nets on metal 3 tracks just above it.
+#   bottom  the analog row (bias, bleed, reset, the peak diode MPD beside the input MPIN, the inverter's
+#           sink and first buffer beside them, then the thin-oxide devices), its nets on metal 3 tracks.
 #   middle  the 16 tap switches in tap order, one column each (MSWk, MSNk, MINk, MIPk from the bottom),
 #           fed by the taps' metal 3 fan-out from the unit row.
 #   top     the envelope detector MDENV; the MIM capacitors CENV (over the resistors), CM, CF, CL.
 # Layers: metal 1 at the devices, metal 2 vertical, metal 3 horizontal, metal 4 to the MIM plates.
-# To change the circuit: a resized device is its `mos`/`cap` line (W, L, nf as in the schematic); a new
-# one is a `mos` line in the analog row's list with its four nets, and a track in `tracks` for a new net.
+# To change the circuit: a resized device is its line in `row`, or its `mos`/`res`/`cap` line (W, L, nf as
+# in the schematic); a new one is a line in `row` with its four nets, and a track in `tracks` for a new net.
 
 set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/layout"}]
 file mkdir $out
