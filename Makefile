@@ -53,23 +53,33 @@ build/layout/demod_core.mag: layout/demod_core.tcl
 	OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
 	@grep -q 'demod_core bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 
-# docs/demod_core_layout.png, the layout's picture (KLayout's Python module, the kit's layer colours);
-# a committed file, so it is remade only on demand, not by `all`
+# docs/demod_core_layout.png, the layout's picture (KLayout's Python module, the kit's layer colours),
+# captioned with the script's last commit and the time it was made; a committed file, so it is remade only
+# on demand, not by `all`
 define LAYOUT_PNG
 import sys
+import klayout.db as db
 import klayout.lay as lay
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.load_layout(sys.argv[1], True)
 view.load_layer_props(sys.argv[2])
 view.max_hier()
-view.zoom_fit()
+caption = lay.Annotation()
+caption.p1 = caption.p2 = db.DPoint(2, -4)
+caption.fmt = sys.argv[4]
+caption.style = lay.Annotation.StyleLine
+caption.outline = lay.Annotation.OutlineDiag
+view.insert_annotation(caption)
+view.zoom_box(db.DBox(-2, -8, 140, 122))
 view.save_image(sys.argv[3], 900, 800)
 endef
 export LAYOUT_PNG
 .PHONY: layout-png
 layout-png: build/layout/demod_core.mag
-	$(PYTHON) -c "$$LAYOUT_PNG" build/layout/demod_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp docs/demod_core_layout.png
+	$(PYTHON) -c "$$LAYOUT_PNG" build/layout/demod_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  docs/demod_core_layout.png \
+	  "demod_core: layout/demod_core.tcl at $$(git log -1 --format=%h -- layout/demod_core.tcl), make layout-png $$(date -u '+%Y-%m-%d %H:%M') UTC"
 
 sim: all
 	signoff sim signoff/suwave.toml $(BENCH) --corner $(CORNER)
