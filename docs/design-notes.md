@@ -167,6 +167,13 @@ Configuration: `signoff/demod_core.toml` (kind analog, includes the locked
 command line), and the planted fault `fault_layout` (tests/faults/fault_layout.patch: the port labels of
 tap columns 7 and 8 exchanged; caught by LVS, DRC stays clean, as run on a patched copy by hand).
 
+Sign-off: `signoff run signoff/demod_core.toml -j 2`, 2026-12-23 02:59 to 03:06 UTC, on the layout of
+commit 1601dc4 (later commits change only comments, notes and the picture): SIGNOFF PASS (lock, drc, lvs,
+pex, spec and faults pass; lef, rebuilt and goals not applicable). Row core_step (bench demod, extracted):
+0.266 at tt, 0.297 at ss_cold, 0.266 at ff_hot, limit 0.333 (the inverter's delay there 129, 196 and
+100 ns); demod_core.wiring_fF 756; demod_core.area_um2 16,118. Each corner's bench takes about 3.3
+minutes.
+
 Wiring capacitance as extracted (`signoff extract`, Magic, "c"): L 80 fF, ENV 75 fF, VAVE 185 fF (beside
 CF's 3.5 pF), N8 44 fF, N16 97 fF, OUT 4.5 fF, OB1 10 fF; the schematic's estimates were 25, 15 and 10 fF
 on L, ENV and VAVE.
