@@ -5,8 +5,9 @@
 * does at VRECT = vdd: from one bottom-diode drop below ground to one top-diode drop above vdd. The drops
 * come from replicas of rect's diodes (MBOT, nfet_g5v0d10v5 200/0.5; MTOP, pfet_g5v0d10v5 400/0.5 with its
 * well on its source) at 8 mA, the doubler's conduction peak at the 1 mA load: 0.95 V and 1.6 V at tt,
-* as coil + rect + 1.045 mA gave by hand (RF1 from -0.94 V to VRECT + 1.58 V at tt, -1.03 V to VRECT +
-* 1.70 V at ss_cold), so the swing follows the corner as the rect's does. During a dip of index m every
+* as coil + rect + 1.045 mA gave in by-hand runs, settled (RF1 from -0.94 V to VRECT + 1.58 V at tt with
+* VRECT 2.4 V, -1.04 V to VRECT + 1.70 V at ss_cold with VRECT 2.2 V), so the swing follows the corner as
+* the rect's does. During a dip of index m every
 * point of the wave is (1 - m) times its idle value, so the envelope (the peak) dips by m. Rsrc = 256 ohm
 * is the bench coil's tank at resonance, Q x 2 pi f L = 10 x 25.6 ohm (benches/coil.inc). The block's own
 * envelope detector on RF1 does the rest. VREG comes from {vreg} through 10 ohm, IB is 1 uA sourced from a

@@ -192,8 +192,8 @@ Failures met, with cause and fix:
 - **VAVE never acquired at ss_cold on the bench.** With RF1 from -0.9 V to vdd + 0.9 V, ENV was 2.45 V
   and N8 0.97 V at 3.0 V, under what the peak diode MPD needs at -40 C: VAVE stayed at 1 mV, codes 0..13
   read 0 and measure/dip.py stopped ("VAVE does not acquire"). Cause: the rect's top diode drops more than
-  0.9 V; coil + rect + 1.045 mA, run by hand, put RF1 from -0.94 V to VRECT + 1.58 V at tt and from
-  -1.03 V to VRECT + 1.70 V at ss_cold. Fix: the bench takes its swing from replicas of rect's MTOP and
+  0.9 V; coil + rect + 1.045 mA, run by hand and settled, put RF1 from -0.94 V to VRECT + 1.58 V at tt
+  (VRECT 2.4 V) and from -1.04 V to VRECT + 1.70 V at ss_cold (VRECT 2.2 V). Fix: the bench takes its swing from replicas of rect's MTOP and
   MBOT at 8 mA (tt 1.57 / -0.88 V, ss_cold 1.67 / -0.97 V, ff_hot 1.47 / -0.81 V). With N8 at 0.97 V
   at ss_cold the block did not acquire: a margin for the circuit to keep, not tested elsewhere.
 - **One ff_hot bisection run stopped at a tap change** ("timestep too small", trapezoidal rule). Fix: the
