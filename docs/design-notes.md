@@ -165,11 +165,12 @@ top. Bounding box 136.0 x 118.6 um = 16,118 um2 with CF, whose cell is 43.9 x 42
 Configuration: `signoff/demod_core.toml` (kind analog, includes the locked
 `signoff/demod_core.limits.toml`), bench `demod` (benches/demod.sp, measured by measure/dip.py through its
 command line), and the planted fault `fault_layout` (tests/faults/fault_layout.patch: the port labels of
-tap columns 7 and 8 exchanged; caught by LVS, DRC stays clean, as run on a patched copy by hand).
+tap columns 7 and 8 exchanged; LVS fails on it and DRC stays clean, in a by-hand run on a patched copy,
+and the sign-off run's faults check passes).
 
-Sign-off: `signoff run signoff/demod_core.toml -j 2`, 2026-12-23 02:59 to 03:06 UTC, on the layout of
-commit 1601dc4 (later commits change only comments, notes and the picture): SIGNOFF PASS (lock, drc, lvs,
-pex, spec and faults pass; lef, rebuilt and goals not applicable). Row core_step (bench demod, extracted):
+Sign-off: `signoff run signoff/demod_core.toml -j 2`, 2026-12-23 03:09 to 03:15 UTC, at commit dff3a8d
+(the layout as at 1601dc4, whose run at 02:59 gave the same figures): SIGNOFF PASS (lock, drc, lvs, pex,
+spec and faults pass; lef, rebuilt and goals not applicable). Row core_step (bench demod, extracted):
 0.266 at tt, 0.297 at ss_cold, 0.266 at ff_hot, limit 0.333 (the inverter's delay there 129, 196 and
 100 ns); demod_core.wiring_fF 756; demod_core.area_um2 16,118. Each corner's bench takes about 3.3
 minutes.
