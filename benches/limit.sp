@@ -13,9 +13,17 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 * The search clock is held low through 1 kohm: the limiter's figures do not depend on the search logic.
 * h_peak_v is the peak of the demodulator's top envelope node ENV (its own peak detector on RF1, the top of
 * its divider and its highest rail), for the 5 V devices' ratings.
+* Ratings (row stress): the nets of the rated devices (benches/limit_save.inc) go to limit_waves.raw in the run folder (ngspice's
+* binary rawfile, written straight after the transient); measure/stress.py (the bench's post) reads it with
+* the netlist as simulated (run.sp, cells.spice), flattens xdut and prints stress_v (field-on to the step at
+* 20 us), stress_step_v (the whole run), the same per block, and the worst device and terminal pair.
+* rf1_min_v: lowest RF1 over the whole run; below about -0.5 V it forward-biases the n+ and n-wells on RF1
+* (MBOT's source, the demodulator's envelope diode, the top diode's well through its switch).
 .include $ROOT/spice/suwave.spice
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/benches/coil.inc
+* the nets of every rated device under xdut, for row stress (generated: see its first lines)
+.include $ROOT/benches/limit_save.inc
 
 * ---- search set: no limiter ----
 VEMFS ENVS 0 dc 0
@@ -80,6 +88,8 @@ echo "emf_v = $&emf"
 alter vemfs dc = 0
 alter vemfm dc = $&emf
 tran 4n 32u
+write limit_waves.raw
+meas tran rf1_min_v min v(rf1) from=0 to=32u
 meas tran vrect_v avg v(vrect) from=17u to=19u
 meas tran vrect_peak_v max v(vrect) from=0 to=32u
 meas tran h_peak_v max v(xdut.xcore.xafe.xdem.ENV) from=0 to=32u
