@@ -147,3 +147,128 @@ build/work (not committed).
 - **Open:** the inverter's delay is 224 ns at ss_cold (budget 200); the droop over four low bits is about
   0.35 of the dip (budget 0.25); code 8 reads data with no dip at tt and ff_hot, so the untrimmed
   demodulator does not decode there (untrimmed_index_pct reads 0).
+
+## Ratings and the limiter's release (R3-1, R3-2)
+
+Runs: `signoff sim signoff/suwave.toml BENCH --corner C` (named with their time below), and a block deck
+in build/work (not committed): coil + rect + limiter + a 40 uA current standing for the core, at the EMF
+that gives 7.0 V without the limiter (0.4525 / 0.4629 / 0.4408 V at tt / ss_cold / ff_hot, found with the
+old rectifier), field-on in 1 us, 1.5x step at 20 us, 2026-12-23 02:00-03:05. "RF1 peak" is MBOT's |VGS|
+and |VBS| (gate and body on GND, source on RF1); "VRECT - RF1 min" is MTOP's |VBS| and MW2's |VGS|.
+Figures are field-on / settled / after the step unless said.
+
+### The measure (row stress, project row stress_step)
+- measure/stress.py reads the netlist that signoff simulated (run.sp with its cells.spice), flattens the
+  instance xdut, lists every nfet/pfet_g5v0d10v5 (|VGS|, |VGD|, |VBS|) and nfet_05v0_nvt (|VDS|) with the
+  nets on its terminals, and takes the largest over 0-20 us (stress_v) and 0-32 us (stress_step_v), per
+  block (stress_rect_v, stress_limiter_v, stress_core_v and _step_v) and the worst device as text. A
+  flat extracted cell (nets x1_n) is read the same way (test). A net with no waveform, a garbled rawfile
+  or no rated device fails.
+- **Saving every node made the limit run time out** (8 and 12 minutes at tt, 01:44 and 02:10, against
+  338 s in CI): the deck now saves only the rated devices' nets, listed in benches/limit_save.inc, which
+  stress.py writes (--save-list) from the deck and the cells' netlists; a test fails when it is stale.
+  A cell simulated from another netlist (demod_core's extracted layout) must be added to that command,
+  or the run fails on its missing nodes (it never skips them).
+- First real figure (limit, tt, the old rectifier and limiter with the fast release only, 02:53, run
+  by hand from signoff's run folder, 638 s): stress_v 6.46 V (MBOT |VGS| at 2.84 us), stress_step_v
+  6.84 V, demodulator's MDENV 5.63 / 6.19 V, limiter 5.04 V (MSH |VGD|).
+
+### Why RF1 goes over, and the arithmetic of the fix
+RF1 swings from -Vd(MBOT) to VRECT + Vd(MTOP). A diode-connected device blocks the other's swing across
+its oxide, so MBOT sees VRECT + Vd(MTOP) and MTOP (its well on VRECT) VRECT + Vd(MBOT). With the limiter's
+shunt on VRECT, both diodes carried its 0.75 mA in short pulses: Vd(MTOP) 1.62 V, RF1 peak 6.35 V settled
+at tt (block deck, as the review found). The knee cannot come down by 0.9 V: at ff_hot it must stay
+>= 4.55 V for 4.5 V operation, so RF1 <= 5.5 V needs Vd(MTOP) <= 0.95 V at ff_hot, whatever the knee.
+Two changes, both needed:
+1. The excess current is taken at the coil: the limiter's main shunt MSH and its fast shunt MSH2 drain
+   RF1 (they were on VRECT and RF2). The diodes then carry the core's current only, and MTOP's drop is its
+   small-current one: 1.07 / 1.21 / 0.93 V settled at tt / ss_cold / ff_hot (attempt 1 below).
+2. The diodes are threshold-compensated: MTOP's (and its well switch MW1's) gate sits on VGT = VRECT -
+   Vsg(MREPT), a 1/20 replica at about 1 uA, and MBOT's on VGB = Vgs(MREPB), so each conducts at about
+   0.5 V less and the other blocks 0.5 V less. The replica tracks the diode over process and temperature
+   (larger drop cold, larger compensation cold). Both gates hold on 5 pF to GND, not to VRECT: on VRECT,
+   VGT took 40 us (8 M x 5 pF in the block deck) to leave VRECT and field-on had no compensation. The
+   cell biases each replica through 3.7 M of res_high_po (4 x 0.93 M).
+Cost: about 2.5 uA more quiescent current (two 3.7 M biases), and the compensated diodes leak back while
+blocking, most at the 7.0 V of the limit bench's drive search: that drive is now 0.552 / 0.576 V of EMF
+at ss_cold / ff_hot (0.45 V with the old rectifier at tt), so the limiter sinks 4.4 / 4.7 mA settled
+instead of 0.75 mA, and the 1.5x step is a larger field than before. The rect bench (1 mA at vdd) shows
+the cost in ordinary operation (figures below). Less compensation (a larger replica) is the trade to try.
+
+### Attempts (block deck; RF1 peak field-on / settled / step; tt, ss_cold, ff_hot)
+| # | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | as in 6f286b8 | 6.48 / 6.35 / 6.90 | - | - |
+| 1 | MSH drain on RF1 | 6.47 / 5.80 / 6.36 | 6.81 / 6.08 / 6.62 | 6.22 / 5.53 / 6.10 |
+| 2 | 1 + MSH2 drain on RF1 | 6.32 / 5.81 / 6.27 | 6.59 / 6.10 / 6.48 | 6.03 / 5.55 / 6.04 |
+| 3 | 1 + MTOP compensated, hold cap on VRECT | 6.46 / 5.14 / 5.72 | 6.80 / 5.27 / 5.82 | 6.23 / 5.06 / 5.62 |
+| 4 | 1 + MTOP, MBOT compensated, hold caps on GND | 5.74 / 5.31 / 5.87 | 5.87 / 5.41 / 5.99 | 5.65 / 5.22 / 5.77 |
+| 5 | 2 + 4 (kept) | 5.64 / 5.30 / 5.77 | - | 5.53 / 5.22 / 5.70 |
+| 6 | 5 + fast shunt gain x2 (MP7, MSH2) | 5.66 / 5.60 / 5.85 | - | - |
+| 7 | 5 + CT 1.02 -> 1.50 pF | 5.17 / 5.09 / 5.79 | 5.50 / 5.07 / 5.84 | 5.12 / 5.11 / 5.62 |
+
+VRECT - RF1 min (MTOP's |VBS|, MW2's |VGS|) in attempt 5: 5.79 / 5.37 / 5.84 V at tt, 5.60 / 5.29 / 5.78 V
+at ff_hot; in attempt 7 5.25 / 5.18 / 5.73 (tt), 5.64 / 5.12 / 5.76 (ss_cold), 5.20 / 5.18 / 5.70 (ff_hot).
+- Attempt 6 failed: twice the proportional gain left the settled clamp ringing (RF1 peak 5.60 V settled).
+- Attempt 7 is not kept: a 1.5 pF speed-up capacitor makes VS lead VRECT by 49 % on fast edges, which cuts
+  the field-on peak, but VRECT is still 4.5 V (not its 4.73 V knee) 17 us after field-on, and the recovery
+  edge of every data dip would drive the comparator near the ff_hot knee in the chain (not run). A
+  field-on-only boost is the next attempt.
+- A stronger MBOT replica (3/0.5 on 2 M, 2 pF) raised RF1's low point at ss_cold field-on from -1.00 to
+  -0.90 V but charged VRECT faster (peak 5.11 V): RF1 peak 5.61 V (not kept).
+What is left over 5.5 V is field-on and the 1.5x step: the comparator and integrator let VRECT overshoot
+its knee by 0.3-0.4 V while the diodes still carry the charging current. RF1 stays at about -0.6 V settled
+and -0.9 V at field-on (rf1_min_v): the n+ source of MBOT, the demodulator's envelope diode and the chains'
+wells on RF1 are forward-biased by that much; the isolated bottom well (pending rect_bottom_well) stays
+listed.
+
+### The release after a load step (R3-2)
+- **A 1 mA load step sagged VRECT for tens of microseconds** (limit_step, tt, 02:12, the limiter of
+  6f286b8): 4.73 V clamped, lowest 3.05 V, 3.78 V at 120 us, not within 5 % of its final value 64 us after
+  the step; the 10 % dip while clamped moved VRECT by 0.53 V (11.3 %). Cause: only MNR's 5 nA discharges
+  the shunt's 2 pF gate. Fix: a second comparator (MP8, MPC, MPD, MNC, MND, MNE, MP9) on the divider tap
+  DT114 (21/135 VRECT) against VREFL drives MNFR, which empties Cg once VRECT falls below 17/21 = 0.81 of
+  the knee (3.83 V at tt). The data dip at the clamp leaves VRECT at 0.89 of it (4.19 V), inside the
+  window; the 1 mA step crosses it within a microsecond. limit_step, tt, 02:20 (rectifier of 6f286b8):
+  release 0.93 us, lowest 3.59 V, final 4.12 V, dip 0.51 V (10.8 %).
+
+### Sign-off figures of the kept design (limit, 2026-12-23 03:05-03:24, `signoff sim ... limit --corner
+ss_cold,ff_hot -j 2`, 18.6 min for both in parallel on the shared machine)
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| stress_v (locked row, <= 5.5 V) | 5.94 (MW2 VGS, 2.73 us) | 5.81 (MBOT VBS, 1.73 us) |
+| stress_step_v (<= 5.5 V) | 6.05 (MW2 VGS, 20.13 us) | 6.01 (MW2 VGS, 20.13 us) |
+| stress_rect_v / stress_limiter_v / stress_core_v | 5.94 / 5.83 / 5.06 | 5.81 / 5.77 / 4.98 |
+| vrect_v (row limiter, <= 5.0 V) | 4.843 | 4.580 |
+| vrect_peak_v (<= 5.5 V) | 5.490 | 5.458 |
+| rf1_min_v | -1.07 | -0.91 |
+| emf_v | 0.552 | 0.576 |
+- **The shunt at the coil moved the stress into the limiter.** MSH, drain on RF1, sees RF1's peak less its
+  gate across its gate-drain oxide: 5.83 V (ss_cold, at field-on). The shunt needs a cascode (a second
+  5 V device with its gate on VRECT) or its drain back on VRECT with the diodes' drop compensated; not
+  done.
+- The worst is now MW2 (the well switch gated by RF1): VRECT - RF1 min at field-on and the step, where
+  RF1 falls to -1.07 V while MBOT's compensation is still charging (VGB from 3.7 M into 5 pF).
+- Before these changes (02:53, tt, fast release only): stress_v 6.46 V, stress_step_v 6.84 V (MBOT).
+- tt was not rerun on the kept design (the run takes about 11 minutes alone); the block deck gives RF1's
+  peak 5.65 / 5.30 / 5.77 V there.
+
+### Rectifier and release figures of the kept design (`signoff sim ... rect limit_step -j 2`, 03:26-03:28)
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rect drop_v at 1 mA (was 1.14 / 1.29 V DC per device) | 0.781 | 0.883 | 0.840 |
+| rect nw_fwd_v (row nwell_forward, <= 0.4 V) | 0.304 | 0.324 | 0.271 |
+| rect ripple_vpp | 0.211 | 0.204 | 0.199 |
+| limit_step emf_v | 0.516 | 0.530 | 0.532 |
+| limit_step release_us (row limit_release, <= 10 us) | 41.8 | 6.3 | 22.8 |
+| limit_step vrect_sag_v / vrect_final_v | 3.04 / 4.73 | 3.29 / 4.87 | 3.17 / 4.61 |
+| limit_step dip_pct (row limit_dip, >= 5 %) | 15.5 | 15.6 | 16.0 |
+- **The release row met with the old rectifier and misses with the new one.** With the leakier rectifier
+  the 7.0 V drive is stronger (EMF 0.516 V, was 0.452 V at tt), so after the 1 mA step the limiter still
+  clamps (final 4.73 V, the knee) instead of letting go (final 4.12 V before): the fast release empties
+  the shunt's gate at the sag (3.04 V) and VRECT must then come back to the clamp through the slow attack
+  loop, 41.8 us at tt. Not debugged (no waveform run); with the old rectifier the same limiter gave 0.93 us
+  (limit_step, tt, 02:20). A release that stops short of empty (a floor on GSH, or MNFR limited to the
+  excess) is the next attempt.
+- The data dip at the clamp is now 15.5-16 % of VRECT (10.8 % before): the larger shunt current makes VRECT
+  follow the field more.
