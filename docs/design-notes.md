@@ -353,3 +353,16 @@ ss_cold,ff_hot -j 2`, 18.6 min for both in parallel on the shared machine)
   excess) is the next attempt.
 - The data dip at the clamp is now 15.5-16 % of VRECT (10.8 % before): the larger shunt current makes VRECT
   follow the field more.
+
+### What the project took of this work (merge of 2026-12-23 03:37)
+- Taken: the measure (measure/stress.py, rows stress and stress_step), the limit bench's rf1_min_v, the
+  fast release (MP8, MPC, MPD, MNC, MND, MNE, MP9, MNFR on tap DT114) and the bench limit_step with its
+  rows limit_release and limit_dip.
+- Not taken: the threshold-compensated rectifier (MREPT, MREPB, VGT, VGB) and the shunts' drains on RF1.
+  Together they brought the rated devices' worst from 6.46 to 5.94 V but did not reach 5.5 V; they made
+  the 7.0 V drive stronger (EMF 0.45 to 0.55-0.58 V), so the limiter sinks 4.4-4.7 mA instead of
+  0.75 mA, broke the release (0.93 to 41.8 us at tt), moved the stress into MSH (5.83 V across its
+  gate-drain oxide, needing a cascode) and were never run in the chain, whose rows are met with the
+  rectifier of 6f286b8. The rectifier and the shunts are as in 6f286b8; `stress` stays on the open list
+  with the figures of this design and the attempts above (attempts 1-7; the next ones named there: a
+  cascoded shunt at the coil, a field-on-only boost of the sense divider, less compensation).
