@@ -8,10 +8,18 @@ Definitions (architecture, Conditions):
   side: crossings are counted in the bit's interior, more than 1/8 bit from its ends.
 - Search time: from VREG's first rise through 1.6 V to READY's first rise through mid-rail.
 - Ripple: VREG peak to peak over the pattern.
+- Runs (chain): RUNS, at m = 10% after the 5% pattern, has runs of 12 low and 12 high bits with a single
+  bit right after each run; its errors are bit_errors_runs, its latency taken on its own first fall.
+- Strong field (chain_strong): the 16-bit pattern at no load (bit_errors_strong); after a 0 -> 1 mA step
+  of the VREG load, the pattern repeated back to back from t_stream; bit_errors_step counts the errors of
+  the copy that starts 50 us after the step (its latency on its own first fall, or, if DATA does not fall
+  there, that of the no-load pattern); step_to_bit_us is the time from the step to the start of the first
+  stream bit from which every later bit decodes right (none: printed as not measured, with the reason).
 A missing vector, a missing 1.6 V crossing, READY or DATA edge fails the measurement; it is never a zero.
 
-Command line (the chain deck's post script):  python3 measure/chain.py WAVEFILE PARAMFILE
-PARAMFILE holds `name = value` lines that the deck wrote: t_pat10, t_pat5 (pattern starts, s).
+Command line (the decks' post script):  python3 measure/chain.py WAVEFILE PARAMFILE
+PARAMFILE holds `name = value` lines that the deck wrote: for chain t_pat10, t_pat5, t_runs (pattern
+starts, s); for chain_strong t_strong, t_step, t_stream, n_copies (its keys select this mode).
 """
 import sys
 
@@ -24,6 +32,10 @@ except ImportError:  # run as a script from the project's root
     from measure.waves import WaveError, crossings, read_wrdata, value_at
 
 PATTERN = "0100110100001111"  # first bit first; 1 = full carrier
+# runs of 12 equal bits with a single bit right after each (design review R3-7): 12 zeros, a single 1, a
+# single 0, 12 ones, a single 0, a single 1, 12 zeros, a 1 back to the idle carrier
+RUNS = "0" * 12 + "10" + "1" * 12 + "01" + "0" * 12 + "1"
+STEP_COPY_DELAY = 50e-6  # the load-step row reads the stream's copy that starts this long after the step
 BIT_TIME = 1e-6
 VREG_GOOD = 1.6
 GUARD = 1 / 8  # of a bit, at each end of its window, left to the bit's own edges
@@ -41,14 +53,21 @@ def latency(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME):
     return float(falls[0] - t_edge)
 
 
-def bit_errors(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME):
-    """Count of bits in error, and the latency used."""
-    lat = latency(t, data, vreg, t0, pattern, bit_time)
+def bit_errors(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME, lat=None):
+    """Count of bits in error, and the latency used (measured on the pattern unless given)."""
+    wrong, lat = bit_wrong(t, data, vreg, t0, pattern, bit_time, lat)
+    return sum(wrong), lat
+
+
+def bit_wrong(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME, lat=None):
+    """Per bit, whether it is in error (a list of bools), and the latency used."""
+    if lat is None:
+        lat = latency(t, data, vreg, t0, pattern, bit_time)
     level = vreg / 2
     rises = crossings(t, data, level, +1)
     falls = crossings(t, data, level, -1)
     edges = np.sort(np.concatenate([rises, falls]))
-    errors = 0
+    wrong_bits = []
     for k, bit in enumerate(pattern):
         start = t0 + k * bit_time + lat
         centre = start + bit_time / 2
@@ -57,9 +76,35 @@ def bit_errors(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME):
         wrong = (d > mid) != (bit == "1")
         g = GUARD * bit_time
         inside = np.count_nonzero((edges > start + g) & (edges < start + bit_time - g))
-        if wrong or inside > 1:
-            errors += 1
-    return errors, lat
+        wrong_bits.append(bool(wrong or inside > 1))
+    return wrong_bits, lat
+
+
+def step_figures(t, data, vreg, t_step, t_stream, n_copies, lat_fallback, pattern=PATTERN,
+                 bit_time=BIT_TIME):
+    """After a load step: errors of the copy starting STEP_COPY_DELAY after the step, the latency used for
+    it, and the time from the step to the first stream bit from which every later bit decodes (None if
+    the last bit is wrong)."""
+    n = len(pattern)
+    k = int(round((t_step + STEP_COPY_DELAY - t_stream) / (n * bit_time)))
+    t_copy = t_stream + k * n * bit_time
+    if not (0 <= k < n_copies) or abs(t_copy - (t_step + STEP_COPY_DELAY)) > bit_time / 2:
+        raise WaveError(f"no copy of the pattern starts {STEP_COPY_DELAY * 1e6:g} us after the step "
+                        f"(stream at {t_stream:.3e} s, step at {t_step:.3e} s, {n_copies} copies)")
+    try:
+        lat = latency(t, data, vreg, t_copy, pattern, bit_time)
+    except WaveError:
+        lat = lat_fallback
+    wrong, _ = bit_wrong(t, data, vreg, t_copy, pattern, bit_time, lat)
+    stream = pattern * n_copies
+    all_wrong, _ = bit_wrong(t, data, vreg, t_stream, stream, bit_time, lat)
+    first_good = None
+    for j in range(len(stream) - 1, -1, -1):
+        if all_wrong[j]:
+            break
+        first_good = j
+    to_bit = None if first_good is None else t_stream + first_good * bit_time - t_step
+    return sum(wrong), lat, to_bit
 
 
 def search_time(t, vreg, ready):
@@ -113,7 +158,9 @@ def main(argv):
                                   "v(trim0)"])
         p = read_params(argv[2])
         t, vreg, data = w["time"], w["v(vreg)"], w["v(data)"]
-        t10, t5 = p["t_pat10"], p["t_pat5"]
+        if "t_strong" in p:
+            return main_strong(t, vreg, data, w, p)
+        t10, t5, truns = p["t_pat10"], p["t_pat5"], p["t_runs"]
         n = len(PATTERN) * BIT_TIME
         print(f"search_us = {search_time(t, vreg, w['v(ready)']) * 1e6:.3f}")
         code = trim_code(t, [w[f"v(trim{i})"] for i in (3, 2, 1, 0)], vreg, t10)
@@ -122,6 +169,15 @@ def main(argv):
         errs, lat = bit_errors(t, data, vreg, t10)
         print(f"bit_errors = {errs}")
         print(f"latency_ns = {lat * 1e9:.1f}")
+        # a runs pattern whose first zero DATA does not follow is decoded with the 16-bit pattern's latency
+        try:
+            lat_r = latency(t, data, vreg, truns, RUNS)
+        except WaveError as e:
+            print(f"# runs pattern: {e}; its bits are read with the 16-bit pattern's latency")
+            lat_r = lat
+        errs_r, _ = bit_errors(t, data, vreg, truns, RUNS, lat=lat_r)
+        print(f"bit_errors_runs = {errs_r}")
+        print(f"latency_runs_ns = {lat_r * 1e9:.1f}")
     except (WaveError, KeyError) as e:
         print(f"chain.py: measurement failed: {e}", file=sys.stderr)
         return 1
@@ -132,6 +188,28 @@ def main(argv):
         print(f"latency_5pct_ns = {lat5 * 1e9:.1f}")
     except WaveError as e:
         print(f"bit_errors_5pct not measured: {e}")
+    return 0
+
+
+def main_strong(t, vreg, data, w, p):
+    """chain_strong: the no-load pattern at the strongest field, then the stream after the load step."""
+    ts, t_step, t_stream = p["t_strong"], p["t_step"], p["t_stream"]
+    n_copies = int(p["n_copies"])
+    if not (ts + len(PATTERN) * BIT_TIME <= t_step < t_stream) or n_copies < 1:
+        raise WaveError(f"the strong-field schedule is out of order: {p}")
+    print(f"search_us = {search_time(t, vreg, w['v(ready)']) * 1e6:.3f}")
+    print(f"trim_code = {trim_code(t, [w[f'v(trim{i})'] for i in (3, 2, 1, 0)], vreg, ts)}")
+    errs, lat = bit_errors(t, data, vreg, ts)
+    print(f"bit_errors_strong = {errs}")
+    print(f"latency_strong_ns = {lat * 1e9:.1f}")
+    errs_s, lat_s, to_bit = step_figures(t, data, vreg, t_step, t_stream, n_copies, lat)
+    print(f"bit_errors_step = {errs_s}")
+    print(f"latency_step_ns = {lat_s * 1e9:.1f}")
+    if to_bit is None:
+        print("step_to_bit_us not measured: the stream's last bit is wrong, so DATA never decodes for good "
+              "after the step")
+    else:
+        print(f"step_to_bit_us = {to_bit * 1e6:.3f}")
     return 0
 
 

@@ -15,7 +15,9 @@ A code that reads idle and never flips is a failure, as is a non-flipping index 
 
 Figures (name = number):
   step_of_dip          largest change of the threshold between adjacent codes, as a share of m = 10%
-  untrimmed_index_pct  threshold at the search's reset code 8, in %
+  untrimmed_index_pct  threshold at the search's reset code 8, in %. A code 8 that reads data (DATA = 0)
+                       with no dip decodes at no index: the figure is then UNDECODED_PCT (100, an index
+                       that no carrier has) and the reason is printed, never 0
   found_code           one above the lowest code reading idle (the search's rule), at most 15
   inv_delay_ns         at the found code and m = 10%: DATA's fall through VREG/2 after L falls through
                        the level at which that code flips (from its bracketing windows)
@@ -44,6 +46,8 @@ DIP = (1.0e-6, 2.0e-6)              # the EMF dip (one bit)
 FLIP_END = 2.5e-6                   # DATA may fall this late and still count for this window
 SETTLED = (1.80e-6, 2.0e-6)         # end of the dip: L and ENV settled in the low bit
 CARRIER = 1 / 13.56e6
+RESET_CODE = 8                      # the search's reset code: the untrimmed demodulator
+UNDECODED_PCT = 100.0               # the untrimmed index of a code that reads 0 with no dip (decodes at no index)
 
 SCHED = re.compile(r"^sched run=(\d+) win=(\d+) code=(\d+) m=(\S+) tw=(\S+)\s*$")
 LEVELS = re.compile(r"^sched vdd=(\S+) vreg=(\S+)\s*$")
@@ -276,9 +280,17 @@ def analyse(folder):
         raise DipError("VAVE does not approach a final level")
     tau = -1.0 / b_
 
+    # the untrimmed demodulator: a reset code that reads 0 at idle reads data with no dip at all, so it
+    # decodes at no index (its thr 0 above only orders the codes for step_of_dip)
+    if idle[RESET_CODE]:
+        untrimmed, why = thr[RESET_CODE] * 100, None
+    else:
+        untrimmed = UNDECODED_PCT
+        why = (f"code {RESET_CODE} reads DATA = 0 with no dip: the untrimmed demodulator decodes at no index "
+               f"(printed as {UNDECODED_PCT:g} %)")
     return {
         "step_of_dip": step,
-        "untrimmed_index_pct": thr[8] * 100,
+        "untrimmed_index_pct": untrimmed,
         "found_code": found,
         "inv_delay_ns": delay * 1e9,
         "hl_move_share": hl_move,
@@ -287,7 +299,7 @@ def analyse(folder):
         "tap_settle_ns": settle * 1e9,
         "monotonic": mono,
         "thr_res_pct": res * 100,
-    }, thr, bracket
+    }, thr, bracket, why
 
 
 def main(argv):
@@ -296,13 +308,15 @@ def main(argv):
         print("usage: dip.py RUN_FOLDER (or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        figs, thr, bracket = analyse(folder)
+        figs, thr, bracket, why = analyse(folder)
     except DipError as e:
         print(f"dip.py: {e}", file=sys.stderr)
         return 1
     print("# smallest flipping index per code (%): " + " ".join(f"{k}:{thr[k]*100:.2f}" for k in range(16)))
     print("# crossings either side, largest non-flipping..smallest flipping index (%): " +
           " ".join(f"{k}:{lo*100:.2f}..{hi*100:.2f}" for k, (lo, hi) in sorted(bracket.items())))
+    if why:
+        print(f"# untrimmed_index_pct: {why}")
     for n, v in figs.items():
         print(f"{n} = {v:.6g}")
     return 0

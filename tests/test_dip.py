@@ -23,7 +23,7 @@ def ramp_thr(idle_from, base, per_code, bump_at=None, bump=0.0):
 
 def run(tmp_path, **kw):
     trim_case.write_case(str(tmp_path), **kw)
-    figs, thr, _ = dip.analyse(str(tmp_path))
+    figs, thr, _, _ = dip.analyse(str(tmp_path))
     return figs, thr
 
 
@@ -155,3 +155,22 @@ def test_main_prints_figures_or_fails(tmp_path, capsys):
     assert "step_of_dip = 0.22" in out and "found_code = 7" in out
     assert dip.main(["dip.py", str(tmp_path / "none")]) == 1
     assert "step_of_dip" not in capsys.readouterr().out
+
+
+def test_untrimmed_code_reading_data_decodes_at_no_index(tmp_path, capsys):
+    """Code 8 reading 0 with no dip (idle only from code 9) decodes at no index: 100 %, never 0, with
+    the reason printed; one code lower (idle from 8) it reads its own threshold."""
+    thr = ramp_thr(9, 0.02, 0.015)
+    trim_case.write_case(str(tmp_path / "low"), thr=thr, idle_from=9)
+    figs, got, _, why = dip.analyse(str(tmp_path / "low"))
+    assert got[8] == 0.0
+    assert figs["untrimmed_index_pct"] == pytest.approx(100.0)
+    assert "code 8 reads DATA = 0 with no dip" in why
+    assert dip.main(["dip.py", str(tmp_path / "low")]) == 0
+    out = capsys.readouterr().out
+    assert "untrimmed_index_pct = 100" in out and "decodes at no index" in out
+    thr = ramp_thr(8, 0.02, 0.015)
+    trim_case.write_case(str(tmp_path / "at"), thr=thr, idle_from=8)
+    figs, _, _, why = dip.analyse(str(tmp_path / "at"))
+    assert why is None
+    assert figs["untrimmed_index_pct"] == pytest.approx((0.02 + trim_case.EPS) * 100, abs=1e-4)

@@ -1,0 +1,137 @@
+* chain_strong: coil to DATA at the strongest field of the specification, no load, then a 0 -> 1 mA load step
+* (design review R3-2, R3-3). Two circuits in one deck, as benches/limit.sp finds its drive:
+*   search set  xs_*: coil + rect + suwave_core, no limiter, no load. The EMF amplitude (a DC source, altered
+*                     between runs) is found by secant iteration on the settled VRECT of short transients,
+*                     at most 8 steps, for VRECT = 7.0 V: the strongest field that the specification names.
+*   whole set   xdut: coil + suwave (rect, limiter, core) at that EMF, field on in 1 us, no load on VREG:
+*                     power-up, the search from PGOOD, the 16-bit m = 10% pattern at t_strong (the limiter
+*                     acting: row decode_strong); then the VREG load steps from 0 to 1 mA at t_step (10 ns
+*                     edge) and the same pattern runs back to back from t_stream, 4 copies; the copy that
+*                     starts 50 us after the step is row decode_load_step, and measure/chain.py prints the
+*                     time from the step to the first bit from which DATA decodes for good (step_to_bit_us).
+* The m = 5% pattern of the chain bench is skipped here: this deck is about the field and the load, and the
+* stretch row stays on the chain bench. VRECT does not come from {vdd}: the drive is the one that gives
+* 7.0 V with the limiter left out, whatever the corner.
+* The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt, suwave_core_evt),
+* as in the chain bench. Each set is idle (EMF 0) while the other runs.
+.include $ROOT/benches/coil.inc
+.include $ROOT/spice/suwave_core.spice
+.include $ROOT/spice/suwave.spice
+
+* schedule (s); the post script reads the same values from chain_params.txt
+.param t_strong=70u t_step=90u t_stream=92u
+* the load after the step: 1 mA on VREG
+.param istep=1m
+
+* ---- search set: no limiter, no load ----
+VEMFS ENVS 0 dc 0
+xs_coil RF1S RF2S ENVS coil
+xs_rect RF1S RF2S VRS 0 rect
+xs_core VRS RF1S CLKS VREGS PGOODS DATAS READYS TS3 TS2 TS1 TS0 0 suwave_core_evt
+RCLKS CLKS 0 1k
+
+* ---- whole circuit ----
+* EMF amplitude: field on in 1 us, dips of m = 10% during the 0 bits (P10 is 1 in a 0 bit, 50 ns edges)
+VEMFM EMFM 0 dc 0
+BENV ENV 0 V = v(EMFM) * min(time/1u, 1) * (1 - 0.10*v(P10))
+* pattern 0100 1101 0000 1111 (first bit first) at t_strong, then back to back from t_stream, 4 copies
+Vp10 P10 0 PWL(0 0
++ {t_strong} 0 {t_strong+50n} 1 {t_strong+1u} 1 {t_strong+1.05u} 0 {t_strong+2u} 0 {t_strong+2.05u} 1
++ {t_strong+4u} 1 {t_strong+4.05u} 0 {t_strong+6u} 0 {t_strong+6.05u} 1 {t_strong+7u} 1 {t_strong+7.05u} 0
++ {t_strong+8u} 0 {t_strong+8.05u} 1 {t_strong+12u} 1 {t_strong+12.05u} 0
++ {t_stream} 0 {t_stream+50n} 1 {t_stream+1u} 1 {t_stream+1.05u} 0 {t_stream+2u} 0 {t_stream+2.05u} 1
++ {t_stream+4u} 1 {t_stream+4.05u} 0 {t_stream+6u} 0 {t_stream+6.05u} 1 {t_stream+7u} 1 {t_stream+7.05u} 0
++ {t_stream+8u} 0 {t_stream+8.05u} 1 {t_stream+12u} 1 {t_stream+12.05u} 0
++ {t_stream+16u} 0 {t_stream+16.05u} 1 {t_stream+17u} 1 {t_stream+17.05u} 0 {t_stream+18u} 0 {t_stream+18.05u} 1
++ {t_stream+20u} 1 {t_stream+20.05u} 0 {t_stream+22u} 0 {t_stream+22.05u} 1 {t_stream+23u} 1 {t_stream+23.05u} 0
++ {t_stream+24u} 0 {t_stream+24.05u} 1 {t_stream+28u} 1 {t_stream+28.05u} 0
++ {t_stream+32u} 0 {t_stream+32.05u} 1 {t_stream+33u} 1 {t_stream+33.05u} 0 {t_stream+34u} 0 {t_stream+34.05u} 1
++ {t_stream+36u} 1 {t_stream+36.05u} 0 {t_stream+38u} 0 {t_stream+38.05u} 1 {t_stream+39u} 1 {t_stream+39.05u} 0
++ {t_stream+40u} 0 {t_stream+40.05u} 1 {t_stream+44u} 1 {t_stream+44.05u} 0
++ {t_stream+48u} 0 {t_stream+48.05u} 1 {t_stream+49u} 1 {t_stream+49.05u} 0 {t_stream+50u} 0 {t_stream+50.05u} 1
++ {t_stream+52u} 1 {t_stream+52.05u} 0 {t_stream+54u} 0 {t_stream+54.05u} 1 {t_stream+55u} 1 {t_stream+55.05u} 0
++ {t_stream+56u} 0 {t_stream+56.05u} 1 {t_stream+60u} 1 {t_stream+60.05u} 0)
+xcoil RF1 RF2 ENV coil
+xdut RF1 RF2 VRECT CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 0 suwave_evt
+* 1 MHz bench clock, 10 ns edges, through 1 kohm into the IP's clock buffer
+Vclk CLKS 0 PULSE(0 {vreg} 0.5u 10n 10n 490n 1u)
+Rclk CLKS CLK 1k
+* the load sink on VREG (the tag logic): 0 until t_step, then 1 mA (10 ns edge), with 0.1 V of compliance
+Vlstep LSTEP 0 PWL(0 0 {t_step} 0 {t_step+10n} 1)
+Bload VREG 0 I = {istep} * v(LSTEP) * tanh(max(v(VREG), 0) / 0.1)
+* DATA drives the search inside the IP; outside it sees one kit flip-flop's D pin
+xdload CLK DATA PGOOD 0 0 VREG VREG QD sky130_fd_sc_hd__dfrtp_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "the m = 5% pattern is skipped in this deck (it stays on the chain bench)"
+* ---- secant search on the EMF amplitude a: f(a) = settled VRS(a) - 7.0, settled = mean over 5-6 us ----
+setplot const
+let target = 7.0
+let a0 = 0.44
+let a1 = 0.47
+alter vemfs dc = $&a0
+tran 4n 6u
+meas tran search_v0 avg v(vrs) from=5u to=6u
+set vsv = "$&search_v0"
+destroy all
+setplot const
+let f0 = $vsv - target
+let k = 0
+let done = 0
+while k < 8
+  alter vemfs dc = $&a1
+  tran 4n 6u
+  meas tran search_v1 avg v(vrs) from=5u to=6u
+  set vsv = "$&search_v1"
+  destroy all
+  setplot const
+  let f1 = $vsv - target
+  echo "search k = $&k emf = $&a1 vrect_err = $&f1"
+  if abs(f1) < 0.01
+    let done = 1
+    break
+  end
+  let a2 = a1 - f1*(a1 - a0)/(f1 - f0)
+  let a0 = a1
+  let f0 = f1
+  let a1 = a2
+  let k = k + 1
+end
+if done = 0
+  echo "search did not converge in 8 iterations"
+  quit 1
+end
+let emf = a1
+echo "emf_v = $&emf"
+* ---- the whole circuit ----
+alter vemfs dc = 0
+alter vemfm dc = $&emf
+save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
++ v(xdut.xcore.xafe.xdem.VAVE) v(xdut.xcore.xafe.xdem.N8) v(xdut.xcore.xafe.xdem.ENV)
+tran 2n 158u 0 2n
+* VRECT settled on the clamp before the pattern, its lowest after the step, and 50 us after the step
+meas tran vrect_strong_v avg v(VRECT) from=66u to=69.5u
+meas tran vrect_step_min_v min v(VRECT) from=90u to=158u
+meas tran vrect_after_v avg v(VRECT) from=138u to=139.5u
+meas tran vreg_min_v min v(VREG) from=70u to=158u
+meas tran pgood_min_v min v(PGOOD) from=60u to=158u
+* VAVE and M (the divider tap it peak-detects) before the step and 50 us after it: VAVE follows M's lasting
+* fall if both fall alike
+meas tran vave_before_v avg v(xdut.xcore.xafe.xdem.VAVE) from=88u to=89.5u
+meas tran vave_after_v avg v(xdut.xcore.xafe.xdem.VAVE) from=138u to=139.5u
+meas tran m_before_v avg v(xdut.xcore.xafe.xdem.N8) from=88u to=89.5u
+meas tran m_after_v avg v(xdut.xcore.xafe.xdem.N8) from=138u to=139.5u
+let vave_fall_mv = (vave_before_v - vave_after_v) * 1000
+let m_fall_mv = (m_before_v - m_after_v) * 1000
+echo "vave_fall_mv = $&vave_fall_mv"
+echo "m_fall_mv = $&m_fall_mv"
+wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
+echo "t_strong = 70e-6" > chain_params.txt
+echo "t_step = 90e-6" >> chain_params.txt
+echo "t_stream = 92e-6" >> chain_params.txt
+echo "n_copies = 4" >> chain_params.txt
+.endc
+.end
