@@ -152,3 +152,106 @@ def test_command_line_fails_on_garbled_input(tmp_path, capsys):
     (tmp_path / "p.txt").write_text("t_pat10 = 6e-05\nt_pat5 = 8e-05\n")
     assert chain.main(["chain.py", "tests/cases/chain_garbled.txt", str(tmp_path / "p.txt")]) == 1
     assert "bit_errors =" not in capsys.readouterr().out
+
+
+def bits_wave(bits, t0, lat=300e-9, t_end=None, edge=20e-9, vreg=1.8):
+    """DATA for a bit string from t0 (1 = idle carrier elsewhere), delayed by lat, soft edges."""
+    t_end = t0 + len(bits) * T + 5e-6 if t_end is None else t_end
+    t = np.arange(t0 - 5e-6, t_end, 2e-9)
+    levels = np.ones_like(t)
+    for k, b in enumerate(bits):
+        levels[(t >= t0 + k * T + lat) & (t < t0 + (k + 1) * T + lat)] = float(b)
+    n = max(1, int(edge / 2e-9))
+    return t, np.convolve(levels, np.ones(n) / n, mode="same") * vreg, np.full_like(t, vreg)
+
+
+def test_runs_pattern_has_its_runs_and_single_bits():
+    r = chain.RUNS
+    assert r.startswith("0" * 12 + "1" + "0") and "1" * 12 + "0" + "1" in r
+    assert len(r) == 41 and r.count("0" * 12) == 2
+
+
+def test_runs_clean_is_zero_and_a_lost_single_zero_is_one_error():
+    t, d, v = bits_wave(chain.RUNS, T0)
+    assert chain.bit_errors(t, d, v, T0, chain.RUNS)[0] == 0
+    # the single 0 right after the first 12-zero run and its single 1 (bit 13) read as 1
+    wrong = chain.RUNS[:13] + "1" + chain.RUNS[14:]
+    t, d, v = bits_wave(wrong, T0)
+    assert chain.bit_errors(t, d, v, T0, chain.RUNS)[0] == 1
+
+
+def test_runs_data_rising_inside_a_long_low_run_is_an_error():
+    # DATA rises for 0.3 us in the middle of bit 8 of the first 12-zero run
+    t, d, v = bits_wave(chain.RUNS, T0)
+    sel = (t > T0 + 8 * T + 300e-9 + 350e-9) & (t < T0 + 8 * T + 300e-9 + 650e-9)
+    d[sel] = 1.8
+    w, _ = chain.bit_wrong(t, d, v, T0, chain.RUNS)
+    assert [k for k, x in enumerate(w) if x] == [8]
+
+
+def test_given_latency_is_used_not_measured():
+    # read with a latency one bit late, each bit is read as the one after it: 7 of 16 differ
+    t, d, v = bits_wave(chain.PATTERN, T0, lat=300e-9)
+    assert chain.bit_errors(t, d, v, T0, lat=300e-9)[0] == 0
+    assert chain.bit_errors(t, d, v, T0, lat=1300e-9)[0] == 7
+
+
+def stream_wave(n_copies, bad_bits, t_stream=92e-6, lat=300e-9):
+    """The 16-bit pattern back to back, n_copies, with the stream bits in bad_bits inverted."""
+    s = list(chain.PATTERN * n_copies)
+    for k in bad_bits:
+        s[k] = "1" if s[k] == "0" else "0"
+    return bits_wave("".join(s), t_stream, lat=lat)
+
+
+def test_step_figures_known_answer():
+    # step at 90 us, stream from 92 us, 4 copies: the copy 50 us after the step is copy 3 (140 us).
+    # Bits 0..20 of the stream wrong here and there, the last wrong at 20: every later bit decodes,
+    # so step_to_bit = 92 + 21 - 90 = 23 us; copy 3 has no error
+    t, d, v = stream_wave(4, [3, 9, 20])
+    errs, lat, to_bit = chain.step_figures(t, d, v, 90e-6, 92e-6, 4, 300e-9)
+    assert errs == 0 and lat == pytest.approx(300e-9, abs=15e-9)
+    assert to_bit == pytest.approx(23e-6, abs=1e-9)
+    # an error in copy 3 (stream bit 48 + 5) counts there, and moves step_to_bit past it
+    t, d, v = stream_wave(4, [3, 53])
+    errs, _, to_bit = chain.step_figures(t, d, v, 90e-6, 92e-6, 4, 300e-9)
+    assert errs == 1 and to_bit == pytest.approx((92 + 54 - 90) * 1e-6, abs=1e-9)
+
+
+def test_step_last_bit_wrong_gives_no_step_to_bit():
+    t, d, v = stream_wave(4, [63])
+    errs, _, to_bit = chain.step_figures(t, d, v, 90e-6, 92e-6, 4, 300e-9)
+    assert errs == 1 and to_bit is None
+
+
+def test_step_schedule_without_a_copy_50us_later_fails():
+    t, d, v = stream_wave(4, [])
+    with pytest.raises(WaveError):
+        chain.step_figures(t, d, v, 80e-6, 92e-6, 4, 300e-9)   # 130 us: no copy starts there
+    with pytest.raises(WaveError):
+        chain.step_figures(t, d, v, 90e-6, 92e-6, 3, 300e-9)   # copy 3 is not in a 3-copy stream
+
+
+def test_strong_command_line_prints_its_figures(tmp_path, capsys):
+    # power-up ramp, READY, the no-load pattern at 70 us, and the stream from 92 us (copy 0 wrong at bit 2)
+    t, d, _ = stream_wave(4, [2], t_stream=92e-6)
+    _, d1, _ = bits_wave(chain.PATTERN, 70e-6, t_end=t[-1] + 1e-9)
+    # one grid from 0: the no-load pattern's record and the stream's, each where the other is idle (1)
+    t = np.arange(0, t[-1], 2e-9)
+    g1 = np.arange(70e-6 - 5e-6, t[-1] + 1e-9, 2e-9)
+    g2 = np.arange(92e-6 - 5e-6, t[-1] + 1e-9, 2e-9)
+    d = np.minimum(np.interp(t, g1, d1[:len(g1)], left=1.8), np.interp(t, g2, np.asarray(
+        stream_wave(4, [2], t_stream=92e-6)[1])[:len(g2)], left=1.8))
+    vreg = np.clip(t / 12e-6, 0, 1) * 1.8
+    ready = np.where(t > 50e-6, vreg, 0.0)
+    cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": ready}
+    for i in range(4):
+        cols[f"v(trim{i})"] = vreg if i == 1 else 0 * t
+    write_record(tmp_path / "w.txt", cols)
+    (tmp_path / "p.txt").write_text("t_strong = 70e-6\nt_step = 90e-6\nt_stream = 92e-6\nn_copies = 4\n")
+    assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors_strong = 0" in out and "bit_errors_step = 0" in out
+    assert "step_to_bit_us = 5.000" in out and "trim_code = 2" in out
+    (tmp_path / "p.txt").write_text("t_strong = 70e-6\nt_step = 60e-6\nt_stream = 92e-6\nn_copies = 4\n")
+    assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 1
