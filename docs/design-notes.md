@@ -147,3 +147,46 @@ build/work (not committed).
 - **Open:** the inverter's delay is 224 ns at ss_cold (budget 200); the droop over four low bits is about
   0.35 of the dip (budget 0.25); code 8 reads data with no dip at tt and ff_hot, so the untrimmed
   demodulator does not decode there (untrimmed_index_pct reads 0).
+
+## Decode wherever a tag lives (R3-2, R3-3, R3-5, R3-7)
+
+What was run: short block decks by hand (build/work, not committed: coil + rect + limiter + demod_core,
+VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit pattern at 30 us and the
+runs pattern of measure/chain.py at 50 us, m = 10 %), 2026-12-23 01:37-02:01; then the chain bench by
+`signoff sim` (figures below name their runs). Figures of the short decks are not sign-off figures.
+
+- **The MOS envelope diode over its rating (R3-1 for MDENV).** A diode-connected 5 V NMOS on RF1 blocks
+  ENV - min RF1 across its gate oxide (7.8 V at field-on) and its body on GND sees VBS = -ENV.
+  Attempt 1: two diode-connected nfet_g5v0d10v5 in series, each body on its own source (isolated p-wells):
+  at ss_cold, 1 mA, ENV fell to 1.36 V with VRECT 2.73 V and VAVE sat at 0 V (short deck, 01:41): the
+  lower device's body diode (p-well on ENV to its n+ on the middle node) conducts whenever the middle node
+  swings below ENV, and the two drops add. Attempt 2: the same at W = 40 um each: ENV 1.43 V (01:44).
+  Fix: DENV, a p+/n-well diode (diode_pd2nw_11v0, 5 x 5 um, n-well on ENV, rated 11 V reverse); no MOS
+  gate sees RF1 any more. Its drop is smaller, so ENV rose from 2.95 to 3.37 V at ss_cold and from 3.99 to
+  4.47 V at tt (same drive, 01:45-01:49), and VAVE at ss_cold rose from 0.07 V (the bleed in triode) to
+  0.2 V. Left for the layout and not in the diode model: the vertical PNP (p+ / n-well / substrate) takes
+  part of the diode's forward current to the substrate at each carrier peak; its share and a guard ring
+  are not simulated (no by-hand run with the kit's pnp_05v5 was made).
+- **VAVE drooped 19 mV/us (R3-7).** Attempt 1: CF 3.5 to 21 pF at the same 70 nA: 3.3 mV/us, but VAVE's
+  approach from below after PGOOD slowed to tens of us (0.68 V at 10 us after PGOOD, 0.82 V at 42 us, tt,
+  short deck 01:49), against the search's 24 us wait (DR3). Fix: CF kept at 3.5 pF, the bleed MNBL from
+  70 to 25 nA (W 2.8 nf 2 to W 1 nf 1, L 4): 7 mV/us. Short deck at tt, 1 mA, code 11: droop 66 mV over
+  12 low bits against a 309 mV dip of M (0.21 of it), 0 errors in the 16-bit and the runs patterns; at
+  ss_cold, 0 mA (VRECT 3.09 V), code 11: droop 48 mV against a 189 mV dip (0.25), 16-bit pattern 0 errors,
+  runs pattern 1 error (02:01).
+- **Open: the single 0 after a long low run and a single 1** (runs bit 13 at ss_cold, 0 mA, short deck):
+  DATA falls 0.31 us late and is low for 0.45 us, two crossings inside the bit. The diode's attack from a
+  48 mV deficit has a time constant C nVt / I of about 5 us, so one high bit restores little; a constant
+  bleed cannot give both a droop under a quarter of the dip over 12 bits and a one-bit attack (their
+  product is nVt x 12 us). Not fixed in this cut: a bleed switched off while DATA is 0 (hysteresis that
+  moves VAVE during the search's wait when code 8 reads 0) or a timer that bleeds hard after a long 0
+  (fires in the trim bench's low codes) were weighed and not built.
+- **A lasting fall of the envelope.** At 25 nA VAVE follows a lasting fall at 7 mV/us, 350 mV in 50 us;
+  the load step at the strongest field with today's limiter lowers M by more than that at first (VRECT
+  4.7 to 3.1 V), so decode_load_step rests on the limiter's fast release (other work).
+- **Untrimmed index read 0 % (R3-5).** A code 8 that reads 0 with no dip got threshold 0. Fix:
+  measure/dip.py prints untrimmed_index_pct = 100 (no index decodes) with the reason on its own line;
+  test_untrimmed_code_reading_data_decodes_at_no_index.
+- **Trim bench time under load.** The trim bench at tt with its 10 mismatch samples (signoff sim, 01:33)
+  ran 11 ngspice processes beside three other chain runs and timed out at its 5 minutes; its own limit is
+  now 8 minutes. Run `signoff sim` with `-j 2 --samples 0` while designing.
