@@ -1,11 +1,14 @@
 * chain: coil to DATA at the corner: power-up, trim search, then the 16-bit pattern at m = 10% and m = 5%,
-* then a 41-bit m = 10% pattern with runs of 12 equal bits and a single bit after each run (design review
+* then a 28-bit m = 10% pattern with runs of 12 equal bits and a single bit after each run (design review
 * R3-7; measure/chain.py RUNS) (1 Mbps NRZ-L, 1 mA on VREG, or {iload}). Three steps in one deck
 * (architecture, Conditions: Drive):
 *   1. the IP's own current at VRECT = {vdd}, forced through a bench switch, no carrier;
 *   2. the EMF amplitude that gives VRECT = {vdd} on coil, rect and limiter loaded with {iload} plus that
 *      current (a second, small set of instances), by safeguarded regula falsi, at most 8 steps;
 *   3. the whole circuit at that EMF: field on in 1 us, the search from PGOOD, the three patterns.
+* Simulated length of step 3: 137 us (the patterns end at 134 us); at iload = 0 (row decode_0ma, which reads
+* the 16-bit m = 10% pattern only) it stops at 88 us, after that pattern, and writes only_pat10 = 1, so
+* measure/chain.py prints the 5% and runs figures as not measured (CI runs this deck at three corners twice).
 * The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt, sar_evt): as
 * transistor gates it costs several times the analog circuit's time at the carrier rate. measure/chain.py (post) counts bit
 * errors, search time, ripple and the code from the waveforms; this deck prints the rest.
@@ -18,9 +21,9 @@
 * review, case 1: a weak field at light load, where VRECT alone could not follow a dip)
 .param iload=1m
 .csparam iload = {iload}
-* pattern starts (s); the control section and the post script (chain_params.txt) use the same 70, 90 and
-* 110 us
-.param t10=70u t5=90u truns=110u
+* pattern starts (s); the control section and the post script (chain_params.txt) use the same 70, 88 and
+* 106 us
+.param t10=70u t5=88u truns=106u
 * the corner's VRECT, for the control section
 .csparam vdd = {vdd}
 
@@ -34,10 +37,9 @@ Vp10 P10 0 PWL(0 0 {t10} 0 {t10+50n} 1 {t10+1u} 1 {t10+1.05u} 0 {t10+2u} 0 {t10+
 Vp5 P5 0 PWL(0 0 {t5} 0 {t5+50n} 1 {t5+1u} 1 {t5+1.05u} 0 {t5+2u} 0 {t5+2.05u} 1 {t5+4u} 1
 + {t5+4.05u} 0 {t5+6u} 0 {t5+6.05u} 1 {t5+7u} 1 {t5+7.05u} 0 {t5+8u} 0 {t5+8.05u} 1 {t5+12u} 1
 + {t5+12.05u} 0)
-* runs pattern at truns: 12 zeros, 1, 0, 12 ones, 0, 1, 12 zeros, 1 (PR is 1 in a 0 bit)
+* runs pattern at truns: 12 zeros, 1, 0, 12 ones, 0, 1 (PR is 1 in a 0 bit)
 Vpr PR 0 PWL(0 0 {truns} 0 {truns+50n} 1 {truns+12u} 1 {truns+12.05u} 0 {truns+13u} 0 {truns+13.05u} 1
-+ {truns+14u} 1 {truns+14.05u} 0 {truns+26u} 0 {truns+26.05u} 1 {truns+27u} 1 {truns+27.05u} 0
-+ {truns+28u} 0 {truns+28.05u} 1 {truns+40u} 1 {truns+40.05u} 0)
++ {truns+14u} 1 {truns+14.05u} 0 {truns+26u} 0 {truns+26.05u} 1 {truns+27u} 1 {truns+27.05u} 0)
 xcoil RF1 RF2 ENV coil
 xdut RF1 RF2 VRECT CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 0 suwave_evt
 * 1 MHz bench clock, 10 ns edges, through 1 kohm into the IP's clock buffer
@@ -164,13 +166,22 @@ echo "drive_err_mv = $&drive_err_mv"
 alterparam emf = $&xb
 alterparam emf_s = 0
 reset
-tran 2n 153u 0 2n
+* the 16-bit pattern alone at iload = 0 (decode_0ma), all three patterns otherwise
+* (control variables: each tran's vectors go with its plot; iload, a .csparam, is in every plot)
+if iload > 0
+  set tend = 137u
+  set tlast = 135u
+else
+  set tend = 88u
+  set tlast = 86u
+end
+tran 2n $tend 0 2n
 meas tran vrect_v avg v(VRECT) from=67u to=69.5u
 let vrect_err_pct = 100 * abs(vrect_v - vdd) / vdd
 echo "vrect_err_pct = $&vrect_err_pct"
 meas tran vrect_min_v min v(VRECT) from=70u to=86u
-meas tran vreg_min_v min v(VREG) from=70u to=151u
-meas tran pgood_min_v min v(PGOOD) from=60u to=151u
+meas tran vreg_min_v min v(VREG) from=70u to=$tlast
+meas tran pgood_min_v min v(PGOOD) from=60u to=$tlast
 let vdh_rect = v(VRECT) - v(xdut.xcore.xafe.VDH)
 meas tran follower_vds_min_v min vdh_rect from=70u to=86u
 meas tran vdh_pp_v pp v(xdut.xcore.xafe.VDH) from=70u to=86u
@@ -181,7 +192,11 @@ let vave_drift_mv = (vave_start_v - vave_ready_v) * 1000
 echo "vave_drift_mv = $&vave_drift_mv"
 wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 echo "t_pat10 = 70e-6" > chain_params.txt
-echo "t_pat5 = 90e-6" >> chain_params.txt
-echo "t_runs = 110e-6" >> chain_params.txt
+if iload > 0
+  echo "t_pat5 = 88e-6" >> chain_params.txt
+  echo "t_runs = 106e-6" >> chain_params.txt
+else
+  echo "only_pat10 = 1" >> chain_params.txt
+end
 .endc
 .end

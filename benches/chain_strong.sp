@@ -9,6 +9,8 @@
 *                     edge) and the same pattern runs back to back from t_stream, 4 copies; the copy that
 *                     starts 50 us after the step is row decode_load_step, and measure/chain.py prints the
 *                     time from the step to the first bit from which DATA decodes for good (step_to_bit_us).
+* Simulated length of the whole set: 146 us (the last copy ends at 144 us); READY must rise before t_strong
+* (measure/chain.py fails the run otherwise).
 * The m = 5% pattern of the chain bench is skipped here: this deck is about the field and the load, and the
 * stretch row stays on the chain bench. VRECT does not come from {vdd}: the drive is the one that gives
 * 7.0 V with the limiter left out, whatever the corner.
@@ -19,7 +21,7 @@
 .include $ROOT/spice/suwave.spice
 
 * schedule (s); the post script reads the same values from chain_params.txt
-.param t_strong=70u t_step=90u t_stream=92u
+.param t_strong=60u t_step=78u t_stream=80u
 * the load after the step: 1 mA on VREG
 .param istep=1m
 
@@ -111,27 +113,27 @@ alter vemfs dc = 0
 alter vemfm dc = $&emf
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 + v(xdut.xcore.xafe.xdem.VAVE) v(xdut.xcore.xafe.xdem.N8) v(xdut.xcore.xafe.xdem.ENV)
-tran 2n 158u 0 2n
+tran 2n 146u 0 2n
 * VRECT settled on the clamp before the pattern, its lowest after the step, and 50 us after the step
-meas tran vrect_strong_v avg v(VRECT) from=66u to=69.5u
-meas tran vrect_step_min_v min v(VRECT) from=90u to=158u
-meas tran vrect_after_v avg v(VRECT) from=138u to=139.5u
-meas tran vreg_min_v min v(VREG) from=70u to=158u
-meas tran pgood_min_v min v(PGOOD) from=60u to=158u
+meas tran vrect_strong_v avg v(VRECT) from=56u to=59.5u
+meas tran vrect_step_min_v min v(VRECT) from=78u to=146u
+meas tran vrect_after_v avg v(VRECT) from=126.5u to=128u
+meas tran vreg_min_v min v(VREG) from=60u to=146u
+meas tran pgood_min_v min v(PGOOD) from=56u to=146u
 * VAVE and M (the divider tap it peak-detects) before the step and 50 us after it: VAVE follows M's lasting
 * fall if both fall alike
-meas tran vave_before_v avg v(xdut.xcore.xafe.xdem.VAVE) from=88u to=89.5u
-meas tran vave_after_v avg v(xdut.xcore.xafe.xdem.VAVE) from=138u to=139.5u
-meas tran m_before_v avg v(xdut.xcore.xafe.xdem.N8) from=88u to=89.5u
-meas tran m_after_v avg v(xdut.xcore.xafe.xdem.N8) from=138u to=139.5u
+meas tran vave_before_v avg v(xdut.xcore.xafe.xdem.VAVE) from=76u to=77.5u
+meas tran vave_after_v avg v(xdut.xcore.xafe.xdem.VAVE) from=126.5u to=128u
+meas tran m_before_v avg v(xdut.xcore.xafe.xdem.N8) from=76u to=77.5u
+meas tran m_after_v avg v(xdut.xcore.xafe.xdem.N8) from=126.5u to=128u
 let vave_fall_mv = (vave_before_v - vave_after_v) * 1000
 let m_fall_mv = (m_before_v - m_after_v) * 1000
 echo "vave_fall_mv = $&vave_fall_mv"
 echo "m_fall_mv = $&m_fall_mv"
 wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
-echo "t_strong = 70e-6" > chain_params.txt
-echo "t_step = 90e-6" >> chain_params.txt
-echo "t_stream = 92e-6" >> chain_params.txt
+echo "t_strong = 60e-6" > chain_params.txt
+echo "t_step = 78e-6" >> chain_params.txt
+echo "t_stream = 80e-6" >> chain_params.txt
 echo "n_copies = 4" >> chain_params.txt
 .endc
 .end

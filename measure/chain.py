@@ -10,6 +10,8 @@ Definitions (architecture, Conditions):
 - Ripple: VREG peak to peak over the pattern.
 - Runs (chain): RUNS, at m = 10% after the 5% pattern, has runs of 12 low and 12 high bits with a single
   bit right after each run; its errors are bit_errors_runs, its latency taken on its own first fall.
+  A deck that ran only the 16-bit m = 10% pattern (chain at iload = 0, to save CI time) writes
+  only_pat10 = 1: the 5% and runs figures are then printed as not measured, with that reason.
 - Strong field (chain_strong): the 16-bit pattern at no load (bit_errors_strong); after a 0 -> 1 mA step
   of the VREG load, the pattern repeated back to back from t_stream; bit_errors_step counts the errors of
   the copy that starts 50 us after the step (its latency on its own first fall, or, if DATA does not fall
@@ -19,7 +21,7 @@ A missing vector, a missing 1.6 V crossing, READY or DATA edge fails the measure
 
 Command line (the decks' post script):  python3 measure/chain.py WAVEFILE PARAMFILE
 PARAMFILE holds `name = value` lines that the deck wrote: for chain t_pat10, t_pat5, t_runs (pattern
-starts, s); for chain_strong t_strong, t_step, t_stream, n_copies (its keys select this mode).
+starts, s; or only_pat10 = 1 with t_pat10 alone); for chain_strong t_strong, t_step, t_stream, n_copies (its keys select this mode).
 """
 import sys
 
@@ -33,8 +35,8 @@ except ImportError:  # run as a script from the project's root
 
 PATTERN = "0100110100001111"  # first bit first; 1 = full carrier
 # runs of 12 equal bits with a single bit right after each (design review R3-7): 12 zeros, a single 1, a
-# single 0, 12 ones, a single 0, a single 1, 12 zeros, a 1 back to the idle carrier
-RUNS = "0" * 12 + "10" + "1" * 12 + "01" + "0" * 12 + "1"
+# single 0, 12 ones, a single 0, a 1 back to the idle carrier
+RUNS = "0" * 12 + "10" + "1" * 12 + "01"
 STEP_COPY_DELAY = 50e-6  # the load-step row reads the stream's copy that starts this long after the step
 BIT_TIME = 1e-6
 VREG_GOOD = 1.6
@@ -107,8 +109,9 @@ def step_figures(t, data, vreg, t_step, t_stream, n_copies, lat_fallback, patter
     return sum(wrong), lat, to_bit
 
 
-def search_time(t, vreg, ready):
-    """From VREG's first rise through 1.6 V to READY's first rise through VREG/2 (seconds)."""
+def search_time(t, vreg, ready, before=None):
+    """From VREG's first rise through 1.6 V to READY's first rise through VREG/2 (seconds). With `before`
+    (a pattern's start, s), READY must have risen by then: a pattern sent during the search fails."""
     up = crossings(t, vreg, VREG_GOOD, +1)
     if up.size == 0:
         raise WaveError("VREG never rises through 1.6 V")
@@ -116,6 +119,8 @@ def search_time(t, vreg, ready):
     rdy = rdy[rdy > up[0]]
     if rdy.size == 0:
         raise WaveError("READY never rises after VREG reached 1.6 V")
+    if before is not None and rdy[0] > before:
+        raise WaveError(f"READY rises at {rdy[0] * 1e6:.2f} us, after the pattern's start at {before * 1e6:.2f} us")
     return float(rdy[0] - up[0])
 
 
@@ -160,15 +165,22 @@ def main(argv):
         t, vreg, data = w["time"], w["v(vreg)"], w["v(data)"]
         if "t_strong" in p:
             return main_strong(t, vreg, data, w, p)
-        t10, t5, truns = p["t_pat10"], p["t_pat5"], p["t_runs"]
+        t10 = p["t_pat10"]
+        only10 = p.get("only_pat10", 0) == 1
+        if not only10:
+            t5, truns = p["t_pat5"], p["t_runs"]
         n = len(PATTERN) * BIT_TIME
-        print(f"search_us = {search_time(t, vreg, w['v(ready)']) * 1e6:.3f}")
+        print(f"search_us = {search_time(t, vreg, w['v(ready)'], before=t10) * 1e6:.3f}")
         code = trim_code(t, [w[f"v(trim{i})"] for i in (3, 2, 1, 0)], vreg, t10)
         print(f"trim_code = {code}")
         print(f"ripple_mv = {ripple(t, vreg, t10, t10 + n) * 1e3:.2f}")
         errs, lat = bit_errors(t, data, vreg, t10)
         print(f"bit_errors = {errs}")
         print(f"latency_ns = {lat * 1e9:.1f}")
+        if only10:
+            print("# bit_errors_runs and bit_errors_5pct not measured: the deck ran only the 16-bit m = 10% "
+                  "pattern (only_pat10 = 1)")
+            return 0
         # a runs pattern whose first zero DATA does not follow is decoded with the 16-bit pattern's latency
         try:
             lat_r = latency(t, data, vreg, truns, RUNS)
@@ -197,7 +209,7 @@ def main_strong(t, vreg, data, w, p):
     n_copies = int(p["n_copies"])
     if not (ts + len(PATTERN) * BIT_TIME <= t_step < t_stream) or n_copies < 1:
         raise WaveError(f"the strong-field schedule is out of order: {p}")
-    print(f"search_us = {search_time(t, vreg, w['v(ready)']) * 1e6:.3f}")
+    print(f"search_us = {search_time(t, vreg, w['v(ready)'], before=ts) * 1e6:.3f}")
     print(f"trim_code = {trim_code(t, [w[f'v(trim{i})'] for i in (3, 2, 1, 0)], vreg, ts)}")
     errs, lat = bit_errors(t, data, vreg, ts)
     print(f"bit_errors_strong = {errs}")

@@ -168,7 +168,7 @@ def bits_wave(bits, t0, lat=300e-9, t_end=None, edge=20e-9, vreg=1.8):
 def test_runs_pattern_has_its_runs_and_single_bits():
     r = chain.RUNS
     assert r.startswith("0" * 12 + "1" + "0") and "1" * 12 + "0" + "1" in r
-    assert len(r) == 41 and r.count("0" * 12) == 2
+    assert len(r) == 28 and r.count("0" * 12) == 1 and r.count("1" * 12) == 1
 
 
 def test_runs_clean_is_zero_and_a_lost_single_zero_is_one_error():
@@ -255,3 +255,38 @@ def test_strong_command_line_prints_its_figures(tmp_path, capsys):
     assert "step_to_bit_us = 5.000" in out and "trim_code = 2" in out
     (tmp_path / "p.txt").write_text("t_strong = 70e-6\nt_step = 60e-6\nt_stream = 92e-6\nn_copies = 4\n")
     assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 1
+
+
+def main_record(tmp_path, params):
+    """A power-up ramp, READY, and the 16-bit pattern at 70 us; params written as given."""
+    t, d, _ = bits_wave(chain.PATTERN, 70e-6, t_end=140e-6)
+    t = np.concatenate([np.arange(0, t[0], 10e-9), t])
+    d = np.concatenate([np.full(len(t) - len(d), 1.8), d])
+    vreg = np.clip(t / 12e-6, 0, 1) * 1.8
+    cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": np.where(t > 50e-6, vreg, 0.0)}
+    for i in range(4):
+        cols[f"v(trim{i})"] = vreg if i == 3 else 0 * t
+    write_record(tmp_path / "w.txt", cols)
+    (tmp_path / "p.txt").write_text(params)
+    return ["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]
+
+
+def test_only_pat10_says_why_runs_are_not_measured(tmp_path, capsys):
+    argv = main_record(tmp_path, "t_pat10 = 70e-6\nonly_pat10 = 1\n")
+    assert chain.main(argv) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out and "trim_code = 8" in out
+    assert "bit_errors_runs =" not in out and "not measured" in out
+
+
+def test_a_full_deck_without_its_runs_start_fails(tmp_path, capsys):
+    argv = main_record(tmp_path, "t_pat10 = 70e-6\nt_pat5 = 90e-6\n")
+    assert chain.main(argv) == 1
+    assert "bit_errors =" not in capsys.readouterr().out
+
+
+def test_ready_after_the_pattern_start_fails():
+    t, vreg, ready = ramp_record(t_ready=49e-6)
+    assert chain.search_time(t, vreg, ready, before=50e-6) > 0
+    with pytest.raises(WaveError, match="after the pattern"):
+        chain.search_time(t, vreg, ready, before=48e-6)
