@@ -166,7 +166,13 @@ runs pattern of measure/chain.py at 50 us, m = 10 %), 2026-12-23 01:37-02:01; th
   4.47 V at tt (same drive, 01:45-01:49), and VAVE at ss_cold rose from 0.07 V (the bleed in triode) to
   0.2 V. Left for the layout and not in the diode model: the vertical PNP (p+ / n-well / substrate) takes
   part of the diode's forward current to the substrate at each carrier peak; its share and a guard ring
-  are not simulated (no by-hand run with the kit's pnp_05v5 was made).
+  are not simulated (no by-hand run with the kit's pnp_05v5 was made). By-hand run at the strongest field
+  (build/work/stress_tt.sp, 2026-12-23 03:34, tt: coil + rect + limiter + demod_core, EMF 0.450 V as
+  chain_strong's search found it, field on in 1 us, no load but a 30 uA sink for the core): DENV's reverse
+  ENV - RF1 is 6.29 V at most from field-on (6.06 V settled), inside its 11 V; RF1 swings -1.10 to 6.33 V.
+  The highest nodes on 5 V MOS terminals are N16 2.55 V (tap switch wells; gates 0 to VREG), L 2.17 V,
+  M 2.05 V, VAVE 1.16 V: every |VGS|, |VGD|, |VBS| of demod_core's 5 V devices stays under 2.6 V. Not run:
+  ss_cold, ff_hot, the 1.5x step.
 - **VAVE drooped 19 mV/us (R3-7).** Attempt 1: CF 3.5 to 21 pF at the same 70 nA: 3.3 mV/us, but VAVE's
   approach from below after PGOOD slowed to tens of us (0.68 V at 10 us after PGOOD, 0.82 V at 42 us, tt,
   short deck 01:49), against the search's 24 us wait (DR3). Fix: CF kept at 3.5 pF, the bleed MNBL from
@@ -189,4 +195,11 @@ runs pattern of measure/chain.py at 50 us, m = 10 %), 2026-12-23 01:37-02:01; th
   test_untrimmed_code_reading_data_decodes_at_no_index.
 - **Trim bench time under load.** The trim bench at tt with its 10 mismatch samples (signoff sim, 01:33)
   ran 11 ngspice processes beside three other chain runs and timed out at its 5 minutes; its own limit is
-  now 8 minutes. Run `signoff sim` with `-j 2 --samples 0` while designing.
+  now 8 minutes. Run `signoff sim` with `-j 2 --samples 0` while designing. After the change the trim
+  bench at tt alone (signoff sim, 03:06-03:12, machine loaded) took 6 min 11 s: step_of_dip 0.203,
+  found_code 10, untrimmed_index_pct 100 (code 8 reads data), inv_delay_ns 138, vave_tau_us 2.21.
+- **The chain benches passed 30 minutes on a loaded machine.** chain at ss_cold, 1 mA (153 us, signoff sim
+  02:32-03:02) and chain_strong at tt (158 us, 03:03-03:33) were stopped at their 30 minutes with no
+  figure; chain at ss_cold, 0 mA finished (decode_0ma 0 bits, bit_errors_runs 0, search_us 35.2,
+  trim_code 11, ripple 5.35 mV). Their limit is now 45 minutes; a slice of the carrier-rate time (the
+  runs pattern could start right after the 5 % one) is still to be found for CI.
