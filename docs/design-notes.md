@@ -152,7 +152,7 @@ build/work (not committed).
 
 What was run: short block decks by hand (build/work, not committed: coil + rect + limiter + demod_core,
 VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit pattern at 30 us and the
-runs pattern of measure/chain.py at 50 us, m = 10 %), 2026-12-23 01:37-02:01; then the chain bench by
+41-bit runs pattern (12 zeros, 1, 0, 12 ones, 0, 1, 12 zeros, 1) at 50 us, m = 10 %), 2026-12-23 01:37-02:01; then the chain bench by
 `signoff sim` (figures below name their runs). Figures of the short decks are not sign-off figures.
 
 - **The MOS envelope diode over its rating (R3-1 for MDENV).** A diode-connected 5 V NMOS on RF1 blocks
@@ -201,5 +201,6 @@ runs pattern of measure/chain.py at 50 us, m = 10 %), 2026-12-23 01:37-02:01; th
 - **The chain benches passed 30 minutes on a loaded machine.** chain at ss_cold, 1 mA (153 us, signoff sim
   02:32-03:02) and chain_strong at tt (158 us, 03:03-03:33) were stopped at their 30 minutes with no
   figure; chain at ss_cold, 0 mA finished (decode_0ma 0 bits, bit_errors_runs 0, search_us 35.2,
-  trim_code 11, ripple 5.35 mV). Their limit is now 45 minutes; a slice of the carrier-rate time (the
-  runs pattern could start right after the 5 % one) is still to be found for CI.
+  trim_code 11, ripple 5.35 mV). Their limit is now 45 minutes, and the decks were shortened after those
+  runs: the runs pattern is 28 bits from 106 us (chain 137 us; at iload = 0 only the 10 % pattern, 88 us),
+  chain_strong 146 us. No run of the shortened decks has finished yet.
