@@ -423,3 +423,12 @@ VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit 
   trim_code 11, ripple 5.35 mV). Their limit is now 45 minutes, and the decks were shortened after those
   runs: the runs pattern is 28 bits from 106 us (chain 137 us; at iload = 0 only the 10 % pattern, 88 us),
   chain_strong 146 us. No run of the shortened decks has finished yet.
+
+### What the project took of this work (merge of 2026-12-23 04:00)
+- Taken: the runs pattern in the chain (row decode_runs), the deck chain_strong (rows decode_strong and
+  decode_load_step), measure/chain.py's new figures and tests, and the honest untrimmed index in
+  measure/dip.py with its test, and the mismatch row trim_found_code_mc.
+- Not taken: DENV and the 25 nA bleed. The bleed lost bit 4 of the 16-bit pattern at ss_cold, 1 mA (the
+  row bit_errors, met since the first cut), and the drawn demod_core (signed off with MDENV and the 70 nA
+  bleed) would have had to follow an unverified circuit. demod_core stays as drawn; decode_0ma and
+  decode_runs stay on the open list with these attempts. MDENV's voltages are in the stress row.
