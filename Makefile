@@ -103,11 +103,11 @@ test: all
 # The crossings (outside CI): each block's shortest bench once at the four crossing corners, the chain at the
 # first two; a bench that misses or fails there is kept in the table, so the runs' exit codes don't stop it.
 XCORNERS := x_ss_cold_4v5,x_ff_hot_3v0,x_ss_rc_low,x_ff_rc_high
-XBLOCKS  := rect limit ldo_dc ldo_loop ldo_step startup trim
+XBLOCKS  := rect limit_step ldo_dc ldo_loop ldo_step startup trim
 crossings: all
-	-signoff sim sweeps/crossings.toml $(XBLOCKS) --corner $(XCORNERS) --samples 0 -j 4 --out build/crossings/blocks \
+	-signoff sim sweeps/crossings.toml $(XBLOCKS) --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks \
 	  > build/crossings-blocks.log 2>&1
-	-signoff sim sweeps/crossings.toml chain --corner x_ss_cold_4v5,x_ff_hot_3v0 --samples 0 -j 4 \
+	-signoff sim sweeps/crossings.toml chain --corner x_ss_cold_4v5,x_ff_hot_3v0 --samples 0 -j 2 \
 	  --out build/crossings/chain > build/crossings-chain.log 2>&1
 	$(PYTHON) tools/crossings.py sweeps/crossings.toml "make crossings of $$(git describe --always --dirty), \
 	  $$(date -u '+%Y-%m-%d %H:%M')" build/crossings/blocks build/crossings/chain > docs/crossings.md
