@@ -432,3 +432,9 @@ VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit 
   row bit_errors, met since the first cut), and the drawn demod_core (signed off with MDENV and the 70 nA
   bleed) would have had to follow an unverified circuit. demod_core stays as drawn; decode_0ma and
   decode_runs stay on the open list with these attempts. MDENV's voltages are in the stress row.
+- DENV was also drawn in a branch of the layout (2026-12-23 03:22-03:34: DRC and LVS clean, 15,610 um2),
+  where the demod bench met a simulator failure: with RF1 driven from the bench's stiff source, ngspice's
+  steps fell to about 1 ps where DENV first conducts (160 ns) and no corner finished within 6 minutes, on the
+  schematic as well. Cause: the series resistance of the kit's diode_pd2nw_11v0 model (rs = rs_int); with
+  rs_int = 0 the same microsecond ran in 2 s, but that instance parameter does not reach the extracted
+  netlist. The trim bench (RF1 from coil and rect) ran, 7-9 minutes a corner. Another reason DENV waits.
