@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Write the results table of README.md and docs/datasheet.md from a signoff run's spec/table.md.
 
-    datasheet.py build/signoff/suwave RUN_NAME
+    datasheet.py build/signoff RUN_NAME
 
-RUN_NAME says which run made the figures (for example "signoff run of 2026-12-22, CI on 8 cores"); every
-figure is from the schematic unless its Status says otherwise. The table replaces the text between the
+The tables of both configurations (build/signoff/suwave, build/signoff/demod_core). RUN_NAME says which run
+made the figures (for example "the CI run of commit abc1234"); each row's status says schematic or extracted. The table replaces the text between the
 markers `<!-- results: begin -->` and `<!-- results: end -->` in both files. A missing table or marker fails.
 """
 import csv
@@ -80,8 +80,10 @@ def table(folder, run, config="signoff/suwave.toml"):
     specs = {r["name"]: r for r in spec_rows(config)}
     corners = corner_names(config)
     figures = measured(folder)
-    out = [f"Figures from {run} (signoff {report['version']}, verdict {report['verdict']}); "
-           "'met on the schematic' means simulated from the xschem netlists, no layout extracted.", "",
+    out = [f"`{config}`: figures from {run} (signoff {report['version']}, verdict {report['verdict']}). "
+           "The status says whether a figure comes from the schematic or from the extracted layout "
+           "(demod_core is simulated from its extracted layout in every bench; every other block from its "
+           "schematic).", "",
            "| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
     for name, line in zip(names, body):
         cells = [c.strip() for c in line.strip("|").split("|")]
@@ -102,11 +104,14 @@ def splice(path, text):
         f.write(s)
 
 
+CONFIGS = ("suwave", "demod_core")
+
+
 def main(argv):
     if len(argv) != 3:
-        print("usage: datasheet.py build/signoff/suwave RUN_NAME", file=sys.stderr)
+        print("usage: datasheet.py build/signoff RUN_NAME", file=sys.stderr)
         return 2
-    text = table(argv[1], argv[2])
+    text = "\n\n".join(table(os.path.join(argv[1], name), argv[2], f"signoff/{name}.toml") for name in CONFIGS)
     for path in ("README.md", "docs/datasheet.md"):
         splice(path, text)
     return 0

@@ -9,8 +9,11 @@ a search (rtl/sar.sv) moves the envelope inverter's L rail by 16 matched taps un
 just above the peak-detected average, with the peak diode's drop cancelled by a matched device and the
 peak-detector capacitor held empty until power is good.
 
-This is a first cut: every block is first-cut transistors simulated from its schematic; corners,
-mismatch, layout, the envelope model and the logic's flow come next (see `signoff/pending`).
+Every block is transistors simulated from its xschem schematic, except demod_core, which is drawn
+(`layout/demod_core.tcl`, Magic) and simulated from its extracted layout in every bench; its own
+configuration `signoff/demod_core.toml` holds its DRC, LVS and the row core_step. What is not met yet (the
+5 V devices' ratings on RF1, decoding at no load and through long runs) and what is not built yet (the
+envelope model, the logic's bench and flow) stand in `signoff/pending` with their figures and reasons.
 
 ```
             coil (bench): EMF, L = 0.3 uH, Q = 10, shunt C
@@ -96,14 +99,17 @@ failed is on the open list `signoff/pending`.
     make chain-tt        # the main job: the whole chain at typical, and docs/chain_tt.png of VRECT, VREG, DATA
     bash .ci/run         # installs what it uses, builds from source, runs `make test` (pytest, signoff run)
 
-Other targets: `make` (xschem netlists and the search logic's netlists), `make sim BENCH=limit
-CORNER=ss_cold` (one bench at one corner), `make test` (the tests and the sign-off, as CI runs them).
+Other targets: `make` (xschem netlists, the search logic's netlists and demod_core's layout), `make sim
+BENCH=limit CORNER=ss_cold` (one bench at one corner), `make crossings` (each block's shortest bench at the
+crossings, and docs/crossings.md), `make layout-png`, `make test` (the tests and the sign-off, as CI runs
+them). The project also needs Magic, Netgen and KLayout (the layout and its checks).
 
 ## Files
 
-`xschem/` leaf cells (rect, limiter, ripple, ref, ldo, por, demod_core) with symbols · `spice/` the levels
-above them, hand-written · `rtl/` the search logic and its synthesis scripts · `tools/` netlist writers
+`xschem/` leaf cells (rect, limiter, ripple, ref, ldo, por, demod_core) with symbols, edited as
+schematics · `spice/` the levels above them, hand-written · `layout/` demod_core's Magic script · `rtl/` the search logic and its synthesis scripts · `tools/` netlist writers
 for the logic, the datasheet and the CI's bench times · `benches/` one plain ngspice deck per bench ·
 `measure/` bit errors, search time, ripple and dip thresholds in Python · `tests/` pytest, with own cases in
-`tests/cases/` · `signoff/` the configuration, the locked limits' copy and the open list · `docs/`
-datasheet, review table, design notes, plots.
+`tests/cases/`, planted faults in `tests/faults/` · `signoff/` the two configurations (suwave, demod_core),
+the locked limits' copies and the open list · `sweeps/` the crossings' corners (`make crossings`, outside
+CI) · `docs/` datasheet, review table, design notes, crossings, plots.
