@@ -29,3 +29,18 @@ in `signoff/pending`.
 | R2-3 limiter loop removes the dip while acting | the release must be much slower than a run of low bits | limiter: fast proportional attack, integral path released by a 5 nA stack (about 50 us) | fixed in the circuit: a 4 us 10 % dip with the limiter acting kept 0.46 V of VRECT dip at tt (by hand); not a row yet (pending `limit_dip`) |
 | R2-4 search ends with no idle margin; short wait | the final code is one above the lowest code reading idle, higher codes raise L; the wait is at least 5 acquisition time constants | rtl/sar.sv; Icarus run over every boundary; trim prints each code's flip index either side | fixed: wait 24 us against tau 1.6-2.9 us; thresholds rise with the code at every corner, the found code's smallest flipping index 4.5 / 2.7 / 3.9 % against the 10 % dip |
 | R2-5 a load step drops VREG and resets the trim | a 0 to 1 mA step with too little VREG capacitance or a slow loop | ldo: 800 pF on VREG, a faster error amplifier; ldo_step bench; rows `load_step_low`, `load_step_high`, `load_step_pgood` | fixed: VREG 1.651 to 1.923 V, PGOOD held |
+
+## Review of the first cut (R3-1 to R3-7)
+
+Figures of this section are from the CI run named at the top of README.md's results unless a run is named;
+three figures are tt / ss_cold / ff_hot; demod_core is simulated from its extracted layout.
+
+| finding | covered by | state |
+|---|---|---|
+| R3-1 5 V devices on RF1 over their rating | limit bench: measure/stress.py over every g5v0d10v5 and native device of the IP, field-on to the settled clamp (locked row `stress`) and through the 1.5x step (`stress_step`); `rf1_min_v` | open: @STRESS@; the limiter's and rectifier's attempts (shunts at the coil, threshold-compensated diodes: best 5.94 V at ss_cold) are in docs/design-notes.md and were not taken; RF1 swings to @RF1MIN@ V, forward-biasing the n+ and n-wells on it (`rect_bottom_well` listed) |
+| R3-2 the limiter's slow release turns a load step into a 100 us sag | limiter: a fast release below 0.81 of the knee (second comparator on tap DT114, MNFR), the 5 nA release kept for data dips; bench limit_step: rows `limit_release`, `limit_dip`; chain_strong: `decode_load_step` | release @REL@ us, data dip kept @DIP@ % of VRECT; decode_load_step @DLS@ |
+| R3-3 at no load the limiter acts and no row decodes there | chain_strong at the strongest field (7.0 V unclamped), no load: row `decode_strong` (replaces `limit_dip` of the list) | @DST@ |
+| R3-4 PGOOD rises while VREG is 1.1 V | ldo: the error amplifier takes VREFD, VREF through 3.7 Mohm into 1.1 pF, so the POR's VREF leads the LDO's; startup prints VREG at PGOOD's first rise: row `pgood_vreg` | @PGV@ V (1.13 V at ff_hot before) |
+| R3-5 the untrimmed index read 0 % | measure/dip.py prints 100 with the reason when the reset code reads data with no dip; test_untrimmed_code_reading_data_decodes_at_no_index; the datasheet shows a row measured at some corners with those figures (tools/datasheet.py, tests/test_datasheet.py) | @UNT@ |
+| R3-6 schematics written by a program | xschem/gen and its rebuilt check retired; the .sch files are edited as schematics, each device's reason as text beside it | done |
+| R3-7 long runs: the peak detector droops too fast and recharges too slowly | chain: a 28-bit runs pattern (12 low, 1, 12 high, 1 ...) after the 5% pattern, row `decode_runs` | open: @RUNS@; the 25 nA bleed (droop 0.18-0.25 of the dip over 12 bits) decoded the runs at ss_cold but lost bit 4 of the 16-bit pattern there and was not taken; a single high bit still does not restore VAVE (about 5 us) |
