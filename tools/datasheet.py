@@ -86,7 +86,7 @@ def table(folder, run, config="signoff/suwave.toml"):
            "schematic).", "",
            "| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
     for name, line in zip(names, body):
-        cells = [c.strip() for c in line.strip("|").split("|")]
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         _about, limit, worst, unit, where, _least, _greatest, status = cells
         if not worst and figures.get(name):
             worst, where = partial_worst(specs[name], figures[name], corners)

@@ -438,3 +438,14 @@ VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit 
   schematic as well. Cause: the series resistance of the kit's diode_pd2nw_11v0 model (rs = rs_int); with
   rs_int = 0 the same microsecond ran in 2 s, but that instance parameter does not reach the extracted
   netlist. The trim bench (RF1 from coil and rect) ran, 7-9 minutes a corner. Another reason DENV waits.
+
+## Bench times after the drawn core and the new patterns (2026-12-23)
+- **The CI run timed out on a shared machine.** `bash .ci/run` on a clean clone of 34a0060 (03:57-05:34)
+  ran beside the crossings and three helpers' runs (a load of 10-13 on 8 cores): make test took 5,810 s of
+  wall time and 22,685 s of CPU (user); the chain at 1 mA (137 us of carrier, the extracted demod_core's
+  414 capacitors) passed its 45 minutes, limit its 20 and trim its 8, so those rows had no figure. On its
+  own a chain run at 1 mA took about 40 minutes of wall time with six runs sharing the machine (signoff
+  sim 04:51-05:32). Fix for now: time-outs of 90 (chain, chain_strong), 40 (limit), 15 (trim) and 12
+  (demod) minutes. Open: the CPU time is over the 180 minutes that a two-core machine needs; the
+  chain-type decks' 2 ns step (a 4 ns step was started at 03:43 and not compared: its run was stopped)
+  and the extracted core's coupling capacitors are where to look.
