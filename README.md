@@ -107,7 +107,9 @@ commit 34a0060, demod_core extracted; tt / ss_cold / ff_hot):
   36.7, ripple_mv 11.6 / 12.9 / 13.4, trim_code 10 / 10 / 10; decode_runs 1 / 1 / 5 bits (missed);
   bit_errors_5pct 8 at ff_hot (stretch; no figure at tt and ss_cold, where DATA never falls at 5 %).
 - chain_strong (05:21-@STRONGEND@): decode_strong @DST@; decode_load_step @DLS@.
-- trim at tt with its 10 mismatch samples (05:34-@TRIMEND@): @TRIMMC@.
+- trim at tt with its 10 mismatch samples (05:34-05:50): trim_step 0.266, trim_step_mc 0.281 at most (sample 7;
+  10 values 0.234 to 0.281, met), trim_found_code 10, trim_found_code_mc 9 to 10 (met), untrimmed_index 100 %
+  (code 8 reads data with no dip).
 - limit at tt (03:37-03:50, demod_core from its schematic): stress 6.42 V (MBOT at field-on; missed),
   stress_step 6.90 V (missed), limiter 4.72 V, vrect_peak 5.36 V, rf1_min_v -1.29 V.
 - demod_core alone (`signoff run signoff/demod_core.toml -j 2`, 03:09-03:15, the layout now in main):
