@@ -106,7 +106,8 @@ commit 34a0060, demod_core extracted; tt / ss_cold / ff_hot):
 - chain at 1 mA (2026-12-23 04:51-05:32): bit_errors 0 / 0 / 0 (decode_tt met), search_us 35.5 / 35.9 /
   36.7, ripple_mv 11.6 / 12.9 / 13.4, trim_code 10 / 10 / 10; decode_runs 1 / 1 / 5 bits (missed);
   bit_errors_5pct 8 at ff_hot (stretch; no figure at tt and ss_cold, where DATA never falls at 5 %).
-- chain_strong (05:21-@STRONGEND@): decode_strong @DST@; decode_load_step @DLS@.
+- chain_strong (started 05:21): had not finished at the session's end; decode_strong and decode_load_step
+  have no figure yet (decode_strong is on the open list).
 - trim at tt with its 10 mismatch samples (05:34-05:50): trim_step 0.266, trim_step_mc 0.281 at most (sample 7;
   10 values 0.234 to 0.281, met), trim_found_code 10, trim_found_code_mc 9 to 10 (met), untrimmed_index 100 %
   (code 8 reads data with no dip).

@@ -38,8 +38,8 @@ three figures are tt / ss_cold / ff_hot; demod_core is simulated from its extrac
 | finding | covered by | state |
 |---|---|---|
 | R3-1 5 V devices on RF1 over their rating | limit bench: measure/stress.py over every g5v0d10v5 and native device of the IP, field-on to the settled clamp (locked row `stress`) and through the 1.5x step (`stress_step`); `rf1_min_v` | open: stress 6.42 V at tt (limit, signoff sim 03:37-03:50: MBOT's |VGS| at field-on; MDENV 5.63 V), stress_step 6.90 V; the CI run's limit runs hit their time-out; the limiter's and rectifier's attempts (shunts at the coil, threshold-compensated diodes: best 5.94 V at ss_cold) are in docs/design-notes.md and were not taken; RF1 swings to -1.29 V at tt V, forward-biasing the n+ and n-wells on it (`rect_bottom_well` listed) |
-| R3-2 the limiter's slow release turns a load step into a 100 us sag | limiter: a fast release below 0.81 of the knee (second comparator on tap DT114, MNFR), the 5 nA release kept for data dips; bench limit_step: rows `limit_release`, `limit_dip`; chain_strong: `decode_load_step` | release 0.93 / 0.92 / 0.63 us, data dip kept 10.8 / 10.7 / 10.6 % of VRECT; decode_load_step @DLS@ |
-| R3-3 at no load the limiter acts and no row decodes there | chain_strong at the strongest field (7.0 V unclamped), no load: row `decode_strong` (replaces `limit_dip` of the list) | @DST@ |
+| R3-2 the limiter's slow release turns a load step into a 100 us sag | limiter: a fast release below 0.81 of the knee (second comparator on tap DT114, MNFR), the 5 nA release kept for data dips; bench limit_step: rows `limit_release`, `limit_dip`; chain_strong: `decode_load_step` | release 0.93 / 0.92 / 0.63 us, data dip kept 10.8 / 10.7 / 10.6 % of VRECT; decode_load_step not measured yet (chain_strong's runs unfinished) |
+| R3-3 at no load the limiter acts and no row decodes there | chain_strong at the strongest field (7.0 V unclamped), no load: row `decode_strong` (replaces `limit_dip` of the list) | open: not measured yet (chain_strong's runs unfinished); listed |
 | R3-4 PGOOD rises while VREG is 1.1 V | ldo: the error amplifier takes VREFD, VREF through 3.7 Mohm into 1.1 pF, so the POR's VREF leads the LDO's; startup prints VREG at PGOOD's first rise: row `pgood_vreg` | pgood_vreg 1.521 / 1.541 / 1.541 V (1.13 V at ff_hot before) |
 | R3-5 the untrimmed index read 0 % | measure/dip.py prints 100 with the reason when the reset code reads data with no dip; test_untrimmed_code_reading_data_decodes_at_no_index; the datasheet shows a row measured at some corners with those figures (tools/datasheet.py, tests/test_datasheet.py) | done: untrimmed_index_pct 100 with its reason where code 8 reads data (trim at tt, 03:06, the decode work's run); the datasheet rows measured at some corners name the corner without a figure |
 | R3-6 schematics written by a program | xschem/gen and its rebuilt check retired; the .sch files are edited as schematics, each device's reason as text beside it | done |
