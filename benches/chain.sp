@@ -15,6 +15,10 @@
 .include $ROOT/benches/coil.inc
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/spice/suwave.spice
+* the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
+* event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
+* serves the analog circuit (docs/design-notes.md, Bench times)
+.option xtrtol=7
 
 .param emf=0 emf_s=0 force=0 iload_s=1m lon=1
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the deck at 0 (second
@@ -85,18 +89,19 @@ alterparam iload_s = $&iload_tot
 * the error: VRECTS rises with the EMF but flattens, and at ff_hot even falls, on the limiter's clamp, where
 * false-position steps crawl. Bracket 0.15 to 0.65 V of EMF (found at 1 mA: tt 0.44, ss_cold 0.39,
 * ff_hot 0.46; at 0 mA: tt 0.29), then at most 8 steps. Each step is an 8 us run (field on in 1 us),
-* averaged over its last us.
+* averaged over its last us, at step 3's 2 ns step: the doubler's VRECT depends on the time step (1.5%
+* lower at 4 ns than at 1 ns), so the drive is found with the numerics that then use it.
 let xa = 0.15
 let xb = 0.65
 alterparam emf_s = $&xa
 reset
-tran 4n 8u 0 4n
+tran 2n 8u 0 2n
 meas tran vra avg v(VRECTS) from=7u to=8u
 setplot const
 let fa = tran.vra - vdd
 alterparam emf_s = $&xb
 reset
-tran 4n 8u 0 4n
+tran 2n 8u 0 2n
 meas tran vrb avg v(VRECTS) from=7u to=8u
 setplot const
 let fb = tran.vrb - vdd
@@ -120,7 +125,7 @@ while k < 8
   end
   alterparam emf_s = $&xc
   reset
-  tran 4n 8u 0 4n
+  tran 2n 8u 0 2n
   meas tran vrc avg v(VRECTS) from=7u to=8u
   setplot const
   let fc = tran.vrc - vdd

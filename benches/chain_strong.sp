@@ -19,6 +19,10 @@
 .include $ROOT/benches/coil.inc
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/spice/suwave.spice
+* the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
+* event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
+* serves the analog circuit (docs/design-notes.md, Bench times)
+.option xtrtol=7
 
 * schedule (s); the post script reads the same values from chain_params.txt
 .param t_strong=60u t_step=78u t_stream=80u
@@ -75,7 +79,7 @@ let target = 7.0
 let a0 = 0.44
 let a1 = 0.47
 alter vemfs dc = $&a0
-tran 4n 6u
+tran 2n 6u 0 2n
 meas tran search_v0 avg v(vrs) from=5u to=6u
 set vsv = "$&search_v0"
 destroy all
@@ -85,7 +89,7 @@ let k = 0
 let done = 0
 while k < 8
   alter vemfs dc = $&a1
-  tran 4n 6u
+  tran 2n 6u 0 2n
   meas tran search_v1 avg v(vrs) from=5u to=6u
   set vsv = "$&search_v1"
   destroy all
@@ -109,6 +113,10 @@ end
 let emf = a1
 echo "emf_v = $&emf"
 * ---- the whole circuit ----
+* a fresh circuit first: after the search's transients the XSPICE gates' event state does not start again
+* from time 0 (the search then never left reset: tt, 2026-12-23 08:13-08:48), so reset, then set both
+* amplitudes
+reset
 alter vemfs dc = 0
 alter vemfm dc = $&emf
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)

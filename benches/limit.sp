@@ -24,6 +24,10 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 .include $ROOT/benches/coil.inc
 * the nets of every rated device under xdut, for row stress (generated: see its first lines)
 .include $ROOT/benches/limit_save.inc
+* the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
+* event-driven gates) are present; with 7, SPICE's default, and a 2 ns step the run takes a third of the
+* time at the same figures (docs/design-notes.md, Bench times)
+.option xtrtol=7
 
 * ---- search set: no limiter ----
 VEMFS ENVS 0 dc 0
@@ -42,9 +46,7 @@ RCLK CLK 0 1k
 
 .control
 set num_threads=1
-save v(VRS) v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2)
-+ @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(VRS)
 * secant search on the EMF amplitude a: f(a) = settled VRECT(a) - 7.0, settled = mean over 5-6 us.
 * Figures pass between runs as control variables ($...): each tran's vectors go with its plot.
 setplot const
@@ -52,7 +54,7 @@ let target = 7.0
 let a0 = 0.44
 let a1 = 0.47
 alter vemfs dc = $&a0
-tran 4n 6u
+tran 2n 6u 0 2n
 meas tran search_v0 avg v(vrs) from=5u to=6u
 set vsv = "$&search_v0"
 destroy all
@@ -62,7 +64,7 @@ let k = 0
 let done = 0
 while k < 8
   alter vemfs dc = $&a1
-  tran 4n 6u
+  tran 2n 6u 0 2n
   meas tran search_v1 avg v(vrs) from=5u to=6u
   set vsv = "$&search_v1"
   destroy all
@@ -85,9 +87,16 @@ if done = 0
 end
 let emf = a1
 echo "emf_v = $&emf"
+* a fresh circuit for the whole set: after the search's transients the XSPICE gates' event state does not
+* start again from time 0 (seen in chain_strong, 2026-12-23), so reset, then set both amplitudes and what
+* the whole set's run saves
+reset
 alter vemfs dc = 0
 alter vemfm dc = $&emf
-tran 4n 32u
+save v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2)
++ @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 2n 32u 0 2n
 write limit_waves.raw
 meas tran rf1_min_v min v(rf1) from=0 to=32u
 meas tran vrect_v avg v(vrect) from=17u to=19u

@@ -16,6 +16,10 @@
 * measure/dip.py computes every figure from the waveforms (trim_run_N) and the schedule lines printed here.
 *
 .include $ROOT/benches/coil.inc
+* KLU, ngspice's other sparse solver: 7% less time than its default one (the same run.sp at tt, 2026-12-23
+* 08:45: step_of_dip, found_code and untrimmed index equal, the other figures within 4%; this bench runs 13
+* times in CI)
+.options klu
 .param emf=0.47 ilo=1.045m
 .param c0=0 c1=1 c2=2 c3=3 c4=4 c5=5 c6=6 c7=7 c8=8 c9=9 c10=10 c11=11 c12=12 c13=13 c14=14 c15=15
 .param m0=0.1 m1=0.1 m2=0.1 m3=0.1 m4=0.1 m5=0.1 m6=0.1 m7=0.1 m8=0.1 m9=0.1 m10=0.1 m11=0.1 m12=0.1 m13=0.1 m14=0.1 m15=0.1

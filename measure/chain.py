@@ -10,6 +10,8 @@ Definitions (architecture, Conditions):
 - Ripple: VREG peak to peak over the pattern.
 - Runs (chain): RUNS, at m = 10% after the 5% pattern, has runs of 12 low and 12 high bits with a single
   bit right after each run; its errors are bit_errors_runs, its latency taken on its own first fall.
+  The runs and the 5% pattern alike: where DATA does not fall on the pattern's first zero, its bits are
+  read with the 16-bit m = 10% pattern's latency, so a DATA that ignores the pattern counts its zeros.
   A deck that ran only the 16-bit m = 10% pattern (chain at iload = 0, to save CI time) writes
   only_pat10 = 1: the 5% and runs figures are then printed as not measured, with that reason.
 - Strong field (chain_strong): the 16-bit pattern at no load (bit_errors_strong); after a 0 -> 1 mA step
@@ -190,16 +192,18 @@ def main(argv):
         errs_r, _ = bit_errors(t, data, vreg, truns, RUNS, lat=lat_r)
         print(f"bit_errors_runs = {errs_r}")
         print(f"latency_runs_ns = {lat_r * 1e9:.1f}")
+        # the 5% pattern (the stretch row), the same way: a DATA that never falls reads every 0 as a 1
+        try:
+            lat5 = latency(t, data, vreg, t5)
+        except WaveError as e:
+            print(f"# 5% pattern: {e}; its bits are read with the 16-bit pattern's latency")
+            lat5 = lat
+        errs5, _ = bit_errors(t, data, vreg, t5, lat=lat5)
+        print(f"bit_errors_5pct = {errs5}")
+        print(f"latency_5pct_ns = {lat5 * 1e9:.1f}")
     except (WaveError, KeyError) as e:
         print(f"chain.py: measurement failed: {e}", file=sys.stderr)
         return 1
-    # the 5% pattern is the stretch row: a missing DATA edge leaves it unmeasured, said plainly
-    try:
-        errs5, lat5 = bit_errors(t, data, vreg, t5)
-        print(f"bit_errors_5pct = {errs5}")
-        print(f"latency_5pct_ns = {lat5 * 1e9:.1f}")
-    except WaveError as e:
-        print(f"bit_errors_5pct not measured: {e}")
     return 0
 
 

@@ -290,3 +290,25 @@ def test_ready_after_the_pattern_start_fails():
     assert chain.search_time(t, vreg, ready, before=50e-6) > 0
     with pytest.raises(WaveError, match="after the pattern"):
         chain.search_time(t, vreg, ready, before=48e-6)
+
+
+def test_5pct_pattern_data_ignores_counts_its_zeros(tmp_path, capsys):
+    # 10% pattern right at 70 us, the 5% pattern at 88 us where DATA stays high (8 zeros lost), the runs
+    # pattern at 106 us with its single 0 after the 12 ones lost (1 error)
+    runs = list(chain.RUNS)
+    runs[26] = "1"
+    t1, d1, _ = bits_wave(chain.PATTERN, 70e-6, t_end=140e-6)
+    t3, d3, _ = bits_wave("".join(runs), 106e-6, t_end=140e-6)
+    t = np.arange(0, 140e-6, 2e-9)
+    d = np.minimum(np.interp(t, t1, d1, left=1.8), np.interp(t, t3, d3, left=1.8))
+    vreg = np.clip(t / 12e-6, 0, 1) * 1.8
+    cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": np.where(t > 50e-6, vreg, 0.0)}
+    for i in range(4):
+        cols[f"v(trim{i})"] = vreg if i == 0 else 0 * t
+    write_record(tmp_path / "w.txt", cols)
+    (tmp_path / "p.txt").write_text("t_pat10 = 70e-6\nt_pat5 = 88e-6\nt_runs = 106e-6\n")
+    assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 0
+    out = capsys.readouterr().out
+    assert chain.PATTERN.count("0") == 8
+    assert "bit_errors = 0" in out and "bit_errors_5pct = 8" in out and "bit_errors_runs = 1" in out
+    assert "latency_5pct_ns = 300.0" in out and "5% pattern: DATA has no falling edge" in out
