@@ -1,17 +1,9 @@
 # Crossings
 
-Each block's shortest bench, once, at the crossings that the specification's ranges allow beyond the three signed-off corners (sweeps/crossings.toml): slow and cold at VRECT 4.5 V (x_ss_cold_4v5), fast and hot at VRECT 3.0 V (x_ff_hot_3v0), slow transistors with resistors and capacitors low (x_ss_rc_low, -40 C, 3.0 V), fast transistors with them high (x_ff_rc_high, 85 C, 4.5 V); the chain at the first two. Written by tools/crossings.py from make crossings of 945f2c4, 2026-12-23 04:05-05:10 UTC (blocks 04:05-04:30, chain 04:30-05:10; the chain at iload = 0 stopped by hand, no figure). Misses are kept; what a miss led to is in docs/design-notes.md and signoff/pending.
+Each block's shortest bench, once, at the crossings that the specification's ranges allow beyond the three signed-off corners (sweeps/crossings.toml): slow and cold at VRECT 4.5 V (x_ss_cold_4v5), fast and hot at VRECT 3.0 V (x_ff_hot_3v0), slow transistors with resistors and capacitors low (x_ss_rc_low, -40 C, 3.0 V), fast transistors with them high (x_ff_rc_high, 85 C, 4.5 V); the chain at the first two. Written by tools/crossings.py from make crossings of 945f2c4, 2026-12-23 04:05-05:10 UTC (blocks 04:05-04:30, chain 04:30-05:10; the chain at iload = 0 stopped by hand, no figure; the trim bench hit its 8 minutes there on the loaded machine, no figure), and the trim bench again at its four crossings: signoff sim of 0db193e (the same circuits; its trim deck with KLU), 2026-12-23 09:08-09:33 UTC. Misses are kept; what a miss led to is in docs/design-notes.md and signoff/pending.
 
 | row | bench | crossing | figure | unit | limit | state |
 |---|---|---|---|---|---|---|
-| `trim_step` | trim | x_ff_hot_3v0 | - | of the dip | <= 0.333 | no figure (the run gave none: see its run.log) |
-| `trim_step` | trim | x_ff_rc_high | - | of the dip | <= 0.333 | no figure (the run gave none: see its run.log) |
-| `trim_step` | trim | x_ss_cold_4v5 | - | of the dip | <= 0.333 | no figure (the run gave none: see its run.log) |
-| `trim_step` | trim | x_ss_rc_low | - | of the dip | <= 0.333 | no figure (the run gave none: see its run.log) |
-| `untrimmed_index` | trim | x_ff_hot_3v0 | - | % | no limit | no figure (the run gave none: see its run.log) |
-| `untrimmed_index` | trim | x_ff_rc_high | - | % | no limit | no figure (the run gave none: see its run.log) |
-| `untrimmed_index` | trim | x_ss_cold_4v5 | - | % | no limit | no figure (the run gave none: see its run.log) |
-| `untrimmed_index` | trim | x_ss_rc_low | - | % | no limit | no figure (the run gave none: see its run.log) |
 | `vreg_low` | ldo_dc | x_ff_hot_3v0 | 1.7624 | V | >= 1.6 | met on the schematic |
 | `vreg_low` | ldo_dc | x_ff_rc_high | 1.6701 | V | >= 1.6 | met on the schematic |
 | `vreg_low` | ldo_dc | x_ss_cold_4v5 | 1.7678 | V | >= 1.6 | met on the schematic |
@@ -32,10 +24,6 @@ Each block's shortest bench, once, at the crossings that the specification's ran
 | `startup` | startup | x_ff_rc_high | 25.71 | us | <= 100 | met on the schematic |
 | `startup` | startup | x_ss_cold_4v5 | 24.651 | us | <= 100 | met on the schematic |
 | `startup` | startup | x_ss_rc_low | 73.412 | us | <= 100 | met on the schematic |
-| `trim_found_code` | trim | x_ff_hot_3v0 | - |  | 2 to 13 | no figure (the run gave none: see its run.log) |
-| `trim_found_code` | trim | x_ff_rc_high | - |  | 2 to 13 | no figure (the run gave none: see its run.log) |
-| `trim_found_code` | trim | x_ss_cold_4v5 | - |  | 2 to 13 | no figure (the run gave none: see its run.log) |
-| `trim_found_code` | trim | x_ss_rc_low | - |  | 2 to 13 | no figure (the run gave none: see its run.log) |
 | `load_step_low` | ldo_step | x_ff_hot_3v0 | 1.6386 | V | >= 1.6 | met on the schematic |
 | `load_step_low` | ldo_step | x_ff_rc_high | 1.579 | V | >= 1.6 | missed on the schematic |
 | `load_step_low` | ldo_step | x_ss_cold_4v5 | 1.7042 | V | >= 1.6 | met on the schematic |
@@ -100,3 +88,15 @@ Each block's shortest bench, once, at the crossings that the specification's ran
 | `decode_runs` | chain | x_ff_hot_3v0_iload_0 | - | bits | <= 0 | no figure (the run gave none: see its run.log) |
 | `decode_runs` | chain | x_ss_cold_4v5 | 1 | bits | <= 0 | missed on the schematic |
 | `decode_runs` | chain | x_ss_cold_4v5_iload_0 | - | bits | <= 0 | no figure (the run gave none: see its run.log) |
+| `trim_step` | trim | x_ss_cold_4v5 | 0.29688 | of the dip | <= 0.333 | met on the schematic |
+| `untrimmed_index` | trim | x_ss_cold_4v5 | 0.9375 | % | no limit | met (stretch) on the schematic |
+| `trim_found_code` | trim | x_ss_cold_4v5 | 9 |  | 2 to 13 | met on the schematic |
+| `trim_step` | trim | x_ff_hot_3v0 | 0.25 | of the dip | <= 0.333 | met on the schematic |
+| `trim_step` | trim | x_ff_rc_high | 0.28907 | of the dip | <= 0.333 | met on the schematic |
+| `trim_step` | trim | x_ss_rc_low | 0.25 | of the dip | <= 0.333 | met on the schematic |
+| `untrimmed_index` | trim | x_ff_hot_3v0 | 100 | % | no limit | met (stretch) on the schematic |
+| `untrimmed_index` | trim | x_ff_rc_high | 100 | % | no limit | met (stretch) on the schematic |
+| `untrimmed_index` | trim | x_ss_rc_low | 100 | % | no limit | met (stretch) on the schematic |
+| `trim_found_code` | trim | x_ff_hot_3v0 | 10 |  | 2 to 13 | met on the schematic |
+| `trim_found_code` | trim | x_ff_rc_high | 10 |  | 2 to 13 | met on the schematic |
+| `trim_found_code` | trim | x_ss_rc_low | 10 |  | 2 to 13 | met on the schematic |

@@ -449,3 +449,49 @@ VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit 
   (demod) minutes. Open: the CPU time is over the 180 minutes that a two-core machine needs; the
   chain-type decks' 2 ns step (a 4 ns step was started at 03:43 and not compared: its run was stopped)
   and the extracted core's coupling capacitors are where to look.
+
+## CI time, and two bench faults found while cutting it (2026-12-23, second session)
+- **The landing CI of 79ba706 failed after 6,645 s** (what `issues ci` prints of it: make test 6,640 s of
+  wall time, 33,926 s of CPU (user), exit 2; only the tail of its output is on record, so which rows failed
+  is not known). The chain-type decks were most of it.
+- **Cause: ngspice drops the truncation tolerance beside XSPICE devices.** With the search's event-driven
+  gates in the deck, ngspice sets trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"), so the
+  analog circuit takes two to three times the time points. By-hand runs (the chain deck's whole circuit at
+  tt, fixed EMF 0.44 V, 20 us from field-on; ngspice's own counts; 2026-12-23 08:00-08:12):
+  | step, trtol | time points (rejected) | VRECT, mean 18-20 us |
+  |---|---|---|
+  | 1 ns, 1 | 27,434 (4,263) | 4.072 V |
+  | 1 ns, 7 | 20,262 (13) | 4.072 V |
+  | 2 ns, 1 | 26,302 (7,695) | 4.061 V |
+  | 2 ns, 7 | 11,987 (1,100) | 4.055 V |
+  | 3 ns, 7 | 9,799 (1,655) | 4.026 V |
+  | 4 ns, 7 | 9,226 (2,144) | 3.986 V |
+  | 4 ns, 1 | 27,729 (9,171) | 4.059 V |
+  The doubler's VRECT depends on the step: at 2 ns and trtol 7 it is 0.4% under the 1 ns figure, at 4 ns
+  2%. Fix: `.option xtrtol=7` in chain, chain_strong and limit, and every drive search at its runs' 2 ns
+  step (it was 4 ns): a first chain run with the search left at 4 ns found a drive 2% high (drive_vrect
+  2.66%, missed; signoff sim chain tt 1 mA, 08:13-08:30). After the fix (signoff sim, tt, 1 mA, 08:31-08:46,
+  14.8 minutes of wall time beside four other runs): drive_vrect 0.88%, bit_errors 0, search 35.5 us,
+  ripple 11.55 mV, code 10, bit_errors_runs 1, as with trtol 1. limit at tt: 1,063 s of CPU with trtol 1
+  and a 4 ns step (signoff sim 08:14-08:32), 360 s with trtol 7 and a 2 ns step (signoff sim 09:08-09:14,
+  extraction included): stress 6.4268 and 6.4166 V, stress_step 6.9033 and 6.8887 V, vrect 4.7228 and
+  4.7228 V, vrect_peak 5.3651 and 5.3626 V. trim takes KLU, ngspice's other sparse solver: 323 s against
+  349 s at tt with equal step_of_dip (0.266), found code (10) and untrimmed index (by hand, 08:45).
+- **chain_strong's search never left reset.** Its first finished run (signoff sim, tt, 08:13-08:48) had
+  TRIM at 0000 and READY low to the end (measure/chain.py: "READY never rises"). Cause: the search set's
+  transients ran before the whole set's without a `reset`, and the XSPICE gates' event state does not start
+  again from time 0. Three 40 us decks showed it (08:52-09:00): the whole set alone, and after a search
+  transient with a reset, set TRIM3 at 35 us; after a search transient without one, nothing moved. Fix: a
+  `reset` before the whole set's run, the amplitudes and the saves set after it (chain_strong, and limit,
+  whose search logic is held but whose gates had the same stale state; limit's figures did not move).
+- **chain_strong's first figures** (signoff sim, tt, 08:56-09:20, 1,187 s of CPU with extraction): search
+  36.3 us, code 10; decode_load_step 0 bits, 2 us from the step to the first good bit (VRECT's lowest
+  3.59 V after the step, VREG's 1.670 V); decode_strong 3 bits (missed): bits 6, 10 and 11. DATA falls
+  0.2-0.44 us late on each zero and rises 1.8 us early in the run of four zeros (latency 615 ns against
+  504 ns at 1 mA). At the clamp the envelope falls slowly through a dip (the limiter gives way over
+  microseconds), and VAVE's 70 nA bleed follows that slow fall, so the trip's margin is gone within two
+  bits: the peak detector's droop of R3-3 and R3-7 again, here at no load and the strongest field.
+- **The 5% pattern read as not measured when DATA ignored it** (chain tt, 1 mA, 08:31-08:46: DATA did not
+  fall in the m = 5% pattern at all). Fix: measure/chain.py reads it as the runs pattern is read, with the
+  16-bit pattern's latency, so such a DATA counts its eight zeros as errors
+  (test_5pct_pattern_data_ignores_counts_its_zeros).
