@@ -19,6 +19,9 @@
 * event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
 * serves the analog circuit (docs/design-notes.md, Bench times)
 .option xtrtol=7
+* KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
+* with the default one, VRECT equal to 6 digits (by hand, tt, 2026-12-23 09:30)
+.options klu
 
 .param emf=0 emf_s=0 force=0 iload_s=1m lon=1
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the deck at 0 (second

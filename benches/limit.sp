@@ -28,6 +28,9 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 * event-driven gates) are present; with 7, SPICE's default, and a 2 ns step the run takes a third of the
 * time at the same figures (docs/design-notes.md, Bench times)
 .option xtrtol=7
+* KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
+* with the default one, VRECT equal to 6 digits (by hand, tt, 2026-12-23 09:30)
+.options klu
 
 * ---- search set: no limiter ----
 VEMFS ENVS 0 dc 0

@@ -476,7 +476,13 @@ VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit 
   and a 4 ns step (signoff sim 08:14-08:32), 360 s with trtol 7 and a 2 ns step (signoff sim 09:08-09:14,
   extraction included): stress 6.4268 and 6.4166 V, stress_step 6.9033 and 6.8887 V, vrect 4.7228 and
   4.7228 V, vrect_peak 5.3651 and 5.3626 V. trim takes KLU, ngspice's other sparse solver: 323 s against
-  349 s at tt with equal step_of_dip (0.266), found code (10) and untrimmed index (by hand, 08:45).
+  349 s at tt with equal step_of_dip (0.266), found code (10) and untrimmed index (by hand, 08:45); the chain's
+  20 us deck above took 140 s with KLU against 191 s beside it without, VRECT equal to 6 digits (09:30),
+  so chain, chain_strong and limit take it too. The same deck without KLU took 84 s at 08:10 and 191 s at
+  09:30 at a load of 3 on 8 cores: CPU seconds on this machine vary by 2x from hour to hour, so times
+  are compared only between runs made side by side. Not taken: trim at a 3 or 4 ns step (302 and 285 s
+  against 323 s, by hand 09:20-09:27; at 4 ns two codes' thresholds moved by one bisection step): the
+  trim deck's steps are set by its truncation error, not by its largest step.
 - **chain_strong's search never left reset.** Its first finished run (signoff sim, tt, 08:13-08:48) had
   TRIM at 0000 and READY low to the end (measure/chain.py: "READY never rises"). Cause: the search set's
   transients ran before the whole set's without a `reset`, and the XSPICE gates' event state does not start
