@@ -47,26 +47,26 @@ bench does not exist is a part not built yet; it and every missed row stand in `
 their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the row names fewer.
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the clean-clone CI run of commit 34a0060 (bash .ci/run, 2026-12-23 03:57-05:34, on a machine shared with other runs: the chain at 1 mA, chain_strong, limit and trim runs hit their time-outs there and gave no figure; their figures are in the list below the table) (signoff 1.6c, verdict FAIL). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/suwave.toml`: figures from the CI run of commit e001a7b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 09:33-10:31 UTC, beside a helper's two ngspice runs) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| `decode_tt` | at most 0 | - | bits | - | not measured |
-| `bit_errors` | at most 0 | - | bits | - | not measured |
-| `bit_errors_5pct` | at most 0 | - | bits | - | not measured (stretch) |
-| `search_time` | at most 60 | - | us | - | not measured |
-| `trim_step` | at most 0.333 | - | of the dip | - | not measured |
-| `trim_step_mc` | at most 0.333 | - | of the dip | - | not measured |
-| `untrimmed_index` | no limit | - | % | - | not measured (stretch) |
+| `decode_tt` | at most 0 | 0 | bits | tt | met on the schematic |
+| `bit_errors` | at most 0 | 0 | bits | tt | met on the schematic |
+| `bit_errors_5pct` | at most 0 | 8 | bits | tt | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.694 | us | ff_hot | met on the schematic |
+| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 7 | met on the schematic |
+| `untrimmed_index` | no limit | 100 | % | tt | measured on the schematic (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | met on the schematic |
 | `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | met on the schematic |
 | `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | met on the schematic |
 | `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | met on the schematic |
 | `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | met on the schematic |
-| `ripple` | at most 50 | - | mV | - | not measured |
-| `limiter` | at most 5 | - | V | - | not measured |
-| `stress` | at most 5.5 | - | V | - | not measured |
+| `ripple` | at most 50 | 13.55 | mV | ff_hot | met on the schematic |
+| `limiter` | at most 5 | 4.8548 | V | ss_cold | met on the schematic |
+| `stress` | at most 5.5 | 6.6439 | V | ss_cold | missed on the schematic |
 | `iq` | at most 80 | 33.093 | uA | tt | met on the schematic |
 | `startup` | at most 100 | 81.424 | us | ss_cold | met on the schematic |
 | `model_index` | at most 2 | - | pp | - | not measured |
@@ -75,48 +75,43 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `flow_slack_slow` | at least 0 | - | ns | - | not measured |
 | `flow_slack_fast` | at least 0 | - | ns | - | not measured |
 | `flow_violations` | at most 0 | - |  | - | not measured |
-| `drive_vrect` | at most 2 | - | % | - | not measured |
-| `found_code` | at least 1, at most 14 | - |  | - | not measured |
-| `pgood_held` | at least 1.4 | - | V | - | not measured |
-| `vrect_peak` | at most 5.5 | - | V | - | not measured |
-| `stress_step` | at most 5.5 | - | V | - | not measured |
-| `trim_found_code` | at least 2, at most 13 | - |  | - | not measured |
+| `drive_vrect` | at most 2 | 1.6681 | % | ff_hot | met on the schematic |
+| `found_code` | at least 1, at most 14 | 10 |  | tt | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.7337 | V | ss_cold | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4516 | V | ss_cold | met on the schematic |
+| `stress_step` | at most 5.5 | 7.1216 | V | ss_cold | missed on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | met on the schematic |
 | `load_step_low` | at least 1.6 | 1.6567 | V | tt | met on the schematic |
 | `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | met on the schematic |
 | `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | met on the schematic |
 | `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | met on the schematic |
-| `decode_0ma` | at most 0 | 2 | bits | ss_cold iload=0 | missed on the schematic |
+| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | missed on the schematic |
 | `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | met on the schematic |
 | `limit_release` | at most 10 | 0.92565 | us | tt | met on the schematic |
 | `limit_dip` | at least 5 | 10.585 | % | ff_hot | met on the schematic |
-| `decode_runs` | at most 0 | - | bits | - | not measured |
-| `decode_strong` | at most 0 | - | bits | - | not measured |
-| `decode_load_step` | at most 0 | - | bits | - | not measured |
-| `trim_found_code_mc` | at least 2, at most 13 | - |  | - | not measured |
+| `decode_runs` | at most 0 | 5 | bits | ff_hot | missed on the schematic |
+| `decode_strong` | at most 0 | 4 | bits | ff_hot | missed on the schematic |
+| `decode_load_step` | at most 0 | 0 | bits | tt | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the clean-clone CI run of commit 34a0060 (bash .ci/run, 2026-12-23 03:57-05:34, on a machine shared with other runs: the chain at 1 mA, chain_strong, limit and trim runs hit their time-outs there and gave no figure; their figures are in the list below the table) (signoff 1.6c, verdict FAIL). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/demod_core.toml`: figures from the CI run of commit e001a7b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 09:33-10:31 UTC, beside a helper's two ngspice runs) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| `core_step` | at most 0.333 | - | of the dip | - | not measured |
+| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | met |
 <!-- results: end -->
 
-Figures of this session's own runs where the CI run above gave none (`signoff sim` in the session's checkout, circuits as in
-commit 34a0060, demod_core extracted; tt / ss_cold / ff_hot):
-- chain at 1 mA (2026-12-23 04:51-05:32): bit_errors 0 / 0 / 0 (decode_tt met), search_us 35.5 / 35.9 /
-  36.7, ripple_mv 11.6 / 12.9 / 13.4, trim_code 10 / 10 / 10; decode_runs 1 / 1 / 5 bits (missed);
-  bit_errors_5pct 8 at ff_hot (stretch; no figure at tt and ss_cold, where DATA never falls at 5 %).
-- chain_strong (started 05:21): had not finished at the session's end; decode_strong and decode_load_step
-  have no figure yet (decode_strong is on the open list).
-- trim at tt with its 10 mismatch samples (05:34-05:50): trim_step 0.266, trim_step_mc 0.281 at most (sample 7;
-  10 values 0.234 to 0.281, met), trim_found_code 10, trim_found_code_mc 9 to 10 (met), untrimmed_index 100 %
-  (code 8 reads data with no dip).
-- limit at tt (03:37-03:50, demod_core from its schematic): stress 6.42 V (MBOT at field-on; missed),
-  stress_step 6.90 V (missed), limiter 4.72 V, vrect_peak 5.36 V, rf1_min_v -1.29 V.
-- demod_core alone (`signoff run signoff/demod_core.toml -j 2`, 03:09-03:15, the layout now in main):
-  SIGNOFF PASS, DRC clean (KLayout and Magic), LVS match, core_step 0.266 / 0.297 / 0.266, area
-  16,118 um2 with CF. In the CI run above its demod bench hit its 6-minute time-out (now 12).
-- The crossings (make crossings, 04:05-05:10): docs/crossings.md.
+Every row with a bench has a figure in the CI run above (its make test: 3,460 s of wall time, 18,242 s of
+CPU, over the 180 minutes a two-core machine needs: `ci_cpu_time` on the open list). Per corner, tt /
+ss_cold / ff_hot, from the same run's `spec/values.csv`: decode_0ma 1 / 4 / 1 bits, decode_runs 1 / 1 / 5,
+decode_strong 3 / 0 / 4, decode_load_step 0 / 0 / 0, stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 /
+7.12 / 6.66 V, bit_errors 0 / 0 / 0, search_time 35.5 / 35.9 / 36.7 us, bit_errors_5pct 8 / 4 / 8
+(stretch). Other runs named in the docs:
+- demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
+  LVS match, core_step above, area 16,118 um2 with CF).
+- The crossings: docs/crossings.md (make crossings of 945f2c4, and the trim bench at its four crossings
+  again, signoff sim 2026-12-23 09:08-09:33, all met).
+- The attempts on the peak detector's bleed (block decks, not sign-off figures): docs/design-notes.md.
 
 The main curves (VRECT, VREG and DATA through power-up, search and both patterns at tt) are in
 `docs/chain_tt.png`, from the chain's tt run in the CI run of commit 6f286b8 (`make chain-tt` makes it

@@ -439,6 +439,80 @@ VREG from a 1.8 V source through 10 ohm, IB 1 uA, a fixed trim code, the 16-bit 
   rs_int = 0 the same microsecond ran in 2 s, but that instance parameter does not reach the extracted
   netlist. The trim bench (RF1 from coil and rect) ran, 7-9 minutes a corner. Another reason DENV waits.
 
+### Attempt 3: a bleed that does not run VAVE down through runs (2026-12-23 08:36-10:18)
+
+What was run: short block decks by hand in /tmp/bleed_work (not committed): the bench coil, rect, limiter
+and demod_core (its schematic netlist, edited by hand for each variant), with the search logic as in the
+chain (sar_evt behind the kit inverter for the clock, DATA to the search and one flip-flop D pin), VREG
+from a {vreg} source through 10 ohm, IB 1 uA, VRECT loaded with iload plus the rest of the core's current
+as the chain measured it (35 / 26.5 / 44 uA at tt / ss_cold / ff_hot), the chain's drives (EMF 0.4375 /
+0.3935 / 0.458 V at 1 mA, 0.291 / 0.248 / 0.311 V at 0 mA), PGOOD at 8 us, the search from there (READY
+at 46 us), the 16-bit pattern at 50 us and the 28-bit runs pattern at 68 us, m = 10 %, 4 ns steps, one
+ngspice each (8-13 minutes a run). Bits were counted by measure/chain.py's bit_wrong. "droop" is VAVE's
+fall over the runs pattern's 12 low bits; "M dip" is N8's idle level less its level at the end of those
+12 bits. Figures of these decks are not sign-off figures. The project benches were not run (they wait for a
+variant that decodes both patterns in every block deck), nor was the layout changed.
+
+The arithmetic. With a constant bleed I on CF, the droop over n low bits is n Tb I / CF and the one-bit
+attack from that deficit needs I exp(dV / nVt) Tb >= CF dV: their product is fixed (the note above). A
+bleed that stops while the envelope is in a dip holds VAVE through any run; the trap is what turns it off.
+
+| # | bleed | tt 1 mA | ss_cold 1 mA | tt 0 mA | ff_hot 1 mA | ff_hot 0 mA | ss_cold 0 mA |
+|---|---|---|---|---|---|---|---|
+| 0 | as drawn: MNBL 70 nA | code 10; 0 / 1 (bit 13); droop 184 mV of a 285 mV dip (*) | code 10; 0 / 1 (bit 13); droop 110 of 252 mV | - | - | - | VAVE 9 mV, code 11; 4 (1, 4, 7, 12) / 3 (12, 14, 27) |
+| 3a | MNBL through a switch MNBS gated by DATA; MNBK 12 nA always | code 10; 0 / 0; droop 37 of 276 mV (*) | latched: code 9, DATA low from 37.1 to 65.5 us; runs 3 (12, 14, 27) (*) | code 10; 1 (bit 6) / 0; droop 27 of 181 mV (*) | code 10; 0 / 0; droop 45 of 281 mV (*) | code 10; 0 / 0; droop 29 of 191 mV | VAVE 9 mV, code 12; 3 / 2 (*) |
+| 3b | MNBS gated by NS: MPDS (a copy of MPD) against MNTH 25 nA; MNBK 12 nA | code 10; 0 / 0; droop 38 of 274 mV | code 9; 4 (1, 4, 7, 12) / 3 (12, 14, 27); droop 27 of 248 mV | code 10; 0 / 0; droop 28 of 179 mV | - | - | VAVE 35 mV, code 12; 4 (1, 4, 7, 12) / 1 (12) |
+| 3c | 3b with 0.2 pF on NS | stopped | code 9; 1 (1) / 1 (27); droop 69 of 248 mV | code 10; 2 (6, 8) / 7; droop 155 of 195 mV | - | - | - |
+| 3d | 3b with MNBL 58 nA (W 2.32 nf 2): MNBL + MNBK = 70 nA in a 1 bit, as drawn | code 10; 0 / 0; droop 37 of 276 mV | code 10; 1 (bit 4) / 0; droop 26 of 249 mV | code 10; 0 / 0; droop 28 of 180 mV | code 10; 0 / 0; droop 47 of 280 mV | - | VAVE 35 mV, code 12; 4 (1, 4, 7, 12) / 1 (12) |
+
+Errors are "16-bit pattern / runs pattern" (bit numbers from 0). (*) decks that loaded VRECT with 40 uA
+beside iload, before the load was set to the chain's figures: VRECT 3.99 / 2.97 / 4.55 V at tt / ss_cold /
+ff_hot, 1 mA, and 3.94 / 2.91 V at tt / ss_cold, 0 mA (the others 3.96-4.00, 2.98-3.00 and 4.50 V).
+
+- **3a latched (the trap named above).** With DATA 0 and no dip the diode conducts while only MNBK bleeds,
+  so VAVE rises toward M - Vsg(12 nA), nVt ln(82/12) or about 70 mV at tt above its 1-bit level, at
+  I/CF = 20 mV/us at first (63 mV in 13 us at ss_cold, 1 mA, below). The search leaves 1 to 2
+  steps (35-41 mV) between idle and the trip, less than that rise, so a 0 read with no dip holds itself:
+  at ss_cold, 1 mA the trial at code 4 read 0 at 37.1 us, VAVE rose from 128 to 191 mV by 50 us, trials 6
+  and 7 read 0, the search ended at code 9, and DATA stayed 0 with no dip until the pattern's last 1111
+  (65.5 us). A switched bleed keeps clear of this only if nVt ln((I0 + I1)/I0) stays under a step, that is
+  I0 > 1.4 I1: a constant bleed again. Not kept.
+- **3b: the bleed follows the diode, not DATA.** MPDS, a PMOS equal to MPD (gate VAVE, source and well on
+  N8), copies the diode's current into NS against MNTH's 25 nA (W 1, L 4 from IB); NS gates the switch
+  MNBS (W 2, L 0.5). While the envelope is within nVt ln(82/25), about 43 mV, of the level VAVE holds, the
+  copy exceeds 25 nA, NS sits near N8 and MNBL bleeds; in a dip the copy falls, NS falls to ground (at tt,
+  0 mA, 0.4-1.0 us into the dip, after 7 mV of droop) and VAVE holds on MNBK's 12 nA (W 1, L 8). DATA is not in the loop, so the search reads with the
+  same bleed as before, and a lasting fall is followed at 12 nA / 3.5 pF = 3.6 mV/us (the drawn bleed:
+  20 mV/us). It held through the runs (droop 27-38 mV, was 110-184 mV) and decoded both patterns at tt,
+  1 mA and tt, 0 mA, where bit 6 of the 16-bit pattern (the single 0 after 11, lost in CI at 0 mA and in
+  3a) read right: VAVE no longer droops in the 1 bits after a dip, where at 0 mA M has not come back to
+  its peak. At ss_cold, 1 mA it lost the single 1s after 0s: the search ended at code 9 (code 10 with the
+  drawn bleed in the same deck): MNBK's 12 nA on top of 70 nA lowers VAVE's 1-bit level by nVt ln(82/70),
+  about 5 mV (139 against 146 mV at READY), enough to move the boundary one code there, and idle L - VAVE
+  then sat one step (35 mV, 0.14 of the dip) over the trip.
+- **3c: a droop of one bit in each dip, then hold** (0.2 pF on NS, for about 1 us before MNBS turns off).
+  At 0 mA, where a dip falls slowly, MNBS never turned off: its source is VAVE, which falls with NS, and a
+  drooping VAVE brings MPDS back into conduction, so VAVE tracked the dip (droop 155 mV over 12 bits at tt,
+  0 mA; 7 errors in the runs). Not kept.
+- **3d: 3b with the drawn 1-bit bleed.** The search found the drawn bleed's codes (10 at tt and ss_cold,
+  VAVE at READY 660 and 146 mV); both patterns decoded at tt, 1 mA, tt, 0 mA and ff_hot, 1 mA. At ss_cold, 1 mA the runs pattern decoded (the drawn bleed lost bit 13
+  there) but bit 4 of the 16-bit pattern (the 1 after 00, the row bit_errors) was lost by 11 ns: DATA
+  rose at 54.992 us against the bit's sampling instant 54.981 us. With the drawn bleed VAVE fell from 124
+  to 96 mV over the two low bits before it and DATA rose at 54.735 us; held (142 to 137 mV), L - VAVE
+  reaches the trip 0.26 us later, because at 1 mA L comes back to within a step of idle only about 1 us after a dip
+  ends. The single 1 after 0s at 1 mA leans on the droop in the dips before it; the runs lean on its
+  absence. A held VAVE needs the trip nearer the middle of a single bit's dip at ss_cold, 1 mA (the
+  search's final code, or a smaller step), which is the search's and the ladder's, not the peak
+  detector's; together with 3b's 0 mA result it is the next attempt.
+- **ss_cold, 0 mA in these decks.** VAVE acquired to only 9-35 mV whatever the bleed: the drawn bleed too
+  (9 mV, code 11, 4 / 3 errors; 10:11-10:18), 3b and 3d 35 mV (code 12, 4 / 1). So the deck's drive
+  (VRECT 2.98 V; the chain's EMF of 0.248 V found with the whole core) leaves the peak diode without the
+  headroom it needs there, as the layout note above found with N8 near 0.97 V; these figures say nothing
+  for or against the bleeds, and decode_0ma at ss_cold was not judged by these decks.
+- Not run: ff_hot, 0 mA for 3b-3d, ff_hot, 1 mA for 3b and 3c, the trim, demod and chain benches, mismatch, the
+  crossings, the strongest field and the load step; the schematic and the layout are unchanged. Device
+  count of 3b/3d: four (MPDS, MNTH, MNBS, MNBK).
+
 ## Bench times after the drawn core and the new patterns (2026-12-23)
 - **The CI run timed out on a shared machine.** `bash .ci/run` on a clean clone of 34a0060 (03:57-05:34)
   ran beside the crossings and three helpers' runs (a load of 10-13 on 8 cores): make test took 5,810 s of
