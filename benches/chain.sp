@@ -17,10 +17,10 @@
 .include $ROOT/spice/suwave.spice
 * the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
 * event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
-* serves the analog circuit (docs/design-notes.md, Bench times)
+* serves the analog circuit (docs/design-notes.md, "CI time")
 .option xtrtol=7
 * KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
-* with the default one, VRECT equal to 6 digits (by hand, tt, 2026-12-23 09:30)
+* with the default one, VRECT equal to 5 digits (by hand, tt, 2026-12-23 09:30)
 .options klu
 
 .param emf=0 emf_s=0 force=0 iload_s=1m lon=1
@@ -92,7 +92,7 @@ alterparam iload_s = $&iload_tot
 * the error: VRECTS rises with the EMF but flattens, and at ff_hot even falls, on the limiter's clamp, where
 * false-position steps crawl. Bracket 0.15 to 0.65 V of EMF (found at 1 mA: tt 0.44, ss_cold 0.39,
 * ff_hot 0.46; at 0 mA: tt 0.29), then at most 8 steps. Each step is an 8 us run (field on in 1 us),
-* averaged over its last us, at step 3's 2 ns step: the doubler's VRECT depends on the time step (1.5%
+* averaged over its last us, at step 3's 2 ns step: the doubler's VRECT depends on the time step (2%
 * lower at 4 ns than at 1 ns), so the drive is found with the numerics that then use it.
 let xa = 0.15
 let xb = 0.65

@@ -26,10 +26,11 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 .include $ROOT/benches/limit_save.inc
 * the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
 * event-driven gates) are present; with 7, SPICE's default, and a 2 ns step the run takes a third of the
-* time at the same figures (docs/design-notes.md, Bench times)
+* time at the same figures (docs/design-notes.md, "CI time")
 .option xtrtol=7
 * KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
-* with the default one, VRECT equal to 6 digits (by hand, tt, 2026-12-23 09:30)
+* with the default one, VRECT equal to 5 digits (by hand, tt, 2026-12-23 09:30); this deck with it: stress
+* 6.4215 V at tt in the CI run of e001a7b, 6.4166 V without it (signoff sim 09:08-09:14)
 .options klu
 
 * ---- search set: no limiter ----

@@ -551,7 +551,7 @@ ff_hot, 1 mA, and 3.94 / 2.91 V at tt / ss_cold, 0 mA (the others 3.96-4.00, 2.9
   extraction included): stress 6.4268 and 6.4166 V, stress_step 6.9033 and 6.8887 V, vrect 4.7228 and
   4.7228 V, vrect_peak 5.3651 and 5.3626 V. trim takes KLU, ngspice's other sparse solver: 323 s against
   349 s at tt with equal step_of_dip (0.266), found code (10) and untrimmed index (by hand, 08:45); the chain's
-  20 us deck above took 140 s with KLU against 191 s beside it without, VRECT equal to 6 digits (09:30),
+  20 us deck above took 140 s with KLU against 191 s beside it without, VRECT equal to 5 digits (09:30),
   so chain, chain_strong and limit take it too. The same deck without KLU took 84 s at 08:10 and 191 s at
   09:30 at a load of 3 on 8 cores: CPU seconds on this machine vary by 2x from hour to hour, so times
   are compared only between runs made side by side. Not taken: trim at a 3 or 4 ns step (302 and 285 s
