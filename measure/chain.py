@@ -84,6 +84,18 @@ def bit_wrong(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME, lat=None):
     return wrong_bits, lat
 
 
+def pattern_errors(t, data, vreg, t0, pattern, lat_fallback, label):
+    """Bit errors of a later pattern and the latency used: its own, measured on its first fall, or, where
+    DATA does not fall there, lat_fallback (said on a comment line)."""
+    try:
+        lat = latency(t, data, vreg, t0, pattern)
+    except WaveError as e:
+        print(f"# {label}: {e}; its bits are read with the 16-bit pattern's latency")
+        lat = lat_fallback
+    errs, _ = bit_errors(t, data, vreg, t0, pattern, lat=lat)
+    return errs, lat
+
+
 def step_figures(t, data, vreg, t_step, t_stream, n_copies, lat_fallback, pattern=PATTERN,
                  bit_time=BIT_TIME):
     """After a load step: errors of the copy starting STEP_COPY_DELAY after the step, the latency used for
@@ -183,24 +195,12 @@ def main(argv):
             print("# bit_errors_runs and bit_errors_5pct not measured: the deck ran only the 16-bit m = 10% "
                   "pattern (only_pat10 = 1)")
             return 0
-        # a runs pattern whose first zero DATA does not follow is decoded with the 16-bit pattern's latency
-        try:
-            lat_r = latency(t, data, vreg, truns, RUNS)
-        except WaveError as e:
-            print(f"# runs pattern: {e}; its bits are read with the 16-bit pattern's latency")
-            lat_r = lat
-        errs_r, _ = bit_errors(t, data, vreg, truns, RUNS, lat=lat_r)
-        print(f"bit_errors_runs = {errs_r}")
-        print(f"latency_runs_ns = {lat_r * 1e9:.1f}")
-        # the 5% pattern (the stretch row), the same way: a DATA that never falls reads every 0 as a 1
-        try:
-            lat5 = latency(t, data, vreg, t5)
-        except WaveError as e:
-            print(f"# 5% pattern: {e}; its bits are read with the 16-bit pattern's latency")
-            lat5 = lat
-        errs5, _ = bit_errors(t, data, vreg, t5, lat=lat5)
-        print(f"bit_errors_5pct = {errs5}")
-        print(f"latency_5pct_ns = {lat5 * 1e9:.1f}")
+        # the runs pattern, then the 5% pattern (the stretch row): each read with its own latency, or with
+        # the 16-bit pattern's where DATA does not fall on its first zero (every 0 then reads as a 1)
+        for label, t0, pattern, key in (("runs pattern", truns, RUNS, "runs"), ("5% pattern", t5, PATTERN, "5pct")):
+            errs_p, lat_p = pattern_errors(t, data, vreg, t0, pattern, lat, label)
+            print(f"bit_errors_{key} = {errs_p}")
+            print(f"latency_{key}_ns = {lat_p * 1e9:.1f}")
     except (WaveError, KeyError) as e:
         print(f"chain.py: measurement failed: {e}", file=sys.stderr)
         return 1

@@ -262,10 +262,15 @@ def main_record(tmp_path, params):
     t, d, _ = bits_wave(chain.PATTERN, 70e-6, t_end=140e-6)
     t = np.concatenate([np.arange(0, t[0], 10e-9), t])
     d = np.concatenate([np.full(len(t) - len(d), 1.8), d])
+    return chain_record(tmp_path, t, d, params, trim_bit=3)
+
+
+def chain_record(tmp_path, t, d, params, trim_bit):
+    """A chain record of DATA d on t: VREG ramping to 1.8 V in 12 us, READY from 50 us, TRIM<trim_bit> high."""
     vreg = np.clip(t / 12e-6, 0, 1) * 1.8
     cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": np.where(t > 50e-6, vreg, 0.0)}
     for i in range(4):
-        cols[f"v(trim{i})"] = vreg if i == 3 else 0 * t
+        cols[f"v(trim{i})"] = vreg if i == trim_bit else 0 * t
     write_record(tmp_path / "w.txt", cols)
     (tmp_path / "p.txt").write_text(params)
     return ["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]
@@ -301,13 +306,8 @@ def test_5pct_pattern_data_ignores_counts_its_zeros(tmp_path, capsys):
     t3, d3, _ = bits_wave("".join(runs), 106e-6, t_end=140e-6)
     t = np.arange(0, 140e-6, 2e-9)
     d = np.minimum(np.interp(t, t1, d1, left=1.8), np.interp(t, t3, d3, left=1.8))
-    vreg = np.clip(t / 12e-6, 0, 1) * 1.8
-    cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": np.where(t > 50e-6, vreg, 0.0)}
-    for i in range(4):
-        cols[f"v(trim{i})"] = vreg if i == 0 else 0 * t
-    write_record(tmp_path / "w.txt", cols)
-    (tmp_path / "p.txt").write_text("t_pat10 = 70e-6\nt_pat5 = 88e-6\nt_runs = 106e-6\n")
-    assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 0
+    argv = chain_record(tmp_path, t, d, "t_pat10 = 70e-6\nt_pat5 = 88e-6\nt_runs = 106e-6\n", trim_bit=0)
+    assert chain.main(argv) == 0
     out = capsys.readouterr().out
     assert chain.PATTERN.count("0") == 8
     assert "bit_errors = 0" in out and "bit_errors_5pct = 8" in out and "bit_errors_runs = 1" in out
