@@ -32,6 +32,14 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 * with the default one, VRECT equal to 5 digits (by hand, tt, 2026-12-23 09:30); this deck with it: stress
 * 6.4215 V at tt in the CI run of e001a7b, 6.4166 V without it (signoff sim 09:08-09:14)
 .options klu
+* bypass: ngspice skips a device whose terminal voltages moved less than its tolerances since the last
+* iteration (SPICE3's default; ngspice's is off): the set that is idle while the other runs then costs
+* little. The run.sp of the CI run of e001a7b at tt, by hand with and without it (2026-12-23 14:02-14:07):
+* emf_v 0.46837 and 0.46851 V (the secant stops within 10 mV), vrect_v 4.7228 V both, vrect_peak_v 5.3639
+* and 5.3601 V, h_peak_v 5.3503 and 5.3498 V, rf1_min_v -1.2193 and -1.2184 V, stress 6.416 and 6.422 V,
+* stress_step 6.892 and 6.889 V; 219 and 297 s of CPU. Not in
+* the chain, whose VREG ripple it moved from 11.6 to 13.8 mV (a few mV is under its tolerance at 1.8 V)
+.option bypass=1
 
 * ---- search set: no limiter ----
 VEMFS ENVS 0 dc 0

@@ -20,6 +20,12 @@
 * 08:45: step_of_dip, found_code and untrimmed index equal, the other figures within 4%; this bench runs 13
 * times in CI)
 .options klu
+* bypass: ngspice skips a device whose terminal voltages moved less than its tolerances since the last
+* iteration (SPICE3's default; ngspice's is off). Most of the ladder's switches and inverters sit still in a
+* window. The run.sp of the CI run of e001a7b at tt, by hand with and without it (2026-12-23 14:19-14:24):
+* every bracket of every code equal, so step_of_dip, found_code and untrimmed_index_pct equal; inv_delay_ns
+* 229.1 and 231.1, env_dip_pct 14.106 and 14.098; 302 and 231 s of CPU
+.option bypass=1
 .param emf=0.47 ilo=1.045m
 .param c0=0 c1=1 c2=2 c3=3 c4=4 c5=5 c6=6 c7=7 c8=8 c9=9 c10=10 c11=11 c12=12 c13=13 c14=14 c15=15
 .param m0=0.1 m1=0.1 m2=0.1 m3=0.1 m4=0.1 m5=0.1 m6=0.1 m7=0.1 m8=0.1 m9=0.1 m10=0.1 m11=0.1 m12=0.1 m13=0.1 m14=0.1 m15=0.1

@@ -5,6 +5,7 @@
 
 RUN names the run in the plot's title (default: make chain-tt).
 """
+import os
 import sys
 
 import matplotlib
@@ -13,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, __file__.rsplit("/tools/", 1)[0])
+from measure.chain import read_params  # noqa: E402
 from measure.waves import read_wrdata  # noqa: E402
 
 
@@ -31,7 +33,11 @@ def main(argv):
     ax[2].plot(t, w["v(ready)"], lw=0.8, ls="--", label="READY")
     ax[2].set_ylabel("V")
     ax[2].legend(loc="lower left", fontsize=7)
-    ax[2].set_xlabel("time (us): field on at 0; patterns at 70 us (m = 10%) and 90 us (m = 5%)")
+    # the pattern starts that the deck wrote beside the waves (chain_params.txt)
+    params = read_params(os.path.join(os.path.dirname(argv[1]), "chain_params.txt"))
+    starts = "; ".join(f"{label} at {params[key] * 1e6:.0f} us" for key, label in
+                       (("t_pat10", "m = 10%"), ("t_pat5", "m = 5%"), ("t_runs", "runs")) if key in params)
+    ax[2].set_xlabel(f"time (us): field on at 0; patterns: {starts}")
     run = argv[3] if len(argv) == 4 else "make chain-tt"
     fig.suptitle(f"Suwave chain, schematic, tt corner ({run})", fontsize=9)
     fig.tight_layout()

@@ -1,21 +1,16 @@
-* chain_strong: coil to DATA at the strongest field of the specification, no load, then a 0 -> 1 mA load step
-* (design review R3-2, R3-3). Two circuits in one deck, as benches/limit.sp finds its drive:
-*   search set  xs_*: coil + rect + suwave_core, no limiter, no load. The EMF amplitude (a DC source, altered
-*                     between runs) is found by secant iteration on the settled VRECT of short transients,
-*                     at most 8 steps, for VRECT = 7.0 V: the strongest field that the specification names.
-*   whole set   xdut: coil + suwave (rect, limiter, core) at that EMF, field on in 1 us, no load on VREG:
-*                     power-up, the search from PGOOD, the 16-bit m = 10% pattern at t_strong (the limiter
-*                     acting: row decode_strong); then the VREG load steps from 0 to 1 mA at t_step (10 ns
-*                     edge) and the same pattern runs back to back from t_stream, 4 copies; the copy that
-*                     starts 50 us after the step is row decode_load_step, and measure/chain.py prints the
-*                     time from the step to the first bit from which DATA decodes for good (step_to_bit_us).
-* Simulated length of the whole set: 146 us (the last copy ends at 144 us); READY must rise before t_strong
-* (measure/chain.py fails the run otherwise).
-* The m = 5% pattern of the chain bench is skipped here: this deck is about the field and the load, and the
-* stretch row stays on the chain bench. VRECT does not come from {vdd}: the drive is the one that gives
-* 7.0 V with the limiter left out, whatever the corner.
-* The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt, suwave_core_evt),
-* as in the chain bench. Each set is idle (EMF 0) while the other runs.
+* chain_strong, part 2 of 2 (benches/steps.sh runs it): the whole circuit at the strongest field
+* The whole set: coil + suwave (rect, limiter, core) at the EMF amplitude that part 1 found
+* (strong_emf.inc), field on in 1 us, no load on VREG: power-up, the search from PGOOD, the 16-bit m = 10%
+* pattern at t_strong (the limiter acting: row decode_strong); then the VREG load steps from 0 to 1 mA at
+* t_step (10 ns edge) and the same pattern runs back to back from t_stream, 4 copies; the copy that starts
+* 50 us after the step is row decode_load_step, and measure/chain.py prints the time from the step to the
+* first bit from which DATA decodes for good (step_to_bit_us).
+* Simulated length: 146 us (the last copy ends at 144 us); READY must rise before t_strong (measure/chain.py
+* fails the run otherwise). The search logic runs as event-driven XSPICE gates behind its kit port cells
+* (suwave_evt), as in the chain bench.
+.include header.spice
+.include cells.spice
+.include strong_emf.inc
 .include $ROOT/benches/coil.inc
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/spice/suwave.spice
@@ -32,16 +27,9 @@
 * the load after the step: 1 mA on VREG
 .param istep=1m
 
-* ---- search set: no limiter, no load ----
-VEMFS ENVS 0 dc 0
-xs_coil RF1S RF2S ENVS coil
-xs_rect RF1S RF2S VRS 0 rect
-xs_core VRS RF1S CLKS VREGS PGOODS DATAS READYS TS3 TS2 TS1 TS0 0 suwave_core_evt
-RCLKS CLKS 0 1k
-
 * ---- whole circuit ----
 * EMF amplitude: field on in 1 us, dips of m = 10% during the 0 bits (P10 is 1 in a 0 bit, 50 ns edges)
-VEMFM EMFM 0 dc 0
+VEMFM EMFM 0 dc {emf_m}
 BENV ENV 0 V = v(EMFM) * min(time/1u, 1) * (1 - 0.10*v(P10))
 * pattern 0100 1101 0000 1111 (first bit first) at t_strong, then back to back from t_stream, 4 copies
 Vp10 P10 0 PWL(0 0
@@ -72,56 +60,9 @@ Bload VREG 0 I = {istep} * v(LSTEP) * tanh(max(v(VREG), 0) / 0.1)
 xdload CLK DATA PGOOD 0 0 VREG VREG QD sky130_fd_sc_hd__dfrtp_1
 
 .control
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "the m = 5% pattern is skipped in this deck (it stays on the chain bench)"
-* ---- secant search on the EMF amplitude a: f(a) = settled VRS(a) - 7.0, settled = mean over 5-6 us ----
-setplot const
-let target = 7.0
-let a0 = 0.44
-let a1 = 0.47
-alter vemfs dc = $&a0
-tran 2n 6u 0 2n
-meas tran search_v0 avg v(vrs) from=5u to=6u
-set vsv = "$&search_v0"
-destroy all
-setplot const
-let f0 = $vsv - target
-let k = 0
-let done = 0
-while k < 8
-  alter vemfs dc = $&a1
-  tran 2n 6u 0 2n
-  meas tran search_v1 avg v(vrs) from=5u to=6u
-  set vsv = "$&search_v1"
-  destroy all
-  setplot const
-  let f1 = $vsv - target
-  echo "search k = $&k emf = $&a1 vrect_err = $&f1"
-  if abs(f1) < 0.01
-    let done = 1
-    break
-  end
-  let a2 = a1 - f1*(a1 - a0)/(f1 - f0)
-  let a0 = a1
-  let f0 = f1
-  let a1 = a2
-  let k = k + 1
-end
-if done = 0
-  echo "search did not converge in 8 iterations"
-  quit 1
-end
-let emf = a1
-echo "emf_v = $&emf"
-* ---- the whole circuit ----
-* a fresh circuit first: after the search's transients the XSPICE gates' event state does not start again
-* from time 0 (the search then never left reset: tt, 2026-12-23 08:13-08:48), so reset, then set both
-* amplitudes
-reset
-alter vemfs dc = 0
-alter vemfm dc = $&emf
+echo "the m = 5% pattern is skipped in this bench (it stays on the chain bench)"
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 + v(xdut.xcore.xafe.xdem.VAVE) v(xdut.xcore.xafe.xdem.N8) v(xdut.xcore.xafe.xdem.ENV)
 tran 2n 146u 0 2n

@@ -1,0 +1,73 @@
+* chain, step 3 of 3 (benches/steps.sh runs it): the whole circuit at the EMF amplitude of step 2
+* Coil to DATA at the corner (benches/chain_whole.inc): field on in 1 us, the search from PGOOD, then the
+* 16-bit pattern at m = 10% (60 us) and m = 5% (78 us), then a 28-bit m = 10% pattern with runs of 12 equal
+* bits and a single bit after each run (96 us; design review R3-7; measure/chain.py RUNS) (1 Mbps NRZ-L,
+* {iload} on VREG). Simulated length: 127 us (the patterns end at 124 us); at iload = 0 (row decode_0ma,
+* which reads the 16-bit m = 10% pattern only) it stops at 78 us, after that pattern, and writes
+* only_pat10 = 1, so measure/chain.py prints the 5% and runs figures as not measured. The search logic runs
+* as event-driven XSPICE gates behind its kit port cells (suwave_evt, sar_evt): as transistor gates it
+* costs several times the analog circuit's time at the carrier rate.
+* the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the bench at 0 (second
+* review, case 1: a weak field at light load, where VRECT alone could not follow a dip). Set before
+* header.spice, whose .param iload (a row's at = {iload = ...}) then wins: ngspice takes the last one
+.param iload=1m
+.include header.spice
+.include cells.spice
+.include chain_emf.inc
+.include $ROOT/benches/coil.inc
+.include $ROOT/spice/suwave_core.spice
+.include $ROOT/spice/suwave.spice
+* the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
+* event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
+* serves the analog circuit (docs/design-notes.md, "CI time")
+.option xtrtol=7
+* KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
+* with the default one, VRECT equal to 5 digits (by hand, tt, 2026-12-23 09:30)
+.options klu
+.param force=0 lon=1
+.csparam iload = {iload}
+.csparam vdd = {vdd}
+.include $ROOT/benches/chain_whole.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+* only what the control section and the post script read: ngspice
+* otherwise keeps every node and branch of the whole circuit at every step; 20 us of step 3 took 84 s of
+* CPU against 93 s without it (by hand, tt, 2026-12-23 14:36)
+save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
++ v(xdut.xcore.xafe.VDH) v(xdut.xcore.xafe.xdem.VAVE)
+* the 16-bit pattern alone at iload = 0 (decode_0ma), all three patterns otherwise
+* (control variables: each tran's vectors go with its plot; iload, a .csparam, is in every plot)
+if iload > 0
+  set tend = 127u
+  set tlast = 125u
+else
+  set tend = 78u
+  set tlast = 76u
+end
+tran 2n $tend 0 2n
+meas tran vrect_v avg v(VRECT) from=57u to=59.5u
+let vrect_err_pct = 100 * abs(vrect_v - vdd) / vdd
+echo "vrect_err_pct = $&vrect_err_pct"
+meas tran vrect_min_v min v(VRECT) from=60u to=76u
+meas tran vreg_min_v min v(VREG) from=60u to=$tlast
+meas tran pgood_min_v min v(PGOOD) from=50u to=$tlast
+let vdh_rect = v(VRECT) - v(xdut.xcore.xafe.VDH)
+meas tran follower_vds_min_v min vdh_rect from=60u to=76u
+meas tran vdh_pp_v pp v(xdut.xcore.xafe.VDH) from=60u to=76u
+meas tran t_ready when v(READY)=0.9 rise=1
+meas tran vave_ready_v find v(xdut.xcore.xafe.xdem.VAVE) at=$&t_ready
+meas tran vave_start_v find v(xdut.xcore.xafe.xdem.VAVE) at=60u
+let vave_drift_mv = (vave_start_v - vave_ready_v) * 1000
+echo "vave_drift_mv = $&vave_drift_mv"
+wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
+echo "t_pat10 = 60e-6" > chain_params.txt
+if iload > 0
+  echo "t_pat5 = 78e-6" >> chain_params.txt
+  echo "t_runs = 96e-6" >> chain_params.txt
+else
+  echo "only_pat10 = 1" >> chain_params.txt
+end
+.endc
+.end
