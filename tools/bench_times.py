@@ -3,8 +3,10 @@
 
     bench_times.py build/signoff/NAME/report.json
 
-A run's time is from its deck (run.sp) being written to its log (run.log) last being written; a bench's
-time is the sum over its corners and samples, and the longest single run is printed beside it. A missing
+A deck's run is timed from its deck (run.sp) being written to its log (run.log) last being written, and a
+command's run (benches/steps.sh) from its cells (cells.spice) being written to its log (command.log) last
+being written; a bench's time is the sum over its corners and samples, and the longest single run is
+printed beside it. A missing
 report or an empty run folder fails, so CI can't print nothing and pass.
 """
 import os
@@ -24,12 +26,16 @@ def main(argv):
     total, longest, runs = defaultdict(float), defaultdict(float), defaultdict(int)
     for root, _dirs, files in os.walk(spec):
         if "run.sp" in files and "run.log" in files:
-            rel = os.path.relpath(root, spec).split(os.sep)
-            bench = rel[0]
-            dt = os.path.getmtime(os.path.join(root, "run.log")) - os.path.getmtime(os.path.join(root, "run.sp"))
-            total[bench] += max(dt, 0.0)
-            longest[bench] = max(longest[bench], dt)
-            runs[bench] += 1
+            start, end = "run.sp", "run.log"
+        elif "cells.spice" in files and "command.log" in files:
+            start, end = "cells.spice", "command.log"
+        else:
+            continue
+        bench = os.path.relpath(root, spec).split(os.sep)[0]
+        dt = os.path.getmtime(os.path.join(root, end)) - os.path.getmtime(os.path.join(root, start))
+        total[bench] += max(dt, 0.0)
+        longest[bench] = max(longest[bench], dt)
+        runs[bench] += 1
     if not runs:
         print(f"bench_times: no run folders under {spec}", file=sys.stderr)
         return 1

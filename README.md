@@ -47,7 +47,7 @@ bench does not exist is a part not built yet; it and every missed row stand in `
 their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the row names fewer.
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit e001a7b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 09:33-10:31 UTC, beside a helper's two ngspice runs) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/suwave.toml`: figures from the CI run of commit 0638e6b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 15:51-16:21 UTC, no other runs beside it) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `bit_errors_5pct` | at most 0 | 8 | bits | tt | missed on the schematic (stretch) |
 | `search_time` | at most 60 | 36.694 | us | ff_hot | met on the schematic |
 | `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 7 | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | met on the schematic |
 | `untrimmed_index` | no limit | 100 | % | tt | measured on the schematic (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | met on the schematic |
 | `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | met on the schematic |
@@ -64,9 +64,9 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | met on the schematic |
 | `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | met on the schematic |
 | `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | met on the schematic |
-| `ripple` | at most 50 | 13.55 | mV | ff_hot | met on the schematic |
+| `ripple` | at most 50 | 13.41 | mV | ff_hot | met on the schematic |
 | `limiter` | at most 5 | 4.8548 | V | ss_cold | met on the schematic |
-| `stress` | at most 5.5 | 6.6439 | V | ss_cold | missed on the schematic |
+| `stress` | at most 5.5 | 6.6389 | V | ss_cold | missed on the schematic |
 | `iq` | at most 80 | 33.093 | uA | tt | met on the schematic |
 | `startup` | at most 100 | 81.424 | us | ss_cold | met on the schematic |
 | `model_index` | at most 2 | - | pp | - | not measured |
@@ -75,11 +75,11 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `flow_slack_slow` | at least 0 | - | ns | - | not measured |
 | `flow_slack_fast` | at least 0 | - | ns | - | not measured |
 | `flow_violations` | at most 0 | - |  | - | not measured |
-| `drive_vrect` | at most 2 | 1.6681 | % | ff_hot | met on the schematic |
+| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | met on the schematic |
 | `found_code` | at least 1, at most 14 | 10 |  | tt | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.7337 | V | ss_cold | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4516 | V | ss_cold | met on the schematic |
-| `stress_step` | at most 5.5 | 7.1216 | V | ss_cold | missed on the schematic |
+| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | met on the schematic |
+| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | missed on the schematic |
 | `trim_found_code` | at least 2, at most 13 | 10 |  | tt | met on the schematic |
 | `load_step_low` | at least 1.6 | 1.6567 | V | tt | met on the schematic |
 | `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | met on the schematic |
@@ -94,15 +94,15 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `decode_load_step` | at most 0 | 0 | bits | tt | met on the schematic |
 | `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit e001a7b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 09:33-10:31 UTC, beside a helper's two ngspice runs) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/demod_core.toml`: figures from the CI run of commit 0638e6b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 15:51-16:21 UTC, no other runs beside it) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | met |
 <!-- results: end -->
 
-Every row with a bench has a figure in the CI run above (its make test: 3,460 s of wall time, 18,242 s of
-CPU, over the 180 minutes a two-core machine needs: `ci_cpu_time` on the open list). Per corner, tt /
+Every row with a bench has a figure in the CI run above (its make test: 1,773 s of wall time on 8 cores,
+10,447 s of CPU (user), under the 180 minutes (10,800 s) that a two-core machine needs, by 3%). Per corner, tt /
 ss_cold / ff_hot, from the same run's `spec/values.csv`: decode_0ma 1 / 4 / 1 bits, decode_runs 1 / 1 / 5,
 decode_strong 3 / 0 / 4, decode_load_step 0 / 0 / 0, stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 /
 7.12 / 6.66 V, bit_errors 0 / 0 / 0, search_time 35.5 / 35.9 / 36.7 us, bit_errors_5pct 8 / 4 / 8

@@ -575,3 +575,45 @@ ff_hot, 1 mA, and 3.94 / 2.91 V at tt / ss_cold, 0 mA (the others 3.96-4.00, 2.9
   fall in the m = 5% pattern at all). Fix: measure/chain.py reads it as the runs pattern is read, with the
   16-bit pattern's latency, so such a DATA counts its eight zeros as errors
   (test_5pct_pattern_data_ignores_counts_its_zeros).
+
+## CI time, attempt 4: one circuit per ngspice run (2026-12-23, third session)
+What was timed: by-hand runs of the CI run of e001a7b's own run.sp files (signoff's start-up file, one
+thread), two to four side by side on an otherwise idle machine, 13:33-15:36; CPU seconds (user).
+- **An idle circuit costs nearly what a busy one does.** ngspice evaluates every instance at every
+  Newton iteration of every time step, whatever its state. The chain deck carried its drive-search set
+  (coil, rect and a second limiter, whose divider is 145 res_high_po segments) through the 137 us of the
+  whole circuit, and chain_strong carried a second suwave_core through its 146 us. The chain's tt run at
+  1 mA: 880 s as in CI, 786 s with the patterns from 60 us and only the read nodes saved, and 454 s for the
+  same step 3 with the search set taken out of the deck (side by side, 15:20-15:36). Fix: the chain
+  bench is three ngspice runs (benches/chain_icore.sp, chain_drive.sp, chain_main.sp) and chain_strong two
+  (chain_strong_search.sp, chain_strong_main.sp), each with its own circuit, run in order by
+  benches/steps.sh, which passes the IP's current and the drive on in small .param files and then runs
+  measure/chain.py. Both are now command benches that read signoff's header.spice and cells.spice.
+  Figures of `signoff sim` at tt (15:41-15:49; 463 s of wall time for the chain at 1 mA, 268 s at 0 mA,
+  two runs side by side): bit_errors 0, ripple 11.55 mV, search 35.48 us, drive_vrect 0.85%, code 10,
+  decode_runs 1 bit, decode_0ma 1 bit, as in the CI run of e001a7b; the drive found 0.43738 V against
+  0.43743 V. chain_strong at tt (15:03-15:14, 651 s of wall time beside the chain, against 1,073 s for
+  the one deck): decode_strong 3 bits, decode_load_step 0, 2 us from the step to the first good bit, as
+  before.
+- **The chain's patterns start at 60 us** (70 us before): READY rose by 54 us in every corner and
+  crossing run so far, and measure/chain.py fails a run whose READY rises after the pattern's start.
+- **Only the read nodes are saved** in the chain's and chain_strong's whole-circuit runs: 84 s against
+  93 s for 20 us of the chain's step 3 (14:36).
+- **bypass** (SPICE3's default, off in ngspice: a device whose terminal voltages moved less than its
+  tolerances is not evaluated again) in trim and limit. trim at tt: every bracket of every code equal,
+  231 s against 302 s. limit at tt: stress 6.416 against 6.422 V, vrect_peak 5.364 against 5.360 V,
+  219 s against 297 s. Not taken where it moved a figure: in the chain it moved the VREG ripple from
+  11.55 to 13.80 mV (a few mV is under its tolerance at 1.8 V), and in chain_strong decode_strong from 3
+  to 2 bits; in startup it saved 5%.
+- Not taken: a trim search that keeps one transient going between bisection steps (ngspice's `stop when
+  time > T` fired at every later step, so `resume` could not carry the search on).
+- **The CI run of 0638e6b** (bash .ci/run on a clean clone with an empty HOME, 15:51-16:21, nothing else
+  running): exit 0; make test 1,773 s of wall time and 10,447 s of CPU (user), under the 10,800 s that a
+  two-core machine needs, by 3% (it was 18,242 s in the CI run of e001a7b, beside a helper's two runs).
+  Run-folder times: chain 2,560 s for 6 runs (7,741 s before), chain_strong 1,790 s (3,425 s), trim
+  3,668 s (6,763 s), limit 793 s (1,657 s). Every row has the figures of the CI run of e001a7b within a
+  few mV or 1%, except two that moved by one bisection step of the trim bench's search (1/64 of its
+  bracket, 0.016 of the dip): trim_step 0.250 at ss_cold (0.266 before) and 0.250 at ff_hot (0.234 before),
+  beside bypass and equal at tt; the limit is 0.333. tools/bench_times.py now counts the command benches'
+  run folders (cells.spice to command.log). The margin is thin: another bench of the size of limit would
+  take it over, so issue 7's model bench must fit in what the chain and trim leave.

@@ -18,7 +18,7 @@ in `signoff/pending`.
 | DR6 rectifier dropped 1.6 to 2.2 V | one diode-connected g5v0d10v5 per branch (rect); rect bench prints drop_v; row `vrect_peak` | drop 1.29 / 1.37 / 1.21 V at 1 mA (over the 1.2 V budget at tt and ss_cold); vrect_peak met: 5.33 / 5.43 / 5.35 V |
 | DR7 limiter blind at field-on, stress unbounded | limiter part 1 with its own threshold from VRECT (1 uA from a resistor to VRECT); limit bench field-on in 1 us and a 1.5x step; rows `limiter`, `vrect_peak` | met: settled 4.72 / 4.85 / 4.61 V, peak 5.33 / 5.43 / 5.35 V; the run with the main reference held off is not built (pending `dr7_ref_off`); part-2 current at the ff_hot clamp 2.1 uA (limit bench, by hand; the ff_hot chain figure is not printed) |
 | DR8 inverter could not switch cold, loaded its taps hot | 5 V devices, the inverter starved at 50 nA from IB; trim prints inv_delay_ns and hl_move_share | delay 173 / 210 / 146 ns (over the 200 ns budget at ss_cold); L moves 0.014 / 0.006 / 0.005 of the dip (budget 0.10) |
-| DR9 CI time past its aim | carrier benches run the logic event-driven behind kit port cells; CI prints each bench's wall time | CI 871 s on 8 cores; longest bench run 680 s (chain); a chain corner on one thread 9 to 11 minutes |
+| DR9 CI time past its aim | carrier benches run the logic event-driven behind kit port cells; CI prints each bench's wall time | first cut: CI 871 s on 8 cores; longest bench run 680 s (chain). With the drawn core, the new patterns and the mismatch runs: the CI run of 0638e6b, make test 1,773 s of wall time and 10,447 s of CPU (user), under the 10,800 s of a two-core machine by 3%, with the chain and chain_strong as ngspice runs of one circuit each and bypass in trim and limit (docs/design-notes.md, "CI time, attempt 4"); longest bench run 622 s (chain_strong) |
 
 ## Second review (R2-1 to R2-5)
 
@@ -37,10 +37,10 @@ three figures are tt / ss_cold / ff_hot; demod_core is simulated from its extrac
 
 | finding | covered by | state |
 |---|---|---|
-| R3-1 5 V devices on RF1 over their rating | limit bench: measure/stress.py over every g5v0d10v5 and native device of the IP, field-on to the settled clamp (locked row `stress`) and through the 1.5x step (`stress_step`); `rf1_min_v` | open: stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 / 7.12 / 6.66 V (CI run of e001a7b; MBOT's |VGS| at field-on; MDENV 5.63 V at tt); the limiter's and rectifier's attempts (shunts at the coil, threshold-compensated diodes: best 5.94 V at ss_cold) are in docs/design-notes.md and were not taken; RF1 swings to -1.29 V at tt V, forward-biasing the n+ and n-wells on it (`rect_bottom_well` listed) |
-| R3-2 the limiter's slow release turns a load step into a 100 us sag | limiter: a fast release below 0.81 of the knee (second comparator on tap DT114, MNFR), the 5 nA release kept for data dips; bench limit_step: rows `limit_release`, `limit_dip`; chain_strong: `decode_load_step` | release 0.93 / 0.92 / 0.63 us, data dip kept 10.8 / 10.7 / 10.6 % of VRECT; decode_load_step 0 / 0 / 0 bits (CI run of e001a7b; 2 us from the step to the first good bit at tt) |
-| R3-3 at no load the limiter acts and no row decodes there | chain_strong at the strongest field (7.0 V unclamped), no load: row `decode_strong` (replaces `limit_dip` of the list) | open: decode_strong 3 / 0 / 4 bits (CI run of e001a7b; its search had never left reset before, a bench fault fixed in e001a7b's parent: docs/design-notes.md); the peak detector's droop follows the slow fall of the clamped envelope; listed with decode_runs' attempts |
+| R3-1 5 V devices on RF1 over their rating | limit bench: measure/stress.py over every g5v0d10v5 and native device of the IP, field-on to the settled clamp (locked row `stress`) and through the 1.5x step (`stress_step`); `rf1_min_v` | open: stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 / 7.12 / 6.66 V (CI run of 0638e6b, as in that of e001a7b; MBOT's |VGS| at field-on; MDENV 5.63 V at tt in the CI run of e001a7b); the limiter's and rectifier's attempts (shunts at the coil, threshold-compensated diodes: best 5.94 V at ss_cold) are in docs/design-notes.md and were not taken; RF1 swings to -1.29 V at tt V, forward-biasing the n+ and n-wells on it (`rect_bottom_well` listed) |
+| R3-2 the limiter's slow release turns a load step into a 100 us sag | limiter: a fast release below 0.81 of the knee (second comparator on tap DT114, MNFR), the 5 nA release kept for data dips; bench limit_step: rows `limit_release`, `limit_dip`; chain_strong: `decode_load_step` | release 0.93 / 0.92 / 0.63 us, data dip kept 10.8 / 10.7 / 10.6 % of VRECT; decode_load_step 0 / 0 / 0 bits (CI run of 0638e6b; 2 us from the step to the first good bit at tt) |
+| R3-3 at no load the limiter acts and no row decodes there | chain_strong at the strongest field (7.0 V unclamped), no load: row `decode_strong` (replaces `limit_dip` of the list) | open: decode_strong 3 / 0 / 4 bits (CI runs of e001a7b and 0638e6b; its search had never left reset before, a bench fault fixed in e001a7b's parent: docs/design-notes.md); the peak detector's droop follows the slow fall of the clamped envelope; listed with decode_runs' attempts |
 | R3-4 PGOOD rises while VREG is 1.1 V | ldo: the error amplifier takes VREFD, VREF through 3.7 Mohm into 1.1 pF, so the POR's VREF leads the LDO's; startup prints VREG at PGOOD's first rise: row `pgood_vreg` | pgood_vreg 1.521 / 1.541 / 1.541 V (1.13 V at ff_hot before) |
 | R3-5 the untrimmed index read 0 % | measure/dip.py prints 100 with the reason when the reset code reads data with no dip; test_untrimmed_code_reading_data_decodes_at_no_index; the datasheet shows a row measured at some corners with those figures (tools/datasheet.py, tests/test_datasheet.py) | done: untrimmed_index_pct 100 with its reason where code 8 reads data (trim at tt, 03:06, the decode work's run); the datasheet rows measured at some corners name the corner without a figure |
 | R3-6 schematics written by a program | xschem/gen and its rebuilt check retired; the .sch files are edited as schematics, each device's reason as text beside it | done |
-| R3-7 long runs: the peak detector droops too fast and recharges too slowly | chain: a 28-bit runs pattern (12 low, 1, 12 high, 1 ...) after the 5% pattern, row `decode_runs` | open: decode_runs 1 / 1 / 5 bits (CI run of e001a7b, extracted core); attempt 3 (a bleed switched by the peak diode's own current, block decks) held VAVE through the runs but lost bit 4 of the 16-bit pattern at ss_cold, 1 mA, and was not taken; the 25 nA bleed (droop 0.18-0.25 of the dip over 12 bits) decoded the runs at ss_cold but lost bit 4 of the 16-bit pattern there and was not taken; a single high bit still does not restore VAVE (about 5 us) |
+| R3-7 long runs: the peak detector droops too fast and recharges too slowly | chain: a 28-bit runs pattern (12 low, 1, 12 high, 1 ...) after the 5% pattern, row `decode_runs` | open: decode_runs 1 / 1 / 5 bits (CI run of 0638e6b, extracted core); attempt 3 (a bleed switched by the peak diode's own current, block decks) held VAVE through the runs but lost bit 4 of the 16-bit pattern at ss_cold, 1 mA, and was not taken; the 25 nA bleed (droop 0.18-0.25 of the dip over 12 bits) decoded the runs at ss_cold but lost bit 4 of the 16-bit pattern there and was not taken; a single high bit still does not restore VAVE (about 5 us) |
