@@ -17,17 +17,16 @@
 .include $ROOT/benches/coil.inc
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/spice/suwave.spice
-* the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
-* event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
-* serves the analog circuit (docs/design-notes.md, "CI time")
-.option xtrtol=7
-* KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
-* with the default one, VRECT equal to 5 digits (by hand, tt, 2026-12-23 09:30)
-.options klu
+.include $ROOT/benches/xspice_options.inc
 .param force=0 lon=1
 .csparam iload = {iload}
 .csparam vdd = {vdd}
 .include $ROOT/benches/chain_whole.inc
+* the pattern starts of benches/chain_whole.inc, for chain_params.txt (the post script reads them there);
+* the measure windows below are set around t10 = 60 us (57-59.5 us before it, 60-76 us during it)
+.csparam t10 = {t10}
+.csparam t5 = {t5}
+.csparam truns = {truns}
 
 .control
 set wr_singlescale
@@ -62,10 +61,10 @@ meas tran vave_start_v find v(xdut.xcore.xafe.xdem.VAVE) at=60u
 let vave_drift_mv = (vave_start_v - vave_ready_v) * 1000
 echo "vave_drift_mv = $&vave_drift_mv"
 wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
-echo "t_pat10 = 60e-6" > chain_params.txt
+echo "t_pat10 = $&t10" > chain_params.txt
 if iload > 0
-  echo "t_pat5 = 78e-6" >> chain_params.txt
-  echo "t_runs = 96e-6" >> chain_params.txt
+  echo "t_pat5 = $&t5" >> chain_params.txt
+  echo "t_runs = $&truns" >> chain_params.txt
 else
   echo "only_pat10 = 1" >> chain_params.txt
 end

@@ -14,16 +14,13 @@
 .include $ROOT/benches/coil.inc
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/spice/suwave.spice
-* the transient truncation tolerance: ngspice lowers it from 7 to 1 when XSPICE devices (the search's
-* event-driven gates) are present; the gates' events set their own breakpoints, and 7, SPICE's default,
-* serves the analog circuit (docs/design-notes.md, "CI time")
-.option xtrtol=7
-* KLU, ngspice's other sparse solver: the chain's whole circuit ran 20 us in 140 s against 191 s beside it
-* with the default one, VRECT equal to 5 digits (by hand, tt, 2026-12-23 09:30)
-.options klu
+.include $ROOT/benches/xspice_options.inc
 
 * schedule (s); the post script reads the same values from chain_params.txt
 .param t_strong=60u t_step=78u t_stream=80u
+.csparam t_strong = {t_strong}
+.csparam t_step = {t_step}
+.csparam t_stream = {t_stream}
 * the load after the step: 1 mA on VREG
 .param istep=1m
 
@@ -83,9 +80,9 @@ let m_fall_mv = (m_before_v - m_after_v) * 1000
 echo "vave_fall_mv = $&vave_fall_mv"
 echo "m_fall_mv = $&m_fall_mv"
 wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
-echo "t_strong = 60e-6" > chain_params.txt
-echo "t_step = 78e-6" >> chain_params.txt
-echo "t_stream = 80e-6" >> chain_params.txt
+echo "t_strong = $&t_strong" > chain_params.txt
+echo "t_step = $&t_step" >> chain_params.txt
+echo "t_stream = $&t_stream" >> chain_params.txt
 echo "n_copies = 4" >> chain_params.txt
 .endc
 .end
