@@ -617,3 +617,9 @@ thread), two to four side by side on an otherwise idle machine, 13:33-15:36; CPU
   beside bypass and equal at tt; the limit is 0.333. tools/bench_times.py now counts the command benches'
   run folders (cells.spice to command.log). The margin is thin: another bench of the size of limit would
   take it over, so issue 7's model bench must fit in what the chain and trim leave.
+- **The CI run of 42a55f5** (the same benches with their transient options in one include and
+  chain_params.txt written from the decks' own pattern parameters; clean clone, empty HOME, 16:38-17:06,
+  nothing else running): exit 0, make test 1,647 s of wall time and 9,978 s of CPU (user); every figure
+  in both configurations' spec/values.csv equal to the CI run of 0638e6b. Not done yet: limit.sp's drive
+  search is the same secant as benches/chain_strong_search.sp; limit stays one deck because
+  measure/stress.py reads its run.sp to flatten the circuit it judges.
