@@ -5,6 +5,8 @@
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
 #   make crossings                each block's shortest bench at the crossings (sweeps/crossings.toml), outside
 #                                 CI, and docs/crossings.md from the runs
+#   make flow                     the search logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow
+#   make flow-png                 docs/sar_layout.png from that flow's routed block
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON   ?= python3
@@ -82,6 +84,42 @@ layout-png: build/layout/demod_core.mag
 	$(PYTHON) -c "$$LAYOUT_PNG" build/layout/demod_core.gds $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	  docs/demod_core_layout.png \
 	  "demod_core: layout/demod_core.tcl at $$(git log -1 --format=%h -- layout/demod_core.tcl), make layout-png $$(date -u '+%Y-%m-%d %H:%M') UTC"
+
+# The search logic through the kit's stock OpenROAD flow (ORFS, sky130hd, flow/config.mk): flow/run.sh runs
+# it in build/flow/orfs and prints slack_slow_ns, slack_fast_ns and violations from the flow's reports
+SAR_GDS := build/flow/orfs/results/sky130hd/sar/base/6_final.gds
+.PHONY: flow flow-png
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+$(SAR_GDS): rtl/sar.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/pad_conb.tcl
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+# docs/sar_layout.png, the routed block's picture from the flow's 6_final.gds (KLayout's Python module, the
+# kit's layer colours), framed on the die and captioned with the flow's last commit; a committed file, so it
+# is remade only on demand
+define SAR_PNG
+import sys
+import klayout.db as db
+import klayout.lay as lay
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.load_layout(sys.argv[1], True)
+view.load_layer_props(sys.argv[2])
+view.max_hier()
+box = view.active_cellview().cell.dbbox()
+caption = lay.Annotation()
+caption.p1 = caption.p2 = db.DPoint(box.left + 1, box.bottom - 2)
+caption.fmt = sys.argv[4]
+caption.style = lay.Annotation.StyleLine
+caption.outline = lay.Annotation.OutlineDiag
+view.insert_annotation(caption)
+view.zoom_box(db.DBox(box.left - 2, box.bottom - 6, box.right + 2, box.top + 2))
+view.save_image(sys.argv[3], 800, 800)
+endef
+export SAR_PNG
+flow-png: $(SAR_GDS)
+	$(PYTHON) -c "$$SAR_PNG" $(SAR_GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp docs/sar_layout.png \
+	  "sar: flow/ at $$(git log -1 --format=%h -- flow rtl/sar.sv), make flow-png $$(date -u '+%Y-%m-%d %H:%M') UTC"
 
 sim: all
 	signoff sim signoff/suwave.toml $(BENCH) --corner $(CORNER)
