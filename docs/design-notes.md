@@ -629,8 +629,9 @@ thread), two to four side by side on an otherwise idle machine, 13:33-15:36; CPU
 - **The tie cell's padding stopped detailed placement.** flow/pad_conb.tcl first gave
   `set_placement_padding -masters` the Liberty cell of conb_1 (`get_lib_cells`): the placer wants master
   names and stopped with DPL-0039 at 3_5_place_dp, and flow/run.sh exited 1 with the flow's error (`make
-  flow`, 18:33). Fix: `-masters sky130_fd_sc_hd__conb_1`. The routed block then has one free site on the
-  right of the only conb_1 (rsync[0]'s constant) and none used on its left (read in 5_2_route.odb by hand).
+  flow`). Fix: `-masters sky130_fd_sc_hd__conb_1`. The routed block then has one free site on the
+  right of the only conb_1 (rsync[0]'s constant) and no cell within 1 um on its left (read in
+  5_2_route.odb by hand).
 - Kept for what it tells: the post-CTS repair (HOLD_SLACK_MARGIN 0.1 ns at both corners) found no hold
   miss, and the routed worst hold at ff_n40C_1v95 is 0.086 ns, the removal check of rsync[1] into
   seen_data's reset: routing took 14 ps of the margin. `signoff sim signoff/suwave.toml flow --corner tt`
