@@ -25,11 +25,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold is the only tight check at 1 MHz (setup has 1000 ns): repair it to 0.1 ns over zero, about a
-# quarter of a buffer at ff_n40C_1v95, so the routed wires (after the last repair) keep it positive
+# Hold is the only tight check at 1 MHz (setup has 1000 ns): repair it to 0.1 ns over zero after the tree,
+# so that the routed wires, which come after the last repair, keep it positive (routing took 14 ps of it)
 export HOLD_SLACK_MARGIN = 0.1
 
-# A small block: about 200 cells in a 30% core leaves room for hold buffers and gives the platform's
+# A small block: 178 instances with the taps (19 flip-flops) in a 30% core (63 um square die) leaves room for hold buffers and gives the platform's
 # 27 um met4/met5 power straps at least two of each across the core
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
