@@ -29,8 +29,8 @@ export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # so that the routed wires, which come after the last repair, keep it positive (routing took 14 ps of it)
 export HOLD_SLACK_MARGIN = 0.1
 
-# A small block: 178 instances with the taps (19 flip-flops) in a 30% core (63 um square die) leaves room for hold buffers and gives the platform's
-# 27 um met4/met5 power straps at least two of each across the core
+# A small block: 178 instances with the taps (19 flip-flops) in a 30% core, a 63 um square die, which
+# leaves room for hold buffers and gives the platform's 27 um met4/met5 power straps two of each across it
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
