@@ -1,6 +1,7 @@
 * chain, step 1 of 3 (benches/steps.sh runs it): the IP's own current at VRECT = {vdd}, no carrier
-* The whole circuit (benches/chain_whole.inc) with VRECT forced to {vdd} through a bench switch and the
-* load off; the current through the switch, averaged over 25-30 us, goes to chain_icore.inc for step 2.
+* The whole circuit (benches/chain_whole.inc, with chain_patterns.inc at emf = 0: no carrier) with VRECT
+* forced to {vdd} through a bench switch and the load off; the current through the switch, averaged over
+* 25-30 us, goes to chain_icore.inc for step 2.
 * The run folder's header.spice (models, corner, seed, parameters) and cells.spice (the cells, demod_core
 * extracted) come from signoff.
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the bench at 0 (second
@@ -14,6 +15,7 @@
 .include $ROOT/spice/suwave.spice
 .include $ROOT/benches/xspice_options.inc
 .param emf=0 force=1 lon=0
+.include $ROOT/benches/chain_patterns.inc
 .include $ROOT/benches/chain_whole.inc
 
 .control

@@ -1,12 +1,12 @@
 * chain, step 3 of 3 (benches/steps.sh runs it): the whole circuit at the EMF amplitude of step 2
-* Coil to DATA at the corner (benches/chain_whole.inc): field on in 1 us, the search from PGOOD, then the
-* 16-bit pattern at m = 10% (60 us) and m = 5% (78 us), then a 28-bit m = 10% pattern with runs of 12 equal
-* bits and a single bit after each run (96 us; design review R3-7; measure/chain.py RUNS) (1 Mbps NRZ-L,
-* {iload} on VREG). Simulated length: 127 us (the patterns end at 124 us); at iload = 0 (row decode_0ma,
-* which reads the 16-bit m = 10% pattern only) it stops at 78 us, after that pattern, and writes
-* only_pat10 = 1, so measure/chain.py prints the 5% and runs figures as not measured. The search logic runs
-* as event-driven XSPICE gates behind its kit port cells (suwave_evt, sar_evt): as transistor gates it
-* costs several times the analog circuit's time at the carrier rate.
+* Coil to DATA at the corner (benches/chain_whole.inc, its patterns in chain_patterns.inc): field on in
+* 1 us, the search from PGOOD, then the 16-bit pattern at m = 10% (60 us) and m = 5% (78 us), then a
+* 28-bit m = 10% pattern with runs of 12 equal bits and a single bit after each run (96 us; design review
+* R3-7; measure/chain.py RUNS) (1 Mbps NRZ-L, {iload} on VREG). Simulated length: 127 us (the patterns end
+* at 124 us); at iload = 0 (row decode_0ma, which reads the 16-bit m = 10% pattern only) it stops at 78 us,
+* after that pattern, and writes only_pat10 = 1, so measure/chain.py prints the 5% and runs figures as not
+* measured. The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt,
+* sar_evt): as transistor gates it costs several times the analog circuit's time at the carrier rate.
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the bench at 0 (second
 * review, case 1: a weak field at light load, where VRECT alone could not follow a dip). Set before
 * header.spice, whose .param iload (a row's at = {iload = ...}) then wins: ngspice takes the last one
@@ -21,8 +21,9 @@
 .param force=0 lon=1
 .csparam iload = {iload}
 .csparam vdd = {vdd}
+.include $ROOT/benches/chain_patterns.inc
 .include $ROOT/benches/chain_whole.inc
-* the pattern starts of benches/chain_whole.inc, for chain_params.txt (the post script reads them there);
+* the pattern starts of benches/chain_patterns.inc, for chain_params.txt (the post script reads them there);
 * the measure windows below are set around t10 = 60 us (57-59.5 us before it, 60-76 us during it)
 .csparam t10 = {t10}
 .csparam t5 = {t5}
