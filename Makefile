@@ -1,5 +1,6 @@
 # Suwave: build, simulate and check.
-#   make                          the leaf schematics' netlists (xschem), the synthesised search logic as kit cells
+#   make                          the leaf schematics' netlists (xschem), the synthesised search logic as kit cells,
+#                                 demod_core's layout, the envelope model (OpenVAF) and the logic for Icarus
 #   make sim BENCH=chain CORNER=tt one bench at one corner (signoff sim)
 #   make chain-tt                 the main job: the whole chain at tt and docs/chain_tt.png
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
@@ -19,8 +20,8 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout sim test clean crossings
-all: netlists sar layout
+.PHONY: all netlists sar layout model sim test clean crossings
+all: netlists sar layout model
 
 netlists: $(NETLISTS)
 
@@ -47,6 +48,16 @@ build/sar/sar.spice: rtl/sar.sv rtl/sar.tcl tools/gl2spice.py
 	  || { tail -20 build/sar/yosys.log; exit 1; }
 	$(PYTHON) tools/gl2spice.py build/sar/sar_gl.json $(HD)/spice/sky130_fd_sc_hd.spice $@ --top sar \
 	  --ports "$(SAR_PORTS)" --extra sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__dfrtp_1
+
+# The envelope model (OpenVAF) and the search logic compiled for Icarus, which d_cosim runs beside the model
+# in ngspice (benches/model_cosim.sp); iverilog's note that 'unique' case qualities are ignored is expected
+model: build/model/suwave_env.osdi build/model/sar.vvp
+build/model/suwave_env.osdi: model/suwave_env.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+build/model/sar.vvp: rtl/sar.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $< > build/model/iverilog.log 2>&1 || { cat build/model/iverilog.log; exit 1; }
 
 # demod_core's layout: Magic runs layout/demod_core.tcl, which places the kit's device generators and
 # draws the wires; it writes build/layout/demod_core.mag and the generated device cells beside it

@@ -13,8 +13,9 @@ class WaveError(Exception):
     """The waveform file can't serve the measurement."""
 
 
-def read_wrdata(path, required):
-    """Return {name: array} for the required vectors (lower-case names, as ngspice writes them)."""
+def read_wrdata(path, required, scale="time"):
+    """Return {name: array} for the required vectors (lower-case names, as ngspice writes them). The first
+    column is the scale: time, or for a DC sweep of a source the name ngspice gives it (v-sweep)."""
     try:
         with open(path) as f:
             lines = [ln for ln in f.read().splitlines() if ln.strip()]
@@ -23,8 +24,8 @@ def read_wrdata(path, required):
     if len(lines) < 3:
         raise WaveError(f"{path}: {len(lines)} lines; a header and at least two time points are needed")
     names = [n.lower() for n in lines[0].split()]
-    if not names or names[0] != "time":
-        raise WaveError(f"{path}: the header does not start with 'time': {lines[0][:80]!r}")
+    if not names or names[0] != scale:
+        raise WaveError(f"{path}: the header does not start with {scale!r}: {lines[0][:80]!r}")
     rows = []
     for i, ln in enumerate(lines[1:], start=2):
         words = ln.split()
@@ -40,8 +41,8 @@ def read_wrdata(path, required):
     data = np.array(rows)
     t = data[:, 0]
     if np.any(np.diff(t) <= 0):
-        raise WaveError(f"{path}: time does not increase")
-    out = {"time": t}
+        raise WaveError(f"{path}: {scale} does not increase")
+    out = {scale: t}
     for name in required:
         key = name.lower()
         if key not in names:
