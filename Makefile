@@ -2,6 +2,7 @@
 #   make                          the leaf schematics' netlists (xschem), the synthesised search logic as kit cells
 #   make sim BENCH=chain CORNER=tt one bench at one corner (signoff sim)
 #   make chain-tt                 the main job: the whole chain at tt and docs/chain_tt.png
+#   make logic                    the search logic's Icarus benches (benches/logic.sh) into build/logic
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
 #   make crossings                each block's shortest bench at the crossings (sweeps/crossings.toml), outside
 #                                 CI, and docs/crossings.md from the runs
@@ -17,7 +18,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout sim test clean crossings
+.PHONY: all netlists sar layout sim test clean crossings logic
 all: netlists sar layout
 
 netlists: $(NETLISTS)
@@ -85,6 +86,11 @@ layout-png: build/layout/demod_core.mag
 
 sim: all
 	signoff sim signoff/suwave.toml $(BENCH) --corner $(CORNER)
+
+# The search logic's RTL in Icarus: the self-checking bench (tb/sar_tb.sv, cases in tests/cases/sar_cases.txt)
+# and the reset test (tb/sar_reset_tb.sv); they print failures and unknown_outputs, as bench `logic` does
+logic:
+	SIGNOFF_DIR=$(CURDIR)/build/logic bash benches/logic.sh
 
 # The main job: the whole chain at the typical corner, and a PNG of VRECT, VREG and DATA from its waveforms
 chain-tt: all

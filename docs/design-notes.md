@@ -623,3 +623,23 @@ thread), two to four side by side on an otherwise idle machine, 13:33-15:36; CPU
   in both configurations' spec/values.csv equal to the CI run of 0638e6b. Not done yet: limit.sp's drive
   search is the same secant as benches/chain_strong_search.sp; limit stays one deck because
   measure/stress.py reads its run.sp to flatten the circuit it judges.
+
+## Logic bench and reset test in Icarus (issue 7, 2026-12-23)
+
+Runs: `bash benches/logic.sh` and `signoff sim signoff/suwave.toml logic --corner tt` (18:39, failures 0,
+unknown_outputs 0). No fault was found in rtl/sar.sv; these were the bench's own, with Icarus 13:
+- **A case began with DATA left by the last one.** b08_typ ended at code 10 (expected 9): b07 ended at
+  code 8, the reset code, so the reset did not change the code, the trip model (driven by code changes)
+  did not run, and DATA kept the level that the data after READY left. Fix: each case sets DATA for the
+  present code at its start (`trip_update`).
+- **`$isunknown` of a concatenation is 1 for known bits** (`$isunknown({trim, tap, ready})` with all
+  21 bits known): every case reported an unknown output. Fix: unknowns are tested as `(^v) === 1'bx` in
+  sar_tb and bit by bit in sar_reset_tb.
+- **`c ? $sformatf(..) : $sformatf(..)` gives an empty string**, and two string literals of unequal
+  length under `?:` come out padded: failure lines were blank. Fix: messages chosen by `if`.
+- The reset test's power-up-in-reset instance takes rst_n low at 1 ns, not 0: at time 0 whether the flops
+  already wait on `negedge rst_n` rests on the order in which processes start (in Icarus 13 they did: 0
+  unknown bits counted from t = 0, in a by-hand run of a copy of the bench).
+- The DR4 words: "CMP stuck at 1 and at 0 end at 15 and 0". With cmp = 1 idle, stuck at 1 (no data) ends at
+  2 by the RTL's rule (code 0 is never tried) and stuck at 0 ends at 15, saturated; neither wraps
+  (tests/cases/sar_cases.txt, header). architecture.md's "saturating at 0 and 15" is the same difference.
