@@ -13,8 +13,10 @@ core (suwave_core from a VRECT source, 1 mA on VREG; model_core.txt)
     v_reg     VREG, 25-30 us (at the deck's load)              v_pg    VREG where PGOOD first rises through half VREG
     tau_ldo   from PGOOD's time: VREG = v_reg (1 - exp(-(t - t0)/tau)) reaches v_pg then; t0 is VRECT's 90%
     tau_fup   VDH's 63% time at field-on, from 0 towards vdd - v_fol
-    tau_rip   the follower's filter: VRECT's 10% step down at 30 us changes VDH's slope by 0.1 vdd / tau
-              (straight lines through VDH over 25-30 us and 31-40 us)
+    tau_rip   the follower's filter: VRECT's 10% fall at 30-31 us changes VDH's slope by 0.1 vdd / tau
+              (straight lines through VDH over 25-30 us and 32-40 us)
+    c_core    the core's capacitance on VRECT: the charge the source takes back over 29.9-32 us, beyond the
+              core's current (a straight line from its mean over 29-30 us to that over 32-33 us), / 0.1 vdd
 limiter (the limiter from a VRECT source; model_lim_dc.txt, model_lim_tran.txt)
     g_lim, v_k  the shunt current's straight line over 5.0-6.0 V (DC): its slope, and where it meets zero
     v_sl      the knee's width, from VRECT where the shunt carries i_k = 10 uA (v10):
@@ -24,14 +26,16 @@ limiter (the limiter from a VRECT source; model_lim_dc.txt, model_lim_tran.txt)
     tau_rel   after the step back to vdd, the current falls to i_k when the sense is at v10:
               tau = t / ln(0.9 / (v10 - vdd))
 rect (coil and rect; model_rect.txt)
-    v_d       RF1's peak less VRECT at e1 and 1 mA             k_a, r_s  least squares of VRECT = k_a e - v_d - r_s I
-    c_r       VRECT's 63% rise time after the load is halved at 14 us, over r_s
+    v_d       RF1's peak less VRECT at e1 and 1 mA; with the same at half the load, v_d = v_d0 + r_d I
+    k_a, r_s  least squares of VRECT = k_a e - v_d0 - (r_s + r_d) I
+    c_r       VRECT's 63% rise time after the load is halved at 14 us, over r_s + r_d
     tau_t     the tank's time constant that best gives VRECT and RF1's peak (over each carrier period)
               through the 10% dip at 26 us (the model's own equations integrated on the deck's time grid,
               RMS of both over 25.5-29 us); the rectifier loads the
               tank so heavily that it may lie far below the unloaded tank's 0.23 us
 demod (demod_core on a bench carrier; model_demod.txt) - L, M, ENV are averages over one carrier period
-    v_env     RF1's peak less ENV, 18-19 us                    f_m, f0..f15  M / ENV, L / ENV per code
+    v_env, k_env  RF1's peak less ENV = v_env + k_env ENV, from 18-19 us (A0) and 43.5-43.9 us (0.8 A0)
+    f_m, f0..f15  M / ENV, L / ENV per code
     droop     VAVE's fall rate, 42.3-43.8 us (its diode off after A's 20% step down at 42 us)
     v_pd, n_vt, tau_m   least squares of VAVE's acquisition from PGOOD (3-19 us) with the model's diode law
     tau_env   ENV's free fall at the 15% dip at 48 us: ENV = E0 exp(-t/tau) until it meets the new level
@@ -152,12 +156,18 @@ def fit_core(run_dir, iload):
     vdh = w["v(xdut.xafe.vdh)"]
     p["tau_fup"] = t63(t, vdh, 0.0, 0.0, vdd - p["v_fol"], "VDH at field-on")
     before = (t >= 25e-6) & (t <= 30e-6)
-    after = (t >= 31e-6) & (t <= 40e-6)
+    after = (t >= 32e-6) & (t <= 40e-6)
+    # the core's capacitance on VRECT: the charge that the source takes back while VRECT falls by 10% in
+    # 1 us (30-31 us), over and above the core's own current before and after
+    i0, i1 = mean_in(w, "isrc", 29e-6, 30e-6), mean_in(w, "isrc", 32e-6, 33e-6)
+    sel = (t >= 29.9e-6) & (t <= 32e-6)
+    base = np.interp(t[sel], [29.9e-6, 32e-6], [i0, i1])
+    p["c_core"] = -float(_trapz(w["isrc"][sel] - base, t[sel])) / (0.1 * vdd)
     slope_change = np.polyfit(t[before], vdh[before], 1)[0] - np.polyfit(t[after], vdh[after], 1)[0]
     if slope_change <= 0:
         raise FitError("VDH's slope did not fall after VRECT's step down")
     p["tau_rip"] = 0.1 * vdd / slope_change
-    check_range(p, {"i_q": (1e-6, 200e-6), "v_fol": (0.2, 2.5), "v_reg": (1.5, 2.0),
+    check_range(p, {"i_q": (1e-6, 200e-6), "v_fol": (0.2, 2.5), "v_reg": (1.5, 2.0), "c_core": (1e-12, 5e-9),
                     "v_pg": (1.3, 1.8), "tau_ldo": (0.1e-6, 50e-6), "tau_rip": (1e-6, 200e-6), "tau_fup": (1e-9, 10e-6)})
     return p
 
@@ -199,19 +209,19 @@ def fit_limiter(run_dir, vdd):
     return p
 
 
-def rect_response(t, emf, load, k_a, v_d, r_s, c_r, tau_t, a0, v0, v_sd=0.02):
+def rect_response(t, emf, load, k_a, v_d0, r_d, r_s, c_r, tau_t, a0, v0, v_sd=0.02):
     """The model's coil and doubler (model/suwave_env.va) integrated on the grid t (explicit Euler, sub-
     stepped): returns VRECT and RF1's peak."""
     a, vr = a0, v0
     out = np.empty_like(t)
     rf1 = np.empty_like(t)
     out[0] = vr
-    rf1[0] = a0 - r_s * max(a0 - v_d - v0, 0) / r_s
+    rf1[0] = a0 - r_s * max(a0 - v_d0 - v0, 0) / (r_s + r_d)
     for k in range(1, len(t)):
         h = (t[k] - t[k - 1]) / 4
         for _ in range(4):
-            x = a - v_d - vr
-            irect = (x if x > 30 * v_sd else v_sd * math.log1p(math.exp(x / v_sd))) / r_s
+            x = a - v_d0 - vr
+            irect = (x if x > 30 * v_sd else v_sd * math.log1p(math.exp(x / v_sd))) / (r_s + r_d)
             a += h * (k_a * emf[k] - a) / tau_t
             vr += h * (irect - load[k]) / c_r
         out[k] = vr
@@ -228,13 +238,16 @@ def fit_rect(run_dir, iload, icore, e1=0.44):
         vr = mean_in(w, "v(vrect)", a, b)
         rf = float(np.max(window(w, "v(rf1)", a + 0.5e-6, b)))
         pts.append((e, i, vr, rf))
+    # the drop at the two loads at e1: v_d = v_d0 + r_d I
     p = {"v_d": pts[1][3] - pts[1][2]}
+    p["r_d"] = (p["v_d"] - (pts[2][3] - pts[2][2])) / (pts[1][1] - pts[2][1])
+    p["v_d0"] = p["v_d"] - p["r_d"] * pts[1][1]
     a_mat = np.array([[e, -i] for (e, i, _, _) in pts[:3]])
-    rhs = np.array([vr + p["v_d"] for (_, _, vr, _) in pts[:3]])
-    (k_a, r_s), *_ = np.linalg.lstsq(a_mat, rhs, rcond=None)
-    p["k_a"], p["r_s"] = float(k_a), float(r_s)
+    rhs = np.array([vr + p["v_d0"] for (_, _, vr, _) in pts[:3]])
+    (k_a, r_tot), *_ = np.linalg.lstsq(a_mat, rhs, rcond=None)
+    p["k_a"], p["r_s"] = float(k_a), float(r_tot) - p["r_d"]
     rise = t63(t, w["v(vrect)"], 14.05e-6, pts[1][2], pts[2][2], "VRECT after the load step down")
-    p["c_r"] = rise / p["r_s"]
+    p["c_r"] = rise / float(r_tot)
     # the tank's time constant, from the dip: RF1's peak (what the demodulator's detector sees) and VRECT
     tp, rf1_pk = period_peak(t, w["v(rf1)"])
     sel = (t >= 25.5e-6) & (t <= 29e-6)
@@ -244,8 +257,8 @@ def fit_rect(run_dir, iload, icore, e1=0.44):
     a0 = p["k_a"] * emf[0]
 
     def err(log_tau):
-        v, rf = rect_response(ts, emf, load, p["k_a"], p["v_d"], p["r_s"], p["c_r"], math.exp(log_tau), a0,
-                              vr_deck[0])
+        v, rf = rect_response(ts, emf, load, p["k_a"], p["v_d0"], p["r_d"], p["r_s"], p["c_r"], math.exp(log_tau),
+                              a0, vr_deck[0])
         return float(np.sqrt(np.mean((v - vr_deck) ** 2 + (rf - rf_deck) ** 2) / 2))
 
     res = minimize_scalar(err, bounds=(math.log(1e-9), math.log(3e-6)), method="bounded",
@@ -254,7 +267,8 @@ def fit_rect(run_dir, iload, icore, e1=0.44):
         raise FitError(f"the tank's time constant did not converge: {res.message}")
     p["tau_t"] = math.exp(res.x)
     p["rect_fit_rms_mv"] = res.fun * 1e3
-    check_range(p, {"v_d": (0.2, 2.5), "k_a": (2.0, 50.0), "r_s": (100.0, 2e4), "c_r": (10e-12, 5e-9),
+    check_range(p, {"v_d": (0.2, 2.5), "v_d0": (0.1, 2.5), "r_d": (0.0, 5e3), "k_a": (2.0, 50.0), "r_s": (100.0, 2e4),
+                    "c_r": (10e-12, 5e-9),
                     "tau_t": (1e-9, 2.9e-6)})
     return p
 
@@ -310,7 +324,10 @@ def fit_demod(run_dir, temp_c):
     p = {}
     a0 = float(np.max(window(w, "v(rf1)", 18e-6, 19e-6)))
     e0 = mean_in(g, "env", 18e-6, 19e-6)
-    p["v_env"] = a0 - e0
+    a1 = float(np.max(window(w, "v(rf1)", 43.5e-6, 43.9e-6)))
+    e1 = mean_in(g, "env", 43.5e-6, 43.9e-6)
+    p["k_env"] = ((a0 - e0) - (a1 - e1)) / (e0 - e1)
+    p["v_env"] = (a0 - e0) - p["k_env"] * e0
     p["f_m"] = mean_in(g, "m", 18e-6, 19e-6) / e0
     for k in range(16):
         te = 19e-6 + 0.35e-6 * (k + 1) - 0.02e-6
@@ -381,7 +398,7 @@ def fit_demod(run_dir, temp_c):
     if t_fall is not None:
         x_trip = ls - vs - (p["v_in"] + p["c_in"] * ls)
         p["inv_delay_ns"] = (t_fall - first_cross(ts, x_trip, 0.0, -1, ts[0], "the trip at the fast dip")) * 1e9
-    check_range(p, {"v_env": (0.3, 2.5), "f_m": (0.2, 0.6), "v_pd": (0.1, 1.5), "droop": (1e2, 1e6),
+    check_range(p, {"v_env": (-1.0, 2.5), "k_env": (-0.5, 0.5), "f_m": (0.2, 0.6), "v_pd": (0.1, 1.5), "droop": (1e2, 1e6),
                     "n_vt": (0.006, 0.29), "tau_m": (1.1e-9, 19e-6), "tau_env": (0.05e-6, 10e-6),
                     "tau_env_up": (1e-10, 1e-6), "v_in": (-1.0, 1.5), "c_in": (-0.5, 0.5), "slew_inv": (1e4, 1e9)})
     for k in range(16):
@@ -414,8 +431,8 @@ def read_params(path):
     return out
 
 
-MODEL_PARAMS = {"i_q", "v_fol", "v_reg", "v_pg", "tau_ldo", "tau_rip", "tau_fup", "v_k", "v_sl", "g_lim",
-                "tau_att", "tau_rel", "v_d", "k_a", "r_s", "c_r", "tau_t", "v_env", "f_m", "v_pd", "droop",
+MODEL_PARAMS = {"i_q", "c_core", "v_fol", "v_reg", "v_pg", "tau_ldo", "tau_rip", "tau_fup", "v_k", "v_sl", "g_lim",
+                "tau_att", "tau_rel", "v_d0", "r_d", "k_a", "r_s", "c_r", "tau_t", "v_env", "k_env", "f_m", "v_pd", "droop",
                 "n_vt", "tau_m", "tau_env", "tau_env_up", "v_in", "c_in", "slew_inv", "n_in"} | {f"f{k}" for k in range(16)}
 
 

@@ -15,8 +15,8 @@ KIND:
           the 127 bits of PRBS7 (x^7 + x^6 + 1 from all ones), 10 zeros and 10 ones, the 16-bit pattern.
   forced_N  the frames with the trim code forced to N (no logic: benches/model_forced.sp).
 The drive: the EMF amplitude at which the model's own equations give VRECT = vdd with {iload} on VREG
-(the doubler conducting, the limiter's current at vdd included): k_a e = vdd + v_d + r_s (iload + i_q +
-i_lim(vdd)). The corner's vdd and vreg come from SIGNOFF_VDD and SIGNOFF_VREG; iload is 1 mA, the locked
+(the doubler conducting, the limiter's current at vdd included): k_a e = vdd + v_d0 + (r_s + r_d) (iload +
+i_q + i_lim(vdd)). The corner's vdd and vreg come from SIGNOFF_VDD and SIGNOFF_VREG; iload is 1 mA, the locked
 rows' load.
 
 Figures (read), named model_NAME for stair and model_KIND_NAME otherwise: per index bit_errors_mNN;
@@ -112,7 +112,7 @@ def drive(p, vdd, iload):
     """The EMF amplitude that gives VRECT = vdd in the model's DC equations."""
     x = (vdd - p["m_v_k"]) / p["m_v_sl"]
     i_lim = p["m_g_lim"] * p["m_v_sl"] * (x if x > 30 else math.log1p(math.exp(x)))
-    return (vdd + p["m_v_d"] + p["m_r_s"] * (iload + p["m_i_q"] + i_lim)) / p["m_k_a"]
+    return (vdd + p["m_v_d0"] + (p["m_r_s"] + p["m_r_d"]) * (iload + p["m_i_q"] + i_lim)) / p["m_k_a"]
 
 
 def write_stim(kind, run_dir):

@@ -28,12 +28,15 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   electrical AOC, SLIM, FRIP, LDOT, PG, ENV, VAVE, OUT;
 
   // ---- coil and doubler: RF1's open-circuit peak AOC follows the EMF with the tank's time constant; the
-  // doubler charges VRECT through R_s once AOC exceeds VRECT by its drop; RF1's peak is AOC less R_s's drop
+  // doubler charges VRECT through r_s + r_d once AOC exceeds VRECT by its drop v_d0; RF1's peak is AOC less
+  // r_s's drop
   parameter real k_a = 10.4;          // RF1 peak per volt of EMF, no rectifier current
   parameter real tau_t = 0.25e-6;     // tank envelope time constant (2Q/w = 0.23 us for Q 10)
-  parameter real v_d = 0.9;           // RF1 peak above VRECT while the doubler conducts
+  parameter real v_d0 = 1.3;          // RF1 peak above VRECT while the doubler conducts: v_d0 + r_d irect
+  parameter real r_d = 300;           // (the diodes' drop grows with their current)
   parameter real r_s = 2.0e3;         // source resistance behind the doubler (8QwL)
-  parameter real c_r = 150e-12;       // VRECT's capacitance (Cs1, Cs2 and the core)
+  parameter real c_r = 150e-12;       // VRECT's capacitance in the doubler (Cs1, Cs2)
+  parameter real c_core = 100e-12;    // the core's own capacitance on VRECT
   parameter real v_sd = 0.02;         // the diodes' smoothing voltage
   // ---- limiter: a shunt from VRECT whose sense SLIM follows VRECT fast up (attack) and slowly down
   // (release); above its knee v_k the shunt is a conductance g_lim, and the knee is v_sl wide
@@ -57,7 +60,8 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   // string puts L = f_code ENV on the inverter's source and M = f_m ENV on the peak detector, whose diode
   // (drop v_pd at the bleed current i_bl, slope n_vt) charges CF; the starved inverter pulls OUT towards L
   // while L - VAVE exceeds v_in and towards 0 otherwise, at slew_inv at most; DATA is OUT through the buffer
-  parameter real v_env = 1.45;
+  parameter real v_env = 1.45;        // the detector's drop, RF1 - ENV: v_env + k_env ENV (the body effect)
+  parameter real k_env = 0.0;
   parameter real tau_env = 0.8e-6;    // ENV's fall, R_string x CENV
   parameter real tau_env_up = 20e-9;  // ENV's rise through the diode
   parameter real f_m = 0.397;         // M / ENV
@@ -93,7 +97,7 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
 
     // coil and doubler
     I(AOC, GND) <+ (aoc - k_a * V(EMF, GND)) + tau_t * ddt(aoc);
-    irect = softplus(aoc - v_d - vr, v_sd) / r_s;
+    irect = softplus(aoc - v_d0 - vr, v_sd) / (r_s + r_d);
     rf1 = aoc - r_s * irect;
 
     // limiter
@@ -115,10 +119,13 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
     V(PGOOD, GND) <+ vreg * pg;
 
     // VRECT: the doubler's current in, the core's own, the limiter's and the LDO's current out
-    I(VRECT, GND) <+ c_r * ddt(vr) - irect + ilim + ireg + i_q * sigm(vr - 1.0, 0.1);
+    I(VRECT, GND) <+ (c_r + c_core) * ddt(vr) - irect + ilim + ireg + i_q * sigm(vr - 1.0, 0.1);
 
     // demodulator
-    I(ENV, GND) <+ (env - (tau_env / tau_env_up) * softplus(rf1 - v_env - env, 0.005)) + tau_env * ddt(env);
+    // (the diode's conduction needs env tau_env_up / tau_env of overdrive to hold ENV up against the string:
+    // that much is taken off the drop, so that ENV settles at RF1 - v_env - k_env ENV, as the fit measured)
+    I(ENV, GND) <+ (env - (tau_env / tau_env_up) * softplus(rf1 - v_env - k_env * env - env * (1 - tau_env_up / tau_env), 0.005))
+                   + tau_env * ddt(env);
     m = f_m * env;
     wsum = 0; fsum = 0; vt = 0.5 * (vreg + 0.01);
     w = sigm(V(TAP0, GND) - vt, 0.05);  wsum = wsum + w; fsum = fsum + w * f0;

@@ -81,10 +81,10 @@ def test_rect_response_settles_at_the_thevenin_point():
     t = np.arange(0, 5e-6, 2e-9)
     emf = np.full_like(t, 0.44)
     load = np.full_like(t, 1e-3)
-    v, rf1 = mf.rect_response(t, emf, load, k_a=19.0, v_d=1.6, r_s=2500.0, c_r=150e-12, tau_t=20e-9,
-                              a0=19.0 * 0.44, v0=3.0)
-    assert v[-1] == pytest.approx(19.0 * 0.44 - 1.6 - 2500.0 * 1e-3, abs=0.03)
-    assert rf1[-1] - v[-1] == pytest.approx(1.6, abs=0.03)  # RF1's peak sits v_d above VRECT
+    v, rf1 = mf.rect_response(t, emf, load, k_a=19.0, v_d0=1.3, r_d=300.0, r_s=2200.0, c_r=150e-12,
+                              tau_t=20e-9, a0=19.0 * 0.44, v0=3.0)
+    assert v[-1] == pytest.approx(19.0 * 0.44 - 1.3 - 2500.0 * 1e-3, abs=0.03)
+    assert rf1[-1] - v[-1] == pytest.approx(1.3 + 0.3, abs=0.03)  # RF1's peak: v_d0 + r_d I above VRECT
 
 
 def test_vave_response_settles_and_droops():
@@ -132,10 +132,10 @@ def test_depth_pwl_dips_in_the_zero_bits():
 
 
 def test_drive_inverts_the_model_dc_equation():
-    p = {"m_v_k": 4.8, "m_v_sl": 0.015, "m_g_lim": 25e-3, "m_v_d": 1.6, "m_r_s": 2500.0, "m_i_q": 35e-6,
-         "m_k_a": 19.0}
+    p = {"m_v_k": 4.8, "m_v_sl": 0.015, "m_g_lim": 25e-3, "m_v_d0": 1.3, "m_r_d": 300.0, "m_r_s": 2200.0,
+         "m_i_q": 35e-6, "m_k_a": 19.0}
     e = mi.drive(p, 4.0, 1e-3)
-    assert 19.0 * e == pytest.approx(4.0 + 1.6 + 2500.0 * 1.035e-3, rel=1e-3)
+    assert 19.0 * e == pytest.approx(4.0 + 1.3 + 2500.0 * 1.035e-3, rel=1e-3)
     # at vdd above the knee the limiter's current adds to the drive
     assert mi.drive(p, 5.0, 1e-3) > mi.drive(p, 4.0, 1e-3) + 1.0 / 19.0
 
