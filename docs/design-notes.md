@@ -643,3 +643,15 @@ unknown_outputs 0). No fault was found in rtl/sar.sv; these were the bench's own
 - The DR4 words: "CMP stuck at 1 and at 0 end at 15 and 0". With cmp = 1 idle, stuck at 1 (no data) ends at
   2 by the RTL's rule (code 0 is never tried) and stuck at 0 ends at 15, saturated; neither wraps
   (tests/cases/sar_cases.txt, header). architecture.md's "saturating at 0 and 15" is the same difference.
+- **sar_gates (pending): the gate netlist miscounts on the bench clock's slow edge, not only at 2 ns
+  steps.** benches/sar_gates.sp (the gate netlist alone, build/sar/sar.spice, signoff's start-up lines
+  with ngbehavior=hsa; 46 us) against tb/sar_gates_tb.sv (the RTL on the same stimulus: READY at
+  40.005 us, codes 8, 4, 6, 5, 7), by hand 18:46-20:00. With the clock of iq and suwave_core (10 ns edges
+  through 1 kohm into the kit inv_1; CLKI rises in 1.68 ns, 10-90%, at a 0.05 ns step) it miscounts at
+  every largest step tried: 2 ns (the WAIT counter 0, 1, 0, 1: count[1] missed), 1 ns, 0.5 ns (a trial
+  took six clocks; READY at 42.0 us, code 5); trtol=1, chgtol=1e-16, reltol=1e-4 at 2 ns and a buf_1 after
+  the inverter did not mend it. count[0]'s Q crossed mid-rail at 5.00719 us, before CLKI reached 90%
+  (5.00750 us): a hold race between flops on one slow clock net. With 1 ns edges into the same inverter
+  (CLKI 0.50 ns) or a 100 ps ideal CLKI it equals the RTL at 2 ns (277 s and 289 s for 46 us) and at 5 ns
+  with the ideal clock (148 s). Fix proposed, not made: sharp clock edges at CLKI in the benches that run
+  the transistor gates (or a real clock buffer in suwave_core); a timing check of the clock's slew.
