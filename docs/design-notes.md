@@ -648,10 +648,11 @@ unknown_outputs 0). No fault was found in rtl/sar.sv; these were the bench's own
   with ngbehavior=hsa; 46 us) against tb/sar_gates_tb.sv (the RTL on the same stimulus: READY at
   40.005 us, codes 8, 4, 6, 5, 7), by hand 18:46-20:00. With the clock of iq and suwave_core (10 ns edges
   through 1 kohm into the kit inv_1; CLKI rises in 1.68 ns, 10-90%, at a 0.05 ns step) it miscounts at
-  every largest step tried: 2 ns (the WAIT counter 0, 1, 0, 1: count[1] missed), 1 ns, 0.5 ns (a trial
-  took six clocks; READY at 42.0 us, code 5); trtol=1, chgtol=1e-16, reltol=1e-4 at 2 ns and a buf_1 after
-  the inverter did not mend it. count[0]'s Q crossed mid-rail at 5.00719 us, before CLKI reached 90%
-  (5.00750 us): a hold race between flops on one slow clock net. With 1 ns edges into the same inverter
-  (CLKI 0.50 ns) or a 100 ps ideal CLKI it equals the RTL at 2 ns (277 s and 289 s for 46 us) and at 5 ns
-  with the ideal clock (148 s). Fix proposed, not made: sharp clock edges at CLKI in the benches that run
-  the transistor gates (or a real clock buffer in suwave_core); a timing check of the clock's slew.
+  largest steps of 2 ns (the WAIT counter 0, 1, 0, 1: count[1] missed), 1 ns and 0.5 ns (a trial took six
+  clocks; READY at 42.0 us, code 5); trtol=1, chgtol=1e-16, reltol=1e-4 at 2 ns and a buf_1 after the
+  inverter did not mend it; at 0.2 ns it equals the RTL (READY 40.007 us, 1,910 s for 46 us). count[0]'s
+  Q crosses mid-rail at 5.00719 us, before CLKI reaches 90% (5.00750 us), so the next flops' capture
+  rests on how finely the step resolves the slow edge (that the silicon would race was not shown). With
+  1 ns edges into the same inverter (CLKI 0.50 ns) or a 100 ps ideal CLKI it equals the RTL at 2 ns (277 s
+  and 289 s) and, ideal clock, at 5 ns (148 s). Fix proposed, not made: sharp clock edges (1 ns) in the
+  benches that run the transistor gates, or a stronger clock buffer in suwave_core.
