@@ -12,6 +12,10 @@ IL VREG 0 0
 set num_threads=1
 * one nested sweep: VRECT 3.0 to 4.5 V (inner), load 0 and 1 mA (outer); one operating point for the logic
 dc VR 3.0 4.5 0.1 IL 0 1m 1m
+* the curves for the datasheet's plot (tools/plot_datasheet.py): VREG over VRECT, the 0 mA sweep then 1 mA
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_dc_curve.txt v(VREG)
 let vreg_min_v = vecmin(v(VREG))
 let vreg_max_v = vecmax(v(VREG))
 let n = length(v(VREG))

@@ -43,6 +43,10 @@ foreach il 0 1m
     let t = -$betas*v(VREGB)/v(xldob.FB)
     let tmag = abs(t)
     let tph = 180/pi*cph(t)
+    * the loop gain for the datasheet's plot (tools/plot_datasheet.py), one file per case
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ldo_loop_{$il}_{$cx}.txt tmag tph
     meas ac fu when tmag=1 fall=1
     meas ac phu find tph at=fu
     let pm = 180 + phu

@@ -75,6 +75,15 @@ def partial_worst(spec, figures, corners):
     return f"{value:.5g}", where + (f"; no figure at {', '.join(missing)}" if missing else "")
 
 
+# where a bench's figures come from, beside the status (schematic or extracted layout of the circuit)
+FROM = {"model": "model vs transistors", "model_records": "model", "logic": "RTL (Icarus)",
+        "flow": "routed logic (ORFS)"}
+
+
+def source(spec):
+    return FROM.get(spec["figure"].split(".")[0], "transistors")
+
+
 def table(folder, run, config="signoff/suwave.toml"):
     names, body, report = rows_of(folder, config)
     specs = {r["name"]: r for r in spec_rows(config)}
@@ -83,14 +92,16 @@ def table(folder, run, config="signoff/suwave.toml"):
     out = [f"`{config}`: figures from {run} (signoff {report['version']}, verdict {report['verdict']}). "
            "The status says whether a figure comes from the schematic or from the extracted layout "
            "(demod_core is simulated from its extracted layout in every bench; every other block from its "
-           "schematic).", "",
-           "| row | limit | worst | unit | where | status |", "|---|---|---|---|---|---|"]
+           "schematic); 'from' says whether from the transistors, the envelope model, the RTL or the "
+           "routed logic.", "",
+           "| row | limit | worst | unit | where | from | status |", "|---|---|---|---|---|---|---|"]
     for name, line in zip(names, body):
         cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         _about, limit, worst, unit, where, _least, _greatest, status = cells
         if not worst and figures.get(name):
             worst, where = partial_worst(specs[name], figures[name], corners)
-        out.append(f"| `{name}` | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
+        out.append(f"| `{name}` | {limit} | {worst or '-'} | {unit} | {where or '-'} | {source(specs[name])} | "
+                   f"{status} |")
     return "\n".join(out)
 
 

@@ -11,9 +11,14 @@ peak-detector capacitor held empty until power is good.
 
 Every block is transistors simulated from its xschem schematic, except demod_core, which is drawn
 (`layout/demod_core.tcl`, Magic) and simulated from its extracted layout in every bench; its own
-configuration `signoff/demod_core.toml` holds its DRC, LVS and the row core_step. What is not met yet (the
-5 V devices' ratings on RF1, decoding at no load and through long runs) and what is not built yet (the
-envelope model, the logic's bench and flow) stand in `signoff/pending` with their figures and reasons.
+configuration `signoff/demod_core.toml` holds its DRC, LVS and the row core_step. An envelope model
+(`model/suwave_env.va`, Verilog-A for OpenVAF), fitted at each run from block decks at the same corner, runs
+with the search logic in Icarus through ngspice's d_cosim and agrees with the transistor chain on the
+minimum error-free index at typical (bench `model`); it also carries the records too long for the
+transistors (bench `model_records`). The search logic has a self-checking bench and a reset test in
+Icarus (bench `logic`) and goes through the kit's stock OpenROAD flow on sky130hd (bench `flow`, `flow/`).
+What is not met yet (the 5 V devices' ratings on RF1, decoding at no load, through long runs and at the
+strongest field) stands in `signoff/pending` with its figures and reasons.
 
 ```
             coil (bench): EMF, L = 0.3 uH, Q = 10, shunt C
@@ -120,14 +125,17 @@ anew); the full datasheet is `docs/datasheet.md`.
 ## Use on a fresh machine
 
 The project needs `signoff`, the project's sign-off command (installed on the machine, `signoff help`),
-ngspice 45 with XSPICE, xschem, Yosys with read_slang, Python 3 with numpy, scipy, pytest and matplotlib
-(`.ci/run` installs these four) and the SKY130 kit under `$PDK_ROOT`. Only `signoff run`'s last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
+ngspice 45 with XSPICE and d_cosim's Icarus interface (ivlng), OpenVAF, Icarus Verilog, xschem, Yosys
+with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`, with OpenROAD), Python 3 with numpy, scipy, pytest
+and matplotlib (`.ci/run` installs these four) and the SKY130 kit under `$PDK_ROOT`. Only `signoff run`'s last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that
 failed is on the open list `signoff/pending`.
 
     make chain-tt        # the main job: the whole chain at typical, and docs/chain_tt.png of VRECT, VREG, DATA
     bash .ci/run         # installs what it uses, builds from source, runs `make test` (pytest, signoff run)
 
-Other targets: `make` (xschem netlists, the search logic's netlists and demod_core's layout), `make sim
+Other targets: `make` (xschem netlists, the search logic's netlists, demod_core's layout, the envelope
+model and the logic for Icarus), `make logic` (the logic's bench and reset test), `make flow` and `make
+flow-png` (the stock OpenROAD flow and docs/sar_layout.png), `make sim
 BENCH=limit CORNER=ss_cold` (one bench at one corner), `make crossings` (each block's shortest bench at the
 crossings, and docs/crossings.md), `make layout-png`, `make test` (the tests and the sign-off, as CI runs
 them). The project also needs Magic, Netgen and KLayout (the layout and its checks).
@@ -135,9 +143,11 @@ them). The project also needs Magic, Netgen and KLayout (the layout and its chec
 ## Files
 
 `xschem/` leaf cells (rect, limiter, ripple, ref, ldo, por, demod_core) with symbols, edited as
-schematics · `spice/` the levels above them, hand-written · `layout/` demod_core's Magic script · `rtl/` the search logic and its synthesis scripts · `tools/` netlist writers
-for the logic, the datasheet and the CI's bench times · `benches/` one plain ngspice deck per bench ·
-`measure/` bit errors, search time, ripple and dip thresholds in Python · `tests/` pytest, with own cases in
+schematics · `spice/` the levels above them, hand-written · `layout/` demod_core's Magic script · `rtl/`
+the search logic and its synthesis scripts · `tb/` the logic's Icarus benches · `model/` the envelope model
+· `flow/` the OpenROAD flow's configuration, SDC and script · `tools/` netlist writers for the logic, the
+datasheet, its plots and the CI's bench times · `benches/` one plain ngspice deck per bench ·
+`measure/` bit errors, search time, ripple, dip thresholds and the model's fits in Python · `tests/` pytest, with own cases in
 `tests/cases/`, planted faults in `tests/faults/` · `signoff/` the two configurations (suwave, demod_core),
 the locked limits' copies and the open list · `sweeps/` the crossings' corners (`make crossings`, outside
 CI) · `docs/` datasheet, review table, design notes, crossings, plots.

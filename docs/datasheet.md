@@ -1,8 +1,10 @@
-# Suwave datasheet (first cut, schematic)
+# Suwave datasheet
 
-Power and downlink front end of a passive 13.56 MHz tag, SKY130. Every figure is from a simulation of the
-schematic (xschem netlists with junction areas; no layout is drawn yet); the run that made the table is
-named above it.
+Power and downlink front end of a passive 13.56 MHz tag, SKY130: coil to a regulated 1.8 V rail and a
+1 Mbps ASK bit stream at 10% index. Every figure below is from one sign-off run, named above the table;
+demod_core is simulated from its drawn and extracted layout (capacitance only) in every bench, every other
+block from its schematic (xschem netlists with junction areas and estimated wire loads). Rows that are not
+met stand in `signoff/pending` with their figures and recorded attempts.
 
 ## Pins
 
@@ -24,6 +26,35 @@ Corners (the locked limits): tt (VRECT 4.0 V, 27 C), ss_cold (3.0 V, -40 C, resi
 high), ff_hot (4.5 V, 85 C, low). Bench coil 0.3 uH at Q = 10 with a shunt tuning capacitor; index
 m = (a - b)/a of the EMF; pattern 0100 1101 0000 1111 at 1 Mbps NRZ-L; 1 mA on VREG unless said.
 Block budgets and the plan are in the architecture; the design review table is `docs/review.md`.
+
+## Operating range as signed off
+
+What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do not hold yet:
+
+| | signed off | not yet (signoff/pending) |
+|---|---|---|
+| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`vrect_peak`, `limit_release`, `limit_dip`) | decode at the strongest field (`decode_strong`); the 5 V devices' ratings at field-on and through the 1.5x step (`stress`, `stress_step`) |
+| load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`) | decode at 0 mA (`decode_0ma`) |
+| index | 10% decodes with no error; the transistors' minimum error-free index at tt is 9.5% (bench `model`, staircase 10 / 9.5 / 9 / 8%) | 5% (`bit_errors_5pct`, a stretch row) |
+| runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`); the envelope model reads 2 errors in its 207-bit frames at 10% at tt (bench `model_records`) |
+
+## The envelope model
+
+`model/suwave_env.va` (OpenVAF) works on the EMF's envelope, with no events: coil and doubler as a source
+of VRECT (drop growing with current, a tank time constant), the limiter's knee, attack and release, the
+ripple follower, LDO and POR at the level that power-up needs, and demod_core's envelope detector, tap
+ladder, peak detector with its bleed, and the starved inverter's trip and slew. Its parameters are fitted
+at each run from four block decks at the same corner (`benches/model_fit_*.sp`, `measure/model_fit.py`);
+it runs with the search logic (`rtl/sar.sv` in Icarus through d_cosim) from field-on through the search to
+the patterns (`benches/model_cosim.sp`). Bench `model` compares its minimum error-free index with the
+transistor chain's at tt (row `model_index`); bench `model_records` runs it over 207-bit frames (the
+16-bit pattern, runs of 12, PRBS7, runs of 10) and at the found code forced one step either side.
+
+## Noise
+
+ngspice's devices are silent in a transient and it has no periodic noise analysis. No `.noise` estimate of
+the demodulator's trip noise (the clocked search and the starved inverter) has been run yet, so no noise
+figure is given.
 
 ## Results
 
@@ -86,3 +117,10 @@ Block budgets and the plan are in the architecture; the design review table is `
 
 - `docs/chain_tt.png`: VRECT, VREG, DATA and READY of the whole chain at tt, from the CI run of commit
   6f286b8 (`make chain-tt` makes it anew).
+- `docs/vreg_dc.png`: VREG against VRECT at 0 and 1 mA (bench ldo_dc), `docs/ldo_loop.png`: the LDO's
+  loop gain and phase at tt, 0 / 1 mA and 0 / 100 pF outside (bench ldo_loop), `docs/trip_code.png`: the
+  smallest EMF index that flips DATA per trim code (bench trim), `docs/model_index.png`: bit errors over
+  index, the model's beside the transistors' (bench model); all four from the run named in their captions
+  (`python3 tools/plot_datasheet.py build/signoff/suwave/spec "RUN"`).
+- `docs/demod_core_layout.png`: demod_core's layout (`make layout-png`); `docs/sar_layout.png`: the search
+  logic placed and routed by the stock OpenROAD flow (`make flow-png`).

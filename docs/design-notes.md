@@ -670,3 +670,38 @@ unknown_outputs 0). No fault was found in rtl/sar.sv; these were the bench's own
   1 ns edges into the same inverter (CLKI 0.50 ns) or a 100 ps ideal CLKI it equals the RTL at 2 ns (277 s
   and 289 s) and, ideal clock, at 5 ns (148 s). Fix proposed, not made: sharp clock edges (1 ns) in the
   benches that run the transistor gates, or a stronger clock buffer in suwave_core.
+
+## The envelope model and its fits (issue 7, 2026-12-23)
+
+Runs: `signoff sim signoff/suwave.toml model --corner tt` and `model_records` (18:45-20:49, several), and
+the model's decks again by hand in those run folders after each change. The transistor half of row
+model_index (benches/stair_main.sp) read index_min_pct 9.5 at tt (10 / 9.5 / 9 / 8%: 0 / 0 / 1 / 1 bits);
+the model's figure moved as below. Each failure and its fix:
+- **A tap and a trim bit shared a node name.** The first d_cosim deck named the trim bits t0..t3 and the
+  model's taps T0..T15; ngspice's names are case-blind, so the bridges drove one node twice (singular
+  matrix). Fix: TRIM3..TRIM0.
+- **The limiter is a knee and a conductance, not an exponential.** Its DC current goes from 9 nA at 4.7 V
+  to 1.2 mA at 4.8 V and then 25 mA/V: an exponential law with a cap could not fit (v_sl 4.9 mV, outside
+  its range). Fix: g_lim x softplus(VRECT - v_k, v_sl), fitted from the straight part and the 10 uA point.
+- **The rect fit started the tank from the wrong state** (AOC at its loaded value, not k_a x EMF): the fit
+  drove the tank's time constant to its 1 ns bound (VRECT 69 mV RMS off). Fix: AOC starts at k_a x EMF;
+  the time constant is fitted on VRECT and RF1's peak together (43 mV RMS).
+- **The doubler's drop grows with its current**, 1.454 V at 0.5 mA and 1.625 V at 1 mA; with one drop the
+  model's VRECT fell 0.84 V in a 1 us zero bit at tt, the chain's 0.59 V. Fix: v_d0 + r_d x irect.
+- **ENV sat 0.21 V low**: a linear diode needs ENV x tau_env_up / tau_env of overdrive to hold ENV against
+  the string. Fix: that much is taken off the drop, so ENV settles at the fitted drop.
+- **The detector's drop falls with ENV** (the body effect of MDENV, an NMOS on RF1): in the chain ENV fell
+  by 0.60 V in a 10% zero bit, in the model by 0.67 V (RF1's peak equal within 15 mV). Fix: v_env + k_env
+  x ENV, fitted at A0 and 0.8 A0. The model's minimum index then moved from 7.5 to 9.0% (gap 0.5 pp).
+- **The trip read on slow ramps moved the search's code.** A trip read where DATA fell on 4-5 us ramps,
+  less the ramp's move through a fixed delay, put the model's search one code high or low depending on the
+  ramp. Fix: the inverter's trip, slew and slope are fitted by its own equation, driven by the deck's L and
+  VAVE, to DATA's fall at four events (two 1.5 us ramps, a 15% and an 8% dip); the search then lands on
+  code 10 as the transistors do.
+- **Under fault_circuit_model the fit could not run**: with an eight times stronger bleed VAVE follows any
+  ramp and DATA never falls in the deck, so the fit stopped (a crash is no catch). Fix: an event where the
+  deck's DATA stays idle requires the model's to stay idle too (inv_events_falling says how many fell);
+  the fitted model then misses the 16-bit pattern at 10% (4 bits), row model_decode, by hand in a patched
+  copy (signoff sim model_records, 20:44-20:45).
+- Kept for what it tells: the model reads 2 bit errors at 10% at tt on its 207-bit frames (the runs of
+  12 zeros), as the transistors miss a bit of the runs pattern at tt (row decode_runs, pending).
