@@ -17,6 +17,8 @@ adac [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 dt3 dt2 dt1 dt0 drdy
 pre_osdi $ROOT/build/model/suwave_env.osdi
 set wr_singlescale
 set wr_vecnames
+* 12 digits: a run of 1.8 ms can take steps finer than 8 digits of its time tell apart
+set numdgt=12
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 tran 10n $&tstop 0 20n
 wrdata model_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)

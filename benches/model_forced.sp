@@ -25,6 +25,8 @@ VT15 TAP15 0 {vreg*(code==15)}
 pre_osdi $ROOT/build/model/suwave_env.osdi
 set wr_singlescale
 set wr_vecnames
+* 12 digits: a run of 1.8 ms can take steps finer than 8 digits of its time tell apart
+set numdgt=12
 save v(VREG) v(DATA) v(VRECT) v(PGOOD)
 tran 10n $&tstop 0 20n
 wrdata model_waves.txt v(VREG) v(DATA) v(VRECT) v(PGOOD)

@@ -3,7 +3,7 @@
 // Continuous time and no events (OpenVAF): every state is a node with a ddt() and every switch a smooth
 // function, so ngspice steps it at the envelope's pace, not the carrier's. Voltages are the carrier's
 // envelope: EMF is the coil's EMF amplitude, RF1 the peak of the coil terminal RF1. The parameters come
-// from block simulations of the transistors at the same corner (model/fit.py); their defaults are the
+// from block simulations of the transistors at the same corner (measure/model_fit.py); their defaults are the
 // typical corner's round figures, for a first run only.
 //
 // Ports:  EMF    EMF amplitude of the bench coil (input, V)
@@ -47,7 +47,8 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   parameter real tau_rel = 40e-6;
   // ---- ripple follower, LDO and POR, at the level that power-up needs
   parameter real v_fol = 1.0;         // VRECT less VDH, settled
-  parameter real tau_rip = 10e-6;     // follower filter, falling; rising takes tau_att
+  parameter real tau_rip = 10e-6;     // follower filter, falling
+  parameter real tau_fup = 1e-6;      // follower filter, rising (its fast path at field-on)
   parameter real v_reg = 1.78;        // VREG, settled
   parameter real v_do = 0.15;         // LDO dropout: VREG <= VDH - v_do
   parameter real r_o = 20;            // LDO output resistance (load regulation)
@@ -106,7 +107,7 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
     ilim = g_lim * softplus(sl - v_k, v_sl);
 
     // ripple follower: VDH follows VRECT's filtered level FRIP less the follower's drop
-    I(FRIP, GND) <+ (frip - vr) + (tau_rip + (tau_att - tau_rip) * sigm(vr - frip, 0.01)) * ddt(frip);
+    I(FRIP, GND) <+ (frip - vr) + (tau_rip + (tau_fup - tau_rip) * sigm(vr - frip, 0.01)) * ddt(frip);
     vdh = softplus(frip - v_fol, 0.02);
     // LDO: VREG's target is v_reg, or VDH less the dropout; the output stage only sources current
     // (the reference and the loop start with tau_ldo: LDOT is the target as the loop sees it)
