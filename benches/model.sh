@@ -22,6 +22,9 @@ mode=$1
 for f in build/model/suwave_env.osdi build/model/sar.vvp; do
   [ -f "$f" ] || { echo "model: $f is missing (make model)" >&2; exit 1; }
 done
+# the decks name the compiled model and logic by file name alone, in the run folder: ngspice lower-cases
+# d_cosim's sim_args, so a path with a capital letter in it (a clone in /tmp/ciF) does not open
+cp build/model/suwave_env.osdi build/model/sar.vvp "$SIGNOFF_DIR"/
 root=$(pwd)
 cd "$SIGNOFF_DIR"
 run_deck() {  # run_deck DECK NAME: benches/DECK.sp as NAME.sp in the run folder
@@ -33,7 +36,7 @@ run_deck() {  # run_deck DECK NAME: benches/DECK.sp as NAME.sp in the run folder
     echo "model: ngspice exited with $status on $2.sp" >&2
     exit 1
   fi
-  if grep -qiE "failed!|error: measure|^error" "$2.log"; then
+  if grep -qiE "failed!|error: measure|^error|unable to open input file|mismatched xspice/co-simulator" "$2.log"; then
     echo "model: an error or a failed measure in $2.sp (see $2.log)" >&2
     exit 1
   fi

@@ -22,7 +22,7 @@ VT13 TAP13 0 {vreg*(code==13)}
 VT14 TAP14 0 {vreg*(code==14)}
 VT15 TAP15 0 {vreg*(code==15)}
 .control
-pre_osdi $ROOT/build/model/suwave_env.osdi
+pre_osdi suwave_env.osdi
 set wr_singlescale
 set wr_vecnames
 * 12 digits: a run of 1.8 ms can take steps finer than 8 digits of its time tell apart
