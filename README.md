@@ -52,66 +52,69 @@ bench does not exist is a part not built yet; it and every missed row stand in `
 their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the row names fewer.
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit 0638e6b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 15:51-16:21 UTC, no other runs beside it) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/suwave.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| `decode_tt` | at most 0 | 0 | bits | tt | met on the schematic |
-| `bit_errors` | at most 0 | 0 | bits | tt | met on the schematic |
-| `bit_errors_5pct` | at most 0 | 8 | bits | tt | missed on the schematic (stretch) |
-| `search_time` | at most 60 | 36.694 | us | ff_hot | met on the schematic |
-| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | met on the schematic |
-| `untrimmed_index` | no limit | 100 | % | tt | measured on the schematic (stretch) |
-| `vreg_low` | at least 1.6 | 1.7439 | V | tt | met on the schematic |
-| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | met on the schematic |
-| `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | met on the schematic |
-| `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | met on the schematic |
-| `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | met on the schematic |
-| `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | met on the schematic |
-| `ripple` | at most 50 | 13.41 | mV | ff_hot | met on the schematic |
-| `limiter` | at most 5 | 4.8548 | V | ss_cold | met on the schematic |
-| `stress` | at most 5.5 | 6.6389 | V | ss_cold | missed on the schematic |
-| `iq` | at most 80 | 33.093 | uA | tt | met on the schematic |
-| `startup` | at most 100 | 81.424 | us | ss_cold | met on the schematic |
-| `model_index` | at most 2 | - | pp | - | not measured |
-| `logic_bench` | at most 0 | - |  | - | not measured |
-| `logic_reset` | at most 0 | - |  | - | not measured |
-| `flow_slack_slow` | at least 0 | - | ns | - | not measured |
-| `flow_slack_fast` | at least 0 | - | ns | - | not measured |
-| `flow_violations` | at most 0 | - |  | - | not measured |
-| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | met on the schematic |
-| `found_code` | at least 1, at most 14 | 10 |  | tt | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | met on the schematic |
-| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | missed on the schematic |
-| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | met on the schematic |
-| `load_step_low` | at least 1.6 | 1.6567 | V | tt | met on the schematic |
-| `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | met on the schematic |
-| `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | met on the schematic |
-| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | met on the schematic |
-| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | missed on the schematic |
-| `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | met on the schematic |
-| `limit_release` | at most 10 | 0.92565 | us | tt | met on the schematic |
-| `limit_dip` | at least 5 | 10.585 | % | ff_hot | met on the schematic |
-| `decode_runs` | at most 0 | 5 | bits | ff_hot | missed on the schematic |
-| `decode_strong` | at most 0 | 4 | bits | ff_hot | missed on the schematic |
-| `decode_load_step` | at most 0 | 0 | bits | tt | met on the schematic |
-| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | met on the schematic |
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| `decode_tt` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `bit_errors` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `bit_errors_5pct` | at most 0 | 8 | bits | tt | transistors | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.694 | us | ff_hot | transistors | met on the schematic |
+| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | transistors | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | transistors | met on the schematic |
+| `untrimmed_index` | no limit | 100 | % | tt | transistors | measured on the schematic (stretch) |
+| `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
+| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
+| `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
+| `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | transistors | met on the schematic |
+| `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | transistors | met on the schematic |
+| `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | transistors | met on the schematic |
+| `ripple` | at most 50 | 13.41 | mV | ff_hot | transistors | met on the schematic |
+| `limiter` | at most 5 | 4.8548 | V | ss_cold | transistors | met on the schematic |
+| `stress` | at most 5.5 | 6.6389 | V | ss_cold | transistors | missed on the schematic |
+| `iq` | at most 80 | 33.093 | uA | tt | transistors | met on the schematic |
+| `startup` | at most 100 | 81.424 | us | ss_cold | transistors | met on the schematic |
+| `model_index` | at most 2 | 0.5 | pp | tt | model vs transistors | met on the schematic |
+| `logic_bench` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
+| `logic_reset` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
+| `flow_slack_slow` | at least 0 | 0.2318 | ns | tt | routed logic (ORFS) | met |
+| `flow_slack_fast` | at least 0 | 0.0858 | ns | tt | routed logic (ORFS) | met |
+| `flow_violations` | at most 0 | 0 |  | tt | routed logic (ORFS) | met |
+| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | transistors | met on the schematic |
+| `found_code` | at least 1, at most 14 | 10 |  | tt | transistors | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | transistors | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | transistors | met on the schematic |
+| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | transistors | missed on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | transistors | met on the schematic |
+| `load_step_low` | at least 1.6 | 1.6567 | V | tt | transistors | met on the schematic |
+| `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | transistors | met on the schematic |
+| `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | transistors | met on the schematic |
+| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | transistors | met on the schematic |
+| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | transistors | missed on the schematic |
+| `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | transistors | met on the schematic |
+| `limit_release` | at most 10 | 0.92565 | us | tt | transistors | met on the schematic |
+| `limit_dip` | at least 5 | 10.585 | % | ff_hot | transistors | met on the schematic |
+| `decode_runs` | at most 0 | 5 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_strong` | at most 0 | 4 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_load_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | transistors | met on the schematic |
+| `model_decode` | at most 0 | 0 |  | tt | model | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit 0638e6b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 15:51-16:21 UTC, no other runs beside it) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/demod_core.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | met |
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | transistors | met |
 <!-- results: end -->
 
-Every row with a bench has a figure in the CI run above (its make test: 1,773 s of wall time on 8 cores,
-10,447 s of CPU (user), under the 180 minutes (10,800 s) that a two-core machine needs, by 3%). Per corner, tt /
-ss_cold / ff_hot, from the same run's `spec/values.csv`: decode_0ma 1 / 4 / 1 bits, decode_runs 1 / 1 / 5,
-decode_strong 3 / 0 / 4, decode_load_step 0 / 0 / 0, stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 /
-7.12 / 6.66 V, bit_errors 0 / 0 / 0, search_time 35.5 / 35.9 / 36.7 us, bit_errors_5pct 8 / 4 / 8
-(stretch). Other runs named in the docs:
+Every row with a bench has a figure in the CI run above (its make test: 934 s of wall time on 8 cores,
+5,149 s of CPU (user); the machine ran this hour about 2.3 times as fast as in the CI run of 42a55f5, whose
+chain bench took 2,398 s against 1,050 s here, so at that pace the same run would take about 11,800 s (an estimate scaled by that ratio), over
+the 10,800 s that a two-core machine allows). Per corner, tt / ss_cold / ff_hot, from the same run's
+`spec/values.csv`: decode_0ma 1 / 4 / 1 bits, decode_runs 1 / 1 / 5, decode_strong 3 / 0 / 4,
+decode_load_step 0 / 0 / 0, stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 / 7.12 / 6.66 V, bit_errors
+0 / 0 / 0, search_time 35.5 / 35.9 / 36.7 us, bit_errors_5pct 8 / 4 / 8 (stretch). The envelope model's
+minimum error-free index at tt is 9.0% against the transistors' 9.5% (bench model). Other runs named in the docs:
 - demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
   LVS match, core_step above, area 16,118 um2 with CF).
 - The crossings: docs/crossings.md (make crossings of 945f2c4, and the trim bench at its four crossings

@@ -36,7 +36,7 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 | field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`vrect_peak`, `limit_release`, `limit_dip`) | decode at the strongest field (`decode_strong`); the 5 V devices' ratings at field-on and through the 1.5x step (`stress`, `stress_step`) |
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`) | decode at 0 mA (`decode_0ma`) |
 | index | 10% decodes with no error; the transistors' minimum error-free index at tt is 9.5% (bench `model`, staircase 10 / 9.5 / 9 / 8%) | 5% (`bit_errors_5pct`, a stretch row) |
-| runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`); the envelope model reads 2 errors in its 207-bit frames at 10% at tt (bench `model_records`) |
+| runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`); the envelope model reads 4 errors in its 207-bit frames at 10% at tt, 1 at 12%, and 5 and 24 at 10% with the found code forced one step down and up (bench `model_records`, the CI run of 322ab91) |
 
 ## The envelope model
 
@@ -59,58 +59,59 @@ figure is given.
 ## Results
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit 0638e6b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 15:51-16:21 UTC, no other runs beside it) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/suwave.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| `decode_tt` | at most 0 | 0 | bits | tt | met on the schematic |
-| `bit_errors` | at most 0 | 0 | bits | tt | met on the schematic |
-| `bit_errors_5pct` | at most 0 | 8 | bits | tt | missed on the schematic (stretch) |
-| `search_time` | at most 60 | 36.694 | us | ff_hot | met on the schematic |
-| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | met on the schematic |
-| `untrimmed_index` | no limit | 100 | % | tt | measured on the schematic (stretch) |
-| `vreg_low` | at least 1.6 | 1.7439 | V | tt | met on the schematic |
-| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | met on the schematic |
-| `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | met on the schematic |
-| `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | met on the schematic |
-| `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | met on the schematic |
-| `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | met on the schematic |
-| `ripple` | at most 50 | 13.41 | mV | ff_hot | met on the schematic |
-| `limiter` | at most 5 | 4.8548 | V | ss_cold | met on the schematic |
-| `stress` | at most 5.5 | 6.6389 | V | ss_cold | missed on the schematic |
-| `iq` | at most 80 | 33.093 | uA | tt | met on the schematic |
-| `startup` | at most 100 | 81.424 | us | ss_cold | met on the schematic |
-| `model_index` | at most 2 | - | pp | - | not measured |
-| `logic_bench` | at most 0 | - |  | - | not measured |
-| `logic_reset` | at most 0 | - |  | - | not measured |
-| `flow_slack_slow` | at least 0 | - | ns | - | not measured |
-| `flow_slack_fast` | at least 0 | - | ns | - | not measured |
-| `flow_violations` | at most 0 | - |  | - | not measured |
-| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | met on the schematic |
-| `found_code` | at least 1, at most 14 | 10 |  | tt | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | met on the schematic |
-| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | missed on the schematic |
-| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | met on the schematic |
-| `load_step_low` | at least 1.6 | 1.6567 | V | tt | met on the schematic |
-| `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | met on the schematic |
-| `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | met on the schematic |
-| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | met on the schematic |
-| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | missed on the schematic |
-| `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | met on the schematic |
-| `limit_release` | at most 10 | 0.92565 | us | tt | met on the schematic |
-| `limit_dip` | at least 5 | 10.585 | % | ff_hot | met on the schematic |
-| `decode_runs` | at most 0 | 5 | bits | ff_hot | missed on the schematic |
-| `decode_strong` | at most 0 | 4 | bits | ff_hot | missed on the schematic |
-| `decode_load_step` | at most 0 | 0 | bits | tt | met on the schematic |
-| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | met on the schematic |
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| `decode_tt` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `bit_errors` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `bit_errors_5pct` | at most 0 | 8 | bits | tt | transistors | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.694 | us | ff_hot | transistors | met on the schematic |
+| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | transistors | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | transistors | met on the schematic |
+| `untrimmed_index` | no limit | 100 | % | tt | transistors | measured on the schematic (stretch) |
+| `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
+| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
+| `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
+| `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | transistors | met on the schematic |
+| `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | transistors | met on the schematic |
+| `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | transistors | met on the schematic |
+| `ripple` | at most 50 | 13.41 | mV | ff_hot | transistors | met on the schematic |
+| `limiter` | at most 5 | 4.8548 | V | ss_cold | transistors | met on the schematic |
+| `stress` | at most 5.5 | 6.6389 | V | ss_cold | transistors | missed on the schematic |
+| `iq` | at most 80 | 33.093 | uA | tt | transistors | met on the schematic |
+| `startup` | at most 100 | 81.424 | us | ss_cold | transistors | met on the schematic |
+| `model_index` | at most 2 | 0.5 | pp | tt | model vs transistors | met on the schematic |
+| `logic_bench` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
+| `logic_reset` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
+| `flow_slack_slow` | at least 0 | 0.2318 | ns | tt | routed logic (ORFS) | met |
+| `flow_slack_fast` | at least 0 | 0.0858 | ns | tt | routed logic (ORFS) | met |
+| `flow_violations` | at most 0 | 0 |  | tt | routed logic (ORFS) | met |
+| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | transistors | met on the schematic |
+| `found_code` | at least 1, at most 14 | 10 |  | tt | transistors | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | transistors | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | transistors | met on the schematic |
+| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | transistors | missed on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | transistors | met on the schematic |
+| `load_step_low` | at least 1.6 | 1.6567 | V | tt | transistors | met on the schematic |
+| `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | transistors | met on the schematic |
+| `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | transistors | met on the schematic |
+| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | transistors | met on the schematic |
+| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | transistors | missed on the schematic |
+| `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | transistors | met on the schematic |
+| `limit_release` | at most 10 | 0.92565 | us | tt | transistors | met on the schematic |
+| `limit_dip` | at least 5 | 10.585 | % | ff_hot | transistors | met on the schematic |
+| `decode_runs` | at most 0 | 5 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_strong` | at most 0 | 4 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_load_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | transistors | met on the schematic |
+| `model_decode` | at most 0 | 0 |  | tt | model | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit 0638e6b (bash .ci/run on a clean clone with an empty HOME, 2026-12-23 15:51-16:21 UTC, no other runs beside it) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic).
+`signoff/demod_core.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | met |
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | transistors | met |
 <!-- results: end -->
 
 ## Plots

@@ -692,7 +692,8 @@ the model's figure moved as below. Each failure and its fix:
   the string. Fix: that much is taken off the drop, so ENV settles at the fitted drop.
 - **The detector's drop falls with ENV** (the body effect of MDENV, an NMOS on RF1): in the chain ENV fell
   by 0.60 V in a 10% zero bit, in the model by 0.67 V (RF1's peak equal within 15 mV). Fix: v_env + k_env
-  x ENV, fitted at A0 and 0.8 A0. The model's minimum index then moved from 7.5 to 9.0% (gap 0.5 pp).
+  x ENV, fitted at A0 and 0.8 A0. The model's minimum index then moved from 7.5 to 9.0% (gap 0.5 pp; the same in the CI run of 322ab91:
+  model 9.0%, transistors 9.5%).
 - **The trip read on slow ramps moved the search's code.** A trip read where DATA fell on 4-5 us ramps,
   less the ramp's move through a fixed delay, put the model's search one code high or low depending on the
   ramp. Fix: the inverter's trip, slew and slope are fitted by its own equation, driven by the deck's L and
@@ -703,5 +704,16 @@ the model's figure moved as below. Each failure and its fix:
   deck's DATA stays idle requires the model's to stay idle too (inv_events_falling says how many fell);
   the fitted model then misses the 16-bit pattern at 10% (4 bits), row model_decode, by hand in a patched
   copy (signoff sim model_records, 20:44-20:45).
-- Kept for what it tells: the model reads 2 bit errors at 10% at tt on its 207-bit frames (the runs of
-  12 zeros), as the transistors miss a bit of the runs pattern at tt (row decode_runs, pending).
+- **ngspice lower-cases d_cosim's sim_args.** In the CI run of a847813 (clone in /tmp/ciF, 21:04-21:34)
+  Icarus could not open /tmp/cif/build/model/sar.vvp ("Unable to open input file"; "mismatched
+  XSPICE/co-simulator input counts: 3/0"): the logic was dead, READY never rose (bench model failed) and
+  bench model_records ran past its 20 minutes. By-hand runs in /work/main had no capital letter in the
+  path. Fix: benches/model.sh copies the .osdi and the .vvp into the run folder and the decks name them
+  there; a log with either message fails the run. Checked in a clone at /tmp/CaseT (signoff sim
+  model_records, 21:41-21:43) and in the CI run of 322ab91.
+- **The follower's rise was the limiter's attack**: the model had no tau_fup and ngspice ignored the fitted
+  one ("unrecognized parameter - ignored"). Fix: its own parameter; the model's search then took 35.42 us
+  (the transistors' 35.48 us) and its minimum index stayed at 9.0%.
+- Kept for what it tells: in the CI run of 322ab91 the model reads 4 bit errors at 10% at tt on its 207-bit
+  frames (the runs of 12 zeros) and 1 at 12%, as the transistors miss a bit of the runs pattern at tt
+  (row decode_runs, pending).
