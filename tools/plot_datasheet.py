@@ -53,8 +53,11 @@ def bench_dir(spec, bench, corner):
     return d
 
 
-def caption(fig, run):
+def finish(fig, run, out):
+    """Caption the figure with the run that made its data, and write it."""
     fig.text(0.01, 0.005, run, fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=90)
 
 
 def vreg_dc(spec, run, out):
@@ -74,9 +77,7 @@ def vreg_dc(spec, run, out):
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     ax.set_title("VREG against VRECT and load (schematic)", fontsize=9)
-    caption(fig, run)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out, dpi=90)
+    finish(fig, run, out)
 
 
 def ldo_loop(spec, run, out):
@@ -99,9 +100,7 @@ def ldo_loop(spec, run, out):
     ag.grid(alpha=0.3)
     ap.grid(alpha=0.3)
     ag.set_title("LDO loop gain and phase at tt (schematic)", fontsize=9)
-    caption(fig, run)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out, dpi=90)
+    finish(fig, run, out)
 
 
 def trip_code(spec, run, out):
@@ -126,9 +125,7 @@ def trip_code(spec, run, out):
     ax.set_title("Trip per trim code: the EMF dip that flips DATA (extracted demod_core)", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    caption(fig, run)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out, dpi=90)
+    finish(fig, run, out)
 
 
 def model_index(spec, run, out):
@@ -154,9 +151,7 @@ def model_index(spec, run, out):
     ax.set_title("16-bit pattern at 1 Mbps, 1 mA, tt: bit errors over index", fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    caption(fig, run)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out, dpi=90)
+    finish(fig, run, out)
 
 
 def main(argv):
