@@ -11,8 +11,8 @@
 #
 # signoff runs it from the project's root (bench `command`), once per corner, in $SIGNOFF_DIR, which holds
 # header.spice (models, corner, seed, parameters) and cells.spice (the cells, demod_core extracted).
-# Each deck runs in its own ngspice process; a deck that exits non-zero, prints an ngspice error or a
-# failed measure fails the bench, as does a fit or a measurement that can't read its input.
+# Each deck runs in its own ngspice process (benches/run_deck.sh); a deck that exits non-zero, prints an
+# ngspice error or a failed measure fails the bench, as does a fit or a measurement that can't read its input.
 set -euo pipefail
 if [ -z "${SIGNOFF_DIR:-}" ] || [ $# -ne 1 ] || { [ "$1" != index ] && [ "$1" != records ]; }; then
   echo "usage: SIGNOFF_DIR=FOLDER bash benches/model.sh index|records" >&2
@@ -26,37 +26,25 @@ done
 # d_cosim's sim_args, so a path with a capital letter in it (a clone in /tmp/ciF) does not open
 cp build/model/suwave_env.osdi build/model/sar.vvp "$SIGNOFF_DIR"/
 root=$(pwd)
+ROOT_DIR=$root
+source "$root/benches/run_deck.sh"
 cd "$SIGNOFF_DIR"
-run_deck() {  # run_deck DECK NAME: benches/DECK.sp as NAME.sp in the run folder
-  sed "s|\$ROOT|$root|g" "$root/benches/$1.sp" > "$2.sp"
-  local status=0
-  ngspice -b "$2.sp" > "$2.log" 2>&1 || status=$?
-  cat "$2.log"
-  if [ "$status" -ne 0 ]; then
-    echo "model: ngspice exited with $status on $2.sp" >&2
-    exit 1
-  fi
-  if grep -qiE "failed!|error: measure|^error|unable to open input file|mismatched xspice/co-simulator" "$2.log"; then
-    echo "model: an error or a failed measure in $2.sp (see $2.log)" >&2
-    exit 1
-  fi
-}
 fit() { python3 "$root/measure/model_fit.py" "$@"; }
 model_run() {  # model_run KIND DECK: one model run (its own ngspice process), then its figures
   python3 "$root/measure/model_index.py" stim "$1" .
-  run_deck "$2" "model_$1"
+  run_deck model "$2" "model_$1"
   mv model_waves.txt "model_$1_waves.txt"
   python3 "$root/measure/model_index.py" read "$1" .
 }
 
 # ---- block decks at the corner, then the fit of each block's parameters
-run_deck model_fit_core core
+run_deck model model_fit_core core
 fit core .
-run_deck model_fit_limiter limiter
+run_deck model model_fit_limiter limiter
 fit limiter .
-run_deck model_fit_rect rect
+run_deck model model_fit_rect rect
 fit rect .
-run_deck model_fit_demod demod
+run_deck model model_fit_demod demod
 fit demod .
 
 # ---- the model with the search logic, over the 16-bit staircase

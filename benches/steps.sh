@@ -13,8 +13,8 @@
 # step passes what the next needs in a small .inc file of .param lines that it writes in the run folder.
 # Why not one deck: every instance of a deck is evaluated at every time step of every run, idle or not, so
 # a search set beside the whole circuit cost 40% of the chain's time (docs/design-notes.md, "CI time").
-# Each step's log is printed, so that signoff reads its figures and any ngspice error in it; a step that
-# exits non-zero or prints a failed measure fails the bench. A step's deck and log in the run folder are
+# Each step runs through benches/run_deck.sh: its log is printed, so that signoff reads its figures and any
+# ngspice error in it; a step that exits non-zero, prints an error or a failed measure fails the bench. A step's deck and log in the run folder are
 # named by STEP alone (icore.sp, icore.log), so the steps of one bench take different names.
 set -euo pipefail
 post=chain
@@ -33,6 +33,8 @@ if [ ! -f "$root/measure/$post.py" ]; then
   echo "$bench: no post script measure/$post.py" >&2
   exit 2
 fi
+ROOT_DIR=$root
+source "$root/benches/run_deck.sh"
 cd "$SIGNOFF_DIR"
 for arg in "$@"; do
   case "$arg" in
@@ -43,17 +45,6 @@ for arg in "$@"; do
     echo "$bench: no deck benches/${deck_bench}_$step.sp for step '$arg'" >&2
     exit 2
   fi
-  sed "s|\$ROOT|$root|g" "$root/benches/${deck_bench}_$step.sp" > "$step.sp"
-  status=0
-  ngspice -b "$step.sp" > "$step.log" 2>&1 || status=$?
-  cat "$step.log"
-  if [ "$status" -ne 0 ]; then
-    echo "$bench: ngspice exited with $status on $step.sp" >&2
-    exit 1
-  fi
-  if grep -qiE "failed!|error: measure" "$step.log"; then
-    echo "$bench: a measure failed in $step.sp (see $step.log)" >&2
-    exit 1
-  fi
+  run_deck "$bench" "${deck_bench}_$step" "$step"
 done
 python3 "$root/measure/$post.py" "${post}_waves.txt" "${post}_params.txt"
