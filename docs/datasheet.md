@@ -35,7 +35,7 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 |---|---|---|
 | field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`vrect_peak`, `limit_release`, `limit_dip`) | decode at the strongest field (`decode_strong`); the 5 V devices' ratings at field-on and through the 1.5x step (`stress`, `stress_step`) |
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`) | decode at 0 mA (`decode_0ma`) |
-| index | 10% decodes with no error; the transistors' minimum error-free index at tt is 9.5% (bench `model`, staircase 10 / 9.5 / 9 / 8%) | 5% (`bit_errors_5pct`, a stretch row) |
+| index | 10% decodes with no error; the transistors' minimum error-free index at tt is 9.5%, the envelope model's 9.0% (bench `model`, staircase 10 / 9.5 / 9 / 8%, the CI run of 322ab91) | 5% (`bit_errors_5pct`, a stretch row) |
 | runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`); the envelope model reads 4 errors in its 207-bit frames at 10% at tt, 1 at 12%, and 5 and 24 at 10% with the found code forced one step down and up (bench `model_records`, the CI run of 322ab91) |
 
 ## The envelope model
