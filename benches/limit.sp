@@ -17,8 +17,11 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 * binary rawfile, written straight after the transient); measure/stress.py (the bench's post) reads it with
 * the netlist as simulated (run.sp, cells.spice), flattens xdut and prints stress_v (field-on to the step at
 * 20 us), stress_step_v (the whole run), the same per block, and the worst device and terminal pair.
-* rf1_min_v: lowest RF1 over the whole run; below about -0.5 V it forward-biases the n+ and n-wells on RF1
-* (MBOT's source, the demodulator's envelope diode, the top diode's well through its switch).
+* rf1_min_v: lowest RF1 over the whole run. RF1's n+ terminals in rect sit in p-wells switched below it
+* (isolated in deep n-wells), so RF1 below ground forward-biases nothing on the substrate there.
+* The stacks (rect): each device's reverse voltage over the whole run, stack_top_v and stack_bot_v the larger
+* device of each stack, stress_stack_v the larger of the two, stack_split the larger device's share of its
+* stack (1/2 is an even split) at the moment that stack blocks most.
 .include $ROOT/spice/suwave.spice
 .include $ROOT/spice/suwave_core.spice
 .include $ROOT/benches/coil.inc
@@ -105,7 +108,7 @@ echo "emf_v = $&emf"
 reset
 alter vemfs dc = 0
 alter vemfm dc = $&emf
-save v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2)
+save v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2) v(xdut.xrect.rft) v(xdut.xrect.rfb)
 + @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2n 32u 0 2n
@@ -118,6 +121,22 @@ meas tran vrect_step_v avg v(vrect) from=30u to=32u
 let ichain = abs(@m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran chain_a avg ichain from=17u to=19u
 meas tran shunt_a avg @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id] from=17u to=19u
+let rt1 = v(xdut.xrect.rft) - v(rf1)
+let rt2 = v(vrect) - v(xdut.xrect.rft)
+let rb1 = v(xdut.xrect.rfb)
+let rb2 = v(rf1) - v(xdut.xrect.rfb)
+meas tran vt1 max rt1 from=0 to=32u
+meas tran vt2 max rt2 from=0 to=32u
+meas tran vb1 max rb1 from=0 to=32u
+meas tran vb2 max rb2 from=0 to=32u
+let stack_top_v = max(vt1, vt2)
+let stack_bot_v = max(vb1, vb2)
+let stress_stack_v = max(stack_top_v, stack_bot_v)
+let stack_split = max(stack_top_v/(vt1 + vt2), stack_bot_v/(vb1 + vb2))
+echo "stack_top_v = $&stack_top_v"
+echo "stack_bot_v = $&stack_bot_v"
+echo "stress_stack_v = $&stress_stack_v"
+echo "stack_split = $&stack_split"
 let chain_ua = chain_a*1e6
 let shunt_ma = shunt_a*1e3
 echo "chain_ua = $&chain_ua"
