@@ -141,10 +141,19 @@ sim: all
 logic:
 	SIGNOFF_DIR=$(CURDIR)/build/logic bash benches/logic.sh
 
-# The main job: the whole chain at the typical corner, and a PNG of VRECT, VREG and DATA from its waveforms
+# The main job: the whole chain at the typical corner, and a PNG of VRECT, VREG and DATA from its waveforms.
+# signoff sim exits non-zero when a row misses; the PNG is written whenever the run left its waveforms, and
+# the target then exits 0 if every missed row stands on the open list (as SIGNOFF OPEN does), non-zero if
+# the run failed or a missed row is not listed (tools/sim_rows.py reads signoff's row lines)
+CHAIN_TT := build/signoff/suwave.sim.chain
 chain-tt: all
-	signoff sim signoff/suwave.toml chain --corner tt
-	$(PYTHON) tools/plot_chain.py build/signoff/suwave.sim.chain/spec/chain/tt/chain_waves.txt docs/chain_tt.png
+	@mkdir -p build; status=0; \
+	  signoff sim signoff/suwave.toml chain --corner tt --out $(CHAIN_TT) 2>&1 | tee build/chain-tt.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  if [ -f $(CHAIN_TT)/spec/chain/tt/chain_waves.txt ]; then \
+	    $(PYTHON) tools/plot_chain.py $(CHAIN_TT)/spec/chain/tt/chain_waves.txt docs/chain_tt.png || exit 1; \
+	  else echo "chain-tt: the run left no waveforms (chain_waves.txt): no PNG"; fi; \
+	  $(PYTHON) tools/sim_rows.py build/chain-tt.log signoff/pending $$status
 
 # pytest, then signoff run whole on each configuration in signoff/ (its verdict's exit code stands);
 # then each bench's wall time and the open list

@@ -16,8 +16,8 @@
 .csparam vdd = {vdd}
 Benvs ENVS 0 V = {emf_s} * min(time/1u, 1)
 xcoils RF1S RF2S ENVS coil
-xrects RF1S RF2S VRECTS 0 rect
-xlims RF1S RF2S VRECTS 0 limiter
+xrects RF1S RF2S VRECTS 0 RFTS RFBS rect
+xlims RF1S RF2S VRECTS 0 RFTS RFBS limiter
 Bloads VRECTS 0 I = {iload + icore} * tanh(max(v(VRECTS), 0) / 0.1)
 
 .control

@@ -37,6 +37,7 @@ set wr_vecnames
 * CPU against 93 s without it (by hand, tt, 2026-12-23 14:36)
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 + v(xdut.xcore.xafe.VDH) v(xdut.xcore.xafe.xdem.VAVE)
++ @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
 * the 16-bit pattern alone at iload = 0 (decode_0ma), all three patterns otherwise
 * (control variables: each tran's vectors go with its plot; iload, a .csparam, is in every plot)
 if iload > 0
@@ -56,6 +57,11 @@ meas tran pgood_min_v min v(PGOOD) from=50u to=$tlast
 let vdh_rect = v(VRECT) - v(xdut.xcore.xafe.VDH)
 meas tran follower_vds_min_v min vdh_rect from=60u to=76u
 meas tran vdh_pp_v pp v(xdut.xcore.xafe.VDH) from=60u to=76u
+* the limiter's part 2 (two diode chains across RF1-RF2, DR7): mean of their currents' magnitudes
+let ipart2 = abs(@m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran part2_a avg ipart2 from=60u to=76u
+let part2_ua = part2_a * 1e6
+echo "part2_ua = $&part2_ua"
 meas tran t_ready when v(READY)=0.9 rise=1
 meas tran vave_ready_v find v(xdut.xcore.xafe.xdem.VAVE) at=$&t_ready
 meas tran vave_start_v find v(xdut.xcore.xafe.xdem.VAVE) at=60u

@@ -12,7 +12,7 @@
 
 VEMFS ENVS 0 dc 0
 xs_coil RF1S RF2S ENVS coil
-xs_rect RF1S RF2S VRS 0 rect
+xs_rect RF1S RF2S VRS 0 RFTS RFBS rect
 xs_core VRS RF1S CLKS VREGS PGOODS DATAS READYS TS3 TS2 TS1 TS0 0 suwave_core_evt
 * the search clock held low through 1 kohm: the drive does not depend on the search logic
 RCLKS CLKS 0 1k

@@ -47,7 +47,7 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 * ---- search set: no limiter ----
 VEMFS ENVS 0 dc 0
 xs_coil RF1S RF2S ENVS coil
-xs_rect RF1S RF2S VRS 0 rect
+xs_rect RF1S RF2S VRS 0 RFTS RFBS rect
 xs_core VRS RF1S CLKS VREGS PGOODS DATAS READYS TS3 TS2 TS1 TS0 0 suwave_core_evt
 RCLKS CLKS 0 1k
 
@@ -108,7 +108,7 @@ echo "emf_v = $&emf"
 reset
 alter vemfs dc = 0
 alter vemfm dc = $&emf
-save v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2) v(xdut.xrect.rft) v(xdut.xrect.rfb)
+save v(VRECT) v(xdut.xcore.xafe.xdem.ENV) v(RF1) v(RF2) v(xdut.rft) v(xdut.rfb)
 + @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2n 32u 0 2n
@@ -121,10 +121,10 @@ meas tran vrect_step_v avg v(vrect) from=30u to=32u
 let ichain = abs(@m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran chain_a avg ichain from=17u to=19u
 meas tran shunt_a avg @m.xdut.xlim.xmsh.msky130_fd_pr__nfet_g5v0d10v5[id] from=17u to=19u
-let rt1 = v(xdut.xrect.rft) - v(rf1)
-let rt2 = v(vrect) - v(xdut.xrect.rft)
-let rb1 = v(xdut.xrect.rfb)
-let rb2 = v(rf1) - v(xdut.xrect.rfb)
+let rt1 = v(xdut.rft) - v(rf1)
+let rt2 = v(vrect) - v(xdut.rft)
+let rb1 = v(xdut.rfb)
+let rb2 = v(rf1) - v(xdut.rfb)
 meas tran vt1 max rt1 from=0 to=32u
 meas tran vt2 max rt2 from=0 to=32u
 meas tran vb1 max rb1 from=0 to=32u

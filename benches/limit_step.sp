@@ -6,6 +6,8 @@ Suwave limit_step: the limiter's release after a 0 to 1 mA load step, and a data
 *   whole set:        coil + rect + limiter + ICORE + ISTEP at that EMF x SHAPE: field-on in 1 us; a 4 us
 *                     m = 10% dip at 25 us (50 ns edges); the load steps 0 -> 1 mA at 40 us (10 ns edge).
 * Figures:
+*   vrect_on_peak_v  highest VRECT from field-on to 22 us: the limiter with no main reference (DR7), since
+*                    the core here is a constant current
 *   vrect_clamp_v    mean VRECT over 22-25 us (clamped, no load)
 *   dip_v, dip_pct   VRECT's fall inside the dip (mean over 22-25 us less the lowest over 25-29.5 us), in V
 *                    and as a share of vrect_clamp_v: the data dip survives in VRECT while the limiter acts
@@ -18,7 +20,7 @@ Suwave limit_step: the limiter's release after a 0 to 1 mA load step, and a data
 * ---- search set: no limiter ----
 VEMFS ENVS 0 dc 0
 xs_coil RF1S RF2S ENVS coil
-xs_rect RF1S RF2S VRS 0 rect
+xs_rect RF1S RF2S VRS 0 RFTS RFBS rect
 ICORES VRS 0 40u
 
 * ---- whole set ----
@@ -26,8 +28,8 @@ VEMFM EMFM 0 dc 0
 VSHAPE SHAPE 0 pwl(0 0 1u 1 25u 1 25.05u 0.9 29u 0.9 29.05u 1)
 BENV ENVM 0 V = v(EMFM)*v(SHAPE)
 xcoil RF1 RF2 ENVM coil
-xrect RF1 RF2 VRECT 0 rect
-xlim RF1 RF2 VRECT 0 limiter
+xrect RF1 RF2 VRECT 0 RFT RFB rect
+xlim RF1 RF2 VRECT 0 RFT RFB limiter
 * the core's current, switched on with the field so that VRECT starts from 0
 ICORE VRECT 0 pwl(0 0 1u 40u)
 ISTEP VRECT 0 pwl(0 0 40u 0 40.01u 1m)
@@ -77,6 +79,7 @@ alter vemfs dc = 0
 alter vemfm dc = $&emf
 tran 4n 120u
 meas tran vrect_clamp_v avg v(vrect) from=22u to=25u
+meas tran vrect_on_peak_v max v(vrect) from=0 to=22u
 meas tran vdip_min min v(vrect) from=25u to=29.5u
 meas tran vrect_final_v avg v(vrect) from=115u to=120u
 meas tran vrect_sag_v min v(vrect) from=40u to=120u

@@ -15,7 +15,7 @@
 Vemf ENV 0 PWL(0 0 1u {0.9*emf_fit} 8u {0.9*emf_fit} 8.05u {emf_fit} 26u {emf_fit} 26.05u {0.9*emf_fit}
 + 27u {0.9*emf_fit} 27.05u {emf_fit})
 xcoil RF1 RF2 ENV coil
-xrect RF1 RF2 VRECT 0 rect
+xrect RF1 RF2 VRECT 0 RFT RFB rect
 Vlsh LSH 0 PWL(0 1 14u 1 14.05u 0.5 20u 0.5 20.05u 1)
 Bload VRECT 0 I = ({iload} * v(LSH) + {icore}) * tanh(max(v(VRECT), 0) / 0.1)
 .control

@@ -15,20 +15,20 @@ Suwave rect: drop per branch, carrier ripple, stack shares and well bias of the 
 VVDD NVDD 0 {vdd}
 VEMF ENV 0 dc 0.3
 xcoil RF1 RF2 ENV coil
-xdut RF1 RF2 VRECT 0 rect
+xdut RF1 RF2 VRECT 0 RFT RFB rect
 ILOAD VRECT 0 1m
 * parasitic vertical NPNs of the stacked devices (collector, base, emitter); the collectors reach their
 * deep n-wells' nets through 0 V sources that read their current
 XQT1A QT1 xdut.PWT1 RF1 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
-XQT1K QT1 xdut.PWT1 xdut.RFT 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
-VQT1 QT1 xdut.RFT 0
-XQT2A QT2 xdut.PWT2 xdut.RFT 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
+XQT1K QT1 xdut.PWT1 RFT 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
+VQT1 QT1 RFT 0
+XQT2A QT2 xdut.PWT2 RFT 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
 XQT2K QT2 xdut.PWT2 VRECT 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
 VQT2 QT2 VRECT 0
 XQB1A QB1 xdut.PWB1 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
-XQB1K QB1 xdut.PWB1 xdut.RFB 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
+XQB1K QB1 xdut.PWB1 RFB 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
 VQB1 QB1 0 0
-XQB2A QB2 xdut.PWB2 xdut.RFB 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
+XQB2A QB2 xdut.PWB2 RFB 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
 XQB2K QB2 xdut.PWB2 RF1 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1
 VQB2 QB2 VRECT 0
 .control
@@ -82,18 +82,18 @@ meas tran vrmin min v(vrect) from=7u to=8u
 let drop_v = ((vcmax - vcmin) - vrect_v)/2
 let ripple_vpp = vrmax - vrmin
 * each p-well's forward bias on the n+ terminals of its device (A: drain and gate, K: source)
-let f1 = max(v(xdut.pwt1) - v(rf1), v(xdut.pwt1) - v(xdut.rft))
-let f2 = max(v(xdut.pwt2) - v(xdut.rft), v(xdut.pwt2) - v(vrect))
-let f3 = max(v(xdut.pwb1), v(xdut.pwb1) - v(xdut.rfb))
-let f4 = max(v(xdut.pwb2) - v(xdut.rfb), v(xdut.pwb2) - v(rf1))
+let f1 = max(v(xdut.pwt1) - v(rf1), v(xdut.pwt1) - v(rft))
+let f2 = max(v(xdut.pwt2) - v(rft), v(xdut.pwt2) - v(vrect))
+let f3 = max(v(xdut.pwb1), v(xdut.pwb1) - v(rfb))
+let f4 = max(v(xdut.pwb2) - v(rfb), v(xdut.pwb2) - v(rf1))
 let fwd = max(max(f1, f2), max(f3, f4))
 meas tran well_fwd_v max fwd from=0 to=8u
 meas tran well_fwd_settled_v max fwd from=7u to=8u
 * each device's share of its stack's blocked voltage (the largest reverse voltage of each, over the last 1 us)
-let rt1 = v(xdut.rft) - v(rf1)
-let rt2 = v(vrect) - v(xdut.rft)
-let rb1 = v(xdut.rfb)
-let rb2 = v(rf1) - v(xdut.rfb)
+let rt1 = v(rft) - v(rf1)
+let rt2 = v(vrect) - v(rft)
+let rb1 = v(rfb)
+let rb2 = v(rf1) - v(rfb)
 meas tran vt1 max rt1 from=7u to=8u
 meas tran vt2 max rt2 from=7u to=8u
 meas tran vb1 max rb1 from=7u to=8u

@@ -30,7 +30,7 @@
 .param c0=0 c1=1 c2=2 c3=3 c4=4 c5=5 c6=6 c7=7 c8=8 c9=9 c10=10 c11=11 c12=12 c13=13 c14=14 c15=15
 .param m0=0.1 m1=0.1 m2=0.1 m3=0.1 m4=0.1 m5=0.1 m6=0.1 m7=0.1 m8=0.1 m9=0.1 m10=0.1 m11=0.1 m12=0.1 m13=0.1 m14=0.1 m15=0.1
 Xcoil RF1 RF2 EMFV coil
-Xrect RF1 RF2 VRECT 0 rect
+Xrect RF1 RF2 VRECT 0 RFT RFB rect
 * the load: a constant current from VRECT, switched on after the field
 Iload VRECT 0 PWL(0 0 1u 0 2u {ilo})
 Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 DATA 0 demod_core

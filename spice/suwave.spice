@@ -4,14 +4,14 @@
 * suwave_evt is the same with suwave_core_evt (the search logic as event-driven XSPICE gates, sar_evt).
 .subckt suwave RF1 RF2 VRECT CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 GND
 * Delon doubler with its two storage capacitors
-xrect RF1 RF2 VRECT GND rect
+xrect RF1 RF2 VRECT GND RFT RFB rect
 * two-part limiter: discharges Cs2 from its own threshold, and clamps the coil with diode chains
-xlim RF1 RF2 VRECT GND limiter
+xlim RF1 RF2 VRECT GND RFT RFB limiter
 xcore VRECT RF1 CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 GND suwave_core
 .ends suwave
 
 .subckt suwave_evt RF1 RF2 VRECT CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 GND
-xrect RF1 RF2 VRECT GND rect
-xlim RF1 RF2 VRECT GND limiter
+xrect RF1 RF2 VRECT GND RFT RFB rect
+xlim RF1 RF2 VRECT GND RFT RFB limiter
 xcore VRECT RF1 CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 GND suwave_core_evt
 .ends suwave_evt

@@ -8,11 +8,14 @@ T {rect: Delon voltage doubler, each branch a stack of two diode-connected 5 V N
 T {Top branch RF1 -> MT1 -> RFT -> MT2 -> VRECT charges Cs1 on the positive half cycle; bottom branch GND -> MB1 -> RFB -> MB2 -> RF1 charges Cs2 on the negative one.} 0 -150 0 0 0.2 0.2 {}
 T {RF1 swings from -2 Vd to VRECT + 2 Vd; each stack blocks VRECT + 2 Vd of the other branch, about half on each device (limit bench: stress_stack_v).} 0 -130 0 0 0.2 0.2 {}
 T {One device per branch blocked VRECT + Vd across its gate oxide, 5.5-6.1 V at the clamp whatever the knee (design review R4-1): hence two.} 0 -110 0 0 0.2 0.2 {}
+T {RFT and RFB, the stacks' middle nodes, are ports: the limiter's part 2 clamps the coil through MT1 and MB2 from them, so no n-well of it sits on RF1.} 0 -70 0 0 0.2 0.2 {}
 T {Why NMOS on top too: a PMOS stack's switched n-wells lagged through the switches' dead band, 0.51-0.58 V forward at ss_cold start-up (docs/design-notes.md).} 0 -90 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=RF1}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=RF2}
 C {devices/iopin.sym} -200 80 0 0 {name=p3 lab=VRECT}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=GND}
+C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=RFT}
+C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=RFB}
 T {Top stack: MT1 (RF1 -> RFT), MT2 (RFT -> VRECT)} 160 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MT1 W=500 L=0.5 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 220 70 220 50 {lab=RF1}
