@@ -23,8 +23,10 @@ Bloads VRECTS 0 I = {iload + icore} * tanh(max(v(VRECTS), 0) / 0.1)
 .control
 * Regula falsi keeping the bracket (Illinois), with a bisection step wherever the last step did not halve
 * the error: VRECTS rises with the EMF but flattens, and at ff_hot even falls, on the limiter's clamp, where
-* false-position steps crawl. Bracket 0.15 to 0.65 V of EMF (found at 1 mA: tt 0.44, ss_cold 0.39,
-* ff_hot 0.46; at 0 mA: tt 0.29), then at most 8 steps. Each step is an 8 us run (field on in 1 us),
+* false-position steps crawl. Bracket 0.15 to 0.65 V of EMF (found with the stacked doubler at 1 mA: tt
+* 0.54, ss_cold 0.51, ff_hot 0.56; at 0 mA 0.36-0.39), then at most 12 steps (8 left it 46 mV off at
+* ff_hot, where VRECTS is flat on the clamp: drive_vrect 1.91%, signoff sim 2026-12-24 01:13-01:23). Each
+* step is an 8 us run (field on in 1 us),
 * averaged over its last us, at step 3's 2 ns step: the doubler's VRECT depends on the time step (2%
 * lower at 4 ns than at 1 ns), so the drive is found with the numerics that then use it.
 let xa = 0.15
@@ -53,7 +55,7 @@ if abs(fa) < abs(fb)
   let xbest = xa
   let fbest = fa
 end
-while k < 8
+while k < 12
   if bisect > 0
     let xc = (xa + xb) / 2
   else

@@ -12,7 +12,8 @@ Suwave limit: settled and peak VRECT, no load, at the coil drive that gives 7.0 
 * gives 7.0 V with the limiter left out, whatever the corner.
 * The search clock is held low through 1 kohm: the limiter's figures do not depend on the search logic.
 * h_peak_v is the peak of the demodulator's top envelope node ENV (its own peak detector on RF1, the top of
-* its divider and its highest rail), for the 5 V devices' ratings.
+* its divider and its highest rail), for the 5 V devices' ratings; denv_rev_v the largest reverse voltage
+* ENV - RF1 of its envelope diode DENV (a p+/n-well diode, which the kit rates at 11 V).
 * Ratings (row stress): the nets of the rated devices (benches/limit_save.inc) go to limit_waves.raw in the run folder (ngspice's
 * binary rawfile, written straight after the transient); measure/stress.py (the bench's post) reads it with
 * the netlist as simulated (run.sp, cells.spice), flattens xdut and prints stress_v (field-on to the step at
@@ -117,6 +118,9 @@ meas tran rf1_min_v min v(rf1) from=0 to=32u
 meas tran vrect_v avg v(vrect) from=17u to=19u
 meas tran vrect_peak_v max v(vrect) from=0 to=32u
 meas tran h_peak_v max v(xdut.xcore.xafe.xdem.ENV) from=0 to=32u
+* the demodulator's envelope diode DENV (p+ on RF1, n-well on ENV; the kit rates it 11 V reverse)
+let denv_rev = v(xdut.xcore.xafe.xdem.ENV) - v(rf1)
+meas tran denv_rev_v max denv_rev from=0 to=32u
 meas tran vrect_step_v avg v(vrect) from=30u to=32u
 let ichain = abs(@m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran chain_a avg ichain from=17u to=19u
