@@ -5,12 +5,14 @@
 #
 # Floorplan (x right, y up):
 #   left    RB3..RB1 (one generator, 3 segments), the unit row (dummy, RU1..RU16 in tap order, dummy; one
-#           generator, all the same way up: N(k-1) at the bottom of RUk, Nk at its top), RT5..RT1.
+#           generator, all the same way up: N(k-1) at the bottom of RUk, Nk at its top), RT9..RT1 above the
+#           analog row's left end.
 #   bottom  the analog row (bias, bleed, reset, the peak diode MPD beside the input MPIN, the inverter's
 #           sink and first buffer beside them, then the thin-oxide devices), its nets on metal 3 tracks.
 #   middle  the 16 tap switches in tap order, one column each (MSWk, MSNk, MINk, MIPk from the bottom),
 #           fed by the taps' metal 3 fan-out from the unit row.
-#   top     the envelope detector MDENV; the MIM capacitors CENV (over the resistors), CM, CF, CL.
+#   top     the envelope diode DENV (p+/n-well, the kit's generator); the MIM capacitors CENV (over the
+#           resistors), CM, CF, CL.
 # Layers: metal 1 at the devices, metal 2 vertical, metal 3 horizontal, metal 4 to the MIM plates.
 # To change the circuit: a resized device is its line in `row`, or its `mos`/`res`/`cap` line (W, L, nf as
 # in the schematic); a new one is a line in `row` with its four nets, and a track in `tracks` for a new net.
@@ -156,11 +158,14 @@ proc cap {name x y w l} {
 res RB 3.2 60 111 3
 # dummy, RU1..RU16, dummy (segments 0..17): 6.68k units, L = 12
 res RU 17.6 10 12 18
-# RT5..RT1 (segments 0..4): 55.8k each, L = 112; N16 at the bottom of 0, ENV at the top of 4.
-res RT 33.1 60 112 5
+# RT9..RT1 (segments 0..8): 49.7k each, L = 99; N16 at the bottom of 0, ENV at the top of 8. Nine
+# segments (odd, so ENV ends at the top, by DENV and CENV), their left side where RT5..RT1's was; the
+# bottom raised to y = 12.6 (ring) to clear the analog row's left end (MNIB), which the wider string
+# now overlaps in x.
+res RT 35.44 65 99 9
 
 rlink RB 0 [rbot RB]; rlink RB 1 [rtop RB]
-rlink RT 0 [rtop RT]; rlink RT 1 [rbot RT]; rlink RT 2 [rtop RT]; rlink RT 3 [rbot RT]
+for {set i 0} {$i < 8} {incr i} {rlink RT $i [expr {$i % 2 == 0 ? [rtop RT] : [rbot RT]}]}
 set yT [rtop RU]; set yB [rbot RU]
 # dummies: both ends shorted, to the guard ring (ground)
 foreach i {0 17} {rect metal1 [expr {[rseg RU $i] - 0.2}] [rring RU] [expr {[rseg RU $i] + 0.2}] $yT}
@@ -295,14 +300,18 @@ foreach {net y} $tracks {m3 {*}[lindex [list [lindex $TX($net) 0]] 0] $y [lindex
 foreach net {IB PGOOD DATA VREG GND} {lab $net metal3 [lindex $TX($net) 0] $T($net)}
 
 # ---- the envelope detector and the capacitors --------------------------------------------------------------
-# MDENV: W = 10u over 2 fingers; D and G on RF1, S on ENV
-mos MDENV sky130_fd_pr__nfet_g5v0d10v5 41.5 100 10 0.5 2
-lassign [mos_pins MDENV] pS pG pD pB
-m2 {*}$pG {*}$pD
-lab RF1 metal2 {*}$pG
-# ENV: RT1's top to MDENV's source, and up to CENV's top plate
-set xe [rseg RT 4]; set ye [rtop RT]
-v12 $xe $ye; m2 $xe $ye {*}$pS
+# DENV: the kit's p+/n-well diode generator (w = l = 5, as the schematic's area 25 and perim 20), its
+# n-tap ring (the cathode, ENV) and the substrate guard ring each with metal 1 on their top and bottom
+# sides (viagt, viagb); the anode's metal 1 covers the p+. Right of RT's top, left of CF.
+set xD 46.3; set yD 100.0
+dev DENV sky130_fd_pr__diode_pd2nw_11v0 $xD $yD [list w 5 l 5 viagb 100 viagt 100]
+# RF1: a via 1 at the anode's centre, labelled on metal 2
+v1 $xD $yD
+lab RF1 metal2 $xD $yD
+# ENV: RT1's top (segment 8) along metal 2 to the n-tap ring's top side, and up to CENV's top plate
+set xe [rseg RT 8]; set ye [rtop RT]
+set xDk [expr {$xD + 2.0}]; set yDk [expr {$yD + 3.015}]
+v12 $xe $ye; m2 $xe $ye $xDk $ye; m2 $xDk $ye $xDk $yDk; v1 $xDk $yDk
 lassign [cap CENV 19 93.5 27 27] cT cB
 v23 $xe $ye; m4 $xe $ye [lindex $cT 0] $ye; m4 [lindex $cT 0] $ye {*}$cT
 # CM on N8: tap 8's line carried on up past the switches
@@ -314,10 +323,12 @@ v23 $xF 62; m4 $xF 62 [lindex $fT 0] 62; m4 [lindex $fT 0] 62 {*}$fT
 # CL on L: the bus carried on right to it
 lassign [cap CL [expr {$xF + 10}] 72 10 10] lT lB
 m3 $xL $yLbus [lindex $lT 0] $yLbus; v3 [lindex $lT 0] $yLbus; m4 [lindex $lT 0] $yLbus {*}$lT
-# the bottom plates and MDENV's body: a metal 4 ground line at y = 111, to GND's rail line
+# the bottom plates and DENV's guard ring: a metal 4 ground line at y = 111, to GND's rail line
 set yg4 111
 foreach p [list $cB $mB $fB $lB] {m4 {*}$p [lindex $p 0] $yg4}
-v23 {*}$pB; m4 {*}$pB [lindex $pB 0] $yg4
+# DENV's substrate guard ring (bottom side) to the same line
+set xDg [expr {$xD - 3.0}]; set yDg [expr {$yD - 4.115}]
+v1 $xDg $yDg; v23 $xDg $yDg; m4 $xDg $yDg $xDg $yg4
 m4 [lindex $cB 0] $yg4 [lindex $lB 0] $yg4
 m2 $xG $yRI $xG $yg4; v23 $xG $yg4
 
