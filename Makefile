@@ -1,6 +1,7 @@
 # Suwave: build, simulate and check.
 #   make                          the leaf schematics' netlists (xschem), the synthesised search logic as kit cells,
-#                                 demod_core's layout, the envelope model (OpenVAF) and the logic for Icarus
+#                                 demod_core's layout and its extracted netlist for sign-off (rs_int on its diode), the
+#                                 envelope model (OpenVAF) and the logic for Icarus
 #   make sim BENCH=chain CORNER=tt one bench at one corner (signoff sim)
 #   make chain-tt                 the main job: the whole chain at tt and docs/chain_tt.png
 #   make logic                    the search logic's Icarus benches (benches/logic.sh) into build/logic
@@ -21,8 +22,8 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout model sim test clean crossings logic
-all: netlists sar layout model
+.PHONY: all netlists sar layout model extracted sim test clean crossings logic
+all: netlists sar layout model extracted
 
 netlists: $(NETLISTS)
 
@@ -63,11 +64,22 @@ build/model/sar.vvp: rtl/sar.sv
 # demod_core's layout: Magic runs layout/demod_core.tcl, which places the kit's device generators and
 # draws the wires; it writes build/layout/demod_core.mag and the generated device cells beside it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/demod_core.mag
+layout: build/layout/demod_core.mag build/extracted_rsint/demod_core.spice
 build/layout/demod_core.mag: layout/demod_core.tcl
 	@rm -rf build/layout; mkdir -p build/layout
 	OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
 	@grep -q 'demod_core bbox' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# demod_core's extracted netlist with rs_int=600 on each p+/n-well diode, which sign-off simulates (the
+# `extracted` key of its [[cell]] in signoff/demod_core.toml and signoff/suwave.toml): tools/extracted_rsint.py
+# runs `signoff extract` (Magic and the match against the schematic, seconds) and writes the copy. It is
+# part of `layout`, so that a build that remakes the layout (a planted fault's too) remakes what is
+# simulated; a layout that does not match its schematic stops here (the .mag alone:
+# make build/layout/demod_core.mag)
+extracted: build/extracted_rsint/demod_core.spice
+build/extracted_rsint/demod_core.spice: build/layout/demod_core.mag build/netlist/demod_core.spice \
+  tools/extracted_rsint.py signoff/demod_core.toml
+	$(PYTHON) tools/extracted_rsint.py -D rsint_copy= signoff/demod_core.toml demod_core $@
 
 # docs/demod_core_layout.png, the layout's picture (KLayout's Python module, the kit's layer colours),
 # captioned with the script's last commit and the time it was made; a committed file, so it is remade only
