@@ -2,12 +2,14 @@
 *
 * Circuit: one demod_core, its RF1 fed by a bench carrier through a real source impedance, in place of the
 * coil and rect of benches/trim.sp. The carrier is 13.56 MHz and swings, at idle, as the doubler's input
-* does at VRECT = vdd: from one bottom-diode drop below ground to one top-diode drop above vdd. The drops
-* come from replicas of rect's diodes (MBOT, nfet_g5v0d10v5 200/0.5; MTOP, pfet_g5v0d10v5 400/0.5 with its
-* well on its source) at 8 mA, the doubler's conduction peak at the 1 mA load: 0.95 V and 1.6 V at tt,
-* as coil + rect + 1.045 mA gave in by-hand runs, settled (RF1 from -0.94 V to VRECT + 1.58 V at tt with
-* VRECT 2.4 V, -1.04 V to VRECT + 1.70 V at ss_cold with VRECT 2.2 V), so the swing follows the corner as
-* the rect's does. During a dip of index m every
+* does at VRECT = vdd: from one bottom-branch drop below ground to one top-branch drop above vdd. Each
+* branch of rect is a stack of two diode-connected nfet_g5v0d10v5 (500/0.5, nf 50), each in an isolated
+* p-well switched to the lower of its terminals, so its body sits on its source while it conducts. The
+* drops come from replicas of those stacks (XRT1, XRT2 and XRB1, XRB2: two of the devices in series, each
+* body on its own source) at 10 mA, the current at which a stack drops what the rect bench reads as its
+* peak drop per branch at the 1 mA load (drop_v; signoff sim rect, main's runs of 3add110: 2.30 / 2.46 /
+* 2.14 V at tt / ss_cold / ff_hot; the replicas at 10 mA: 2.28 / 2.44 / 2.14 V, by-hand dc sweep
+* 2026-12-24 00:32), so the swing follows the corner as the rect's does. During a dip of index m every
 * point of the wave is (1 - m) times its idle value, so the envelope (the peak) dips by m. Rsrc = 256 ohm
 * is the bench coil's tank at resonance, Q x 2 pi f L = 10 x 25.6 ohm (benches/coil.inc). The block's own
 * envelope detector on RF1 does the rest. VREG comes from {vreg} through 10 ohm, IB is 1 uA sourced from a
@@ -31,11 +33,16 @@
 .param fc=13.56e6 rsrc=256
 .param c0=0 c1=1 c2=2 c3=3 c4=4 c5=5 c6=6 c7=7 c8=8 c9=9 c10=10 c11=11 c12=12 c13=13 c14=14 c15=15
 .param m0=0.1 m1=0.1 m2=0.1 m3=0.1 m4=0.1 m5=0.1 m6=0.1 m7=0.1 m8=0.1 m9=0.1 m10=0.1 m11=0.1 m12=0.1 m13=0.1 m14=0.1 m15=0.1
-* the diode drops: replicas of rect's MTOP and MBOT at 8 mA (VDT = top drop, VDB = minus the bottom drop)
-XRTOP 0 0 VDT VDT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
-Itop 0 VDT 8m
-XRBOT 0 0 VDB 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
-Ibot VDB 0 8m
+* the branch drops: replicas of rect's stacks at 10 mA (VDT = top drop, VDB = minus the bottom drop); each
+* device as in rect (W 500 over 50 fingers, ad/as/pd/ps as xschem's symbol computes them), its body on its
+* source. Top: 10 mA into VDT, down through XRT1 (VDT to MT) and XRT2 (MT to ground); bottom: out of VDB,
+* from ground through XRB1 (ground to MB) and XRB2 (MB to VDB).
+XRT1 VDT VDT MT MT sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+XRT2 MT MT 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+Itop 0 VDT 10m
+XRB1 0 0 MB MB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+XRB2 MB MB VDB VDB sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=500 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08
+Ibot VDB 0 10m
 * the carrier: RF1's idle wave (VDB to vdd + VDT) times the envelope factor EMFV, through the tank's resistance
 Bsrc RFS 0 V = v(EMFV)*(({vdd} + v(VDT) + v(VDB))/2 + ({vdd} + v(VDT) - v(VDB))/2*sin(2*3.141592653589793*fc*time))
 Rsrc RFS RF1 {rsrc}
