@@ -5,8 +5,7 @@
 #
 # Floorplan (x right, y up):
 #   left    RB3..RB1 (one generator, 3 segments), the unit row (dummy, RU1..RU16 in tap order, dummy; one
-#           generator, all the same way up: N(k-1) at the bottom of RUk, Nk at its top), RT9..RT1 above the
-#           analog row's left end.
+#           generator, all the same way up: N(k-1) at the bottom of RUk, Nk at its top), RT7..RT1.
 #   bottom  the analog row (bias, bleed, reset, the peak diode MPD beside the input MPIN, the inverter's
 #           sink and first buffer beside them, then the thin-oxide devices), its nets on metal 3 tracks.
 #   middle  the 16 tap switches in tap order, one column each (MSWk, MSNk, MINk, MIPk from the bottom),
@@ -158,14 +157,13 @@ proc cap {name x y w l} {
 res RB 3.2 60 111 3
 # dummy, RU1..RU16, dummy (segments 0..17): 6.68k units, L = 12
 res RU 17.6 10 12 18
-# RT9..RT1 (segments 0..8): 49.7k each, L = 99; N16 at the bottom of 0, ENV at the top of 8. Nine
-# segments (odd, so ENV ends at the top, by DENV and CENV), their left side where RT5..RT1's was; the
-# bottom raised to y = 12.6 (ring) to clear the analog row's left end (MNIB), which the wider string
-# now overlaps in x.
-res RT 35.44 65 99 9
+# RT7..RT1 (segments 0..6): 52.0k each, L = 104; N16 at the bottom of 0, ENV at the top of 6 (an odd
+# count, so ENV ends at the top, by DENV and CENV); the left side where RT5..RT1's was, the right side
+# 0.77 um short of the analog row's first ring (MNIB).
+res RT 34.27 60 104 7
 
 rlink RB 0 [rbot RB]; rlink RB 1 [rtop RB]
-for {set i 0} {$i < 8} {incr i} {rlink RT $i [expr {$i % 2 == 0 ? [rtop RT] : [rbot RT]}]}
+for {set i 0} {$i < 6} {incr i} {rlink RT $i [expr {$i % 2 == 0 ? [rtop RT] : [rbot RT]}]}
 set yT [rtop RU]; set yB [rbot RU]
 # dummies: both ends shorted, to the guard ring (ground)
 foreach i {0 17} {rect metal1 [expr {[rseg RU $i] - 0.2}] [rring RU] [expr {[rseg RU $i] + 0.2}] $yT}
@@ -308,8 +306,8 @@ dev DENV sky130_fd_pr__diode_pd2nw_11v0 $xD $yD [list w 5 l 5 viagb 100 viagt 10
 # RF1: a via 1 at the anode's centre, labelled on metal 2
 v1 $xD $yD
 lab RF1 metal2 $xD $yD
-# ENV: RT1's top (segment 8) along metal 2 to the n-tap ring's top side, and up to CENV's top plate
-set xe [rseg RT 8]; set ye [rtop RT]
+# ENV: RT1's top (segment 6) along metal 2 to the n-tap ring's top side, and up to CENV's top plate
+set xe [rseg RT 6]; set ye [rtop RT]
 set xDk [expr {$xD + 2.0}]; set yDk [expr {$yD + 3.015}]
 v12 $xe $ye; m2 $xe $ye $xDk $ye; m2 $xDk $ye $xDk $yDk; v1 $xDk $yDk
 lassign [cap CENV 19 93.5 27 27] cT cB
