@@ -717,3 +717,105 @@ the model's figure moved as below. Each failure and its fix:
 - Kept for what it tells: in the CI run of 322ab91 the model reads 4 bit errors at 10% at tt on its 207-bit
   frames (the runs of 12 zeros) and 1 at 12%, as the transistors miss a bit of the runs pattern at tt
   (row decode_runs, pending).
+
+## Envelope diode rated (R4-1)
+
+demod_core took its envelope through MDENV, a diode-connected nfet_g5v0d10v5 on RF1, whose gate oxide
+blocks ENV - RF1: 5.5-7.8 V against the kit's 5.5 V (row stress), and more once rect's branches became
+two-NMOS stacks (3add110: RF1 from about -2.3 V to VRECT + 2.3 V at tt). Now DENV, the kit's p+/n-well
+diode sky130_fd_pr__diode_pd2nw_11v0 (5 x 5 um, anode RF1, n-well ENV, rated 11 V reverse), and the top
+of the string longer (RT1..RT7, 52.0k each, for RT1..RT5, 55.8k) so that M and the taps keep their levels.
+
+What was run (2026-12-24, UTC; all on the extracted netlist unless said):
+- Block decks by hand in build/work (not committed; headers of main's rect run folders), 00:32-01:03: the
+  idle levels of the schematic with RF1 driven as the demod bench drives it, at three corners, for MDENV
+  with the old bench replicas, DENV with nine and with seven top segments, and DENV at 9, 25 and 100 um2;
+  the replica stacks' drop against current (dc sweep).
+- `signoff sim signoff/demod_core.toml demod --corner C` (tt, ss_cold, ff_hot): 00:36-00:44 with nine top
+  segments, 01:03-01:11 with seven (kept).
+- `signoff sim signoff/suwave.toml trim --corner C --samples 0`: nine segments 00:36-00:49, seven
+  01:03-01:11; main at 3add110 (MDENV on the new rect, a `git archive` copy in build/work) 00:49-00:55.
+- `signoff sim signoff/suwave.toml limit --corner C`: nine segments 00:55-01:03, seven 01:11-01:30.
+- `signoff run signoff/demod_core.toml -j 2`, 01:32-01:37, at a1027aa with this note's changes uncommitted
+  (docs and the fault patch's line number only): SIGNOFF PASS (lock, drc, lvs, pex, spec and faults pass;
+  lef, rebuilt and goals not applicable). DRC clean in KLayout and Magic; LVS match; row core_step 0.297 /
+  0.297 / 0.281 at tt / ss_cold / ff_hot (limit 0.333; the CI run of 322ab91 read 0.266 / 0.297 / 0.266
+  with MDENV and the old rect's replicas); demod_core.area_um2 16,050, wiring_fF 765; fault_layout caught
+  by LVS ("nets wired differently ... n8, n7"), its patch then applying at an offset of -2 lines, since
+  refreshed. The spec runs' cells.spice is the project's netlist (rs_int=600 on DENV).
+
+Figures of the kept design (seven top segments):
+
+| corner | trim step_of_dip | found code | inverter delay | M (N8) | VAVE | core_step (demod) | DENV reverse, field-on / with the 1.5x step |
+|---|---|---|---|---|---|---|---|
+| tt | 0.266 (main 0.281) | 10 (10) | 253 ns (262) | 1.79 V (1.84) | 0.855 V (0.903) | 0.297 | 8.09 / 9.08 V |
+| ss_cold | 0.250 (0.266) | 9 (9) | 350 ns (340) | 1.51 V (1.52) | 0.407 V (0.417) | 0.297 | 8.58 / 9.52 V |
+| ff_hot | 0.250 (0.266) | 10 (10) | 216 ns (213) | 1.93 V (1.96) | 1.149 V (1.175) | 0.281 | 7.70 / 8.71 V |
+
+Trim figures from the trim runs of 01:03-01:11 (main's, in brackets, 00:49-00:55); M and VAVE are the
+idle means over 13.5-14 us of trim_run_1 (code 8, VAVE acquired, before the first window). core_step from
+the demod runs of 01:03-01:11. DENV's reverse voltage is the largest ENV - RF1 in limit_waves.raw of the
+limit runs (01:11-01:30), from field-on to the step at 20 us and over the whole 32 us, read by a few lines
+of Python on measure/stress.py's rawfile reader (build/work, not committed); the deck's own h_peak_v /
+rf1_min_v were 6.72 / -2.97, 6.94 / -3.11 and 6.52 / -2.80 V, whose difference (at most 10.05 V) bounds
+it. So DENV keeps 1.5 V (ss_cold, over the step) to 2.9 V (ff_hot, field-on) inside its 11 V. The same
+runs read row stress met at every corner, 4.93 / 5.05 / 4.77 V at tt / ss_cold / ff_hot (stress_step
+equal), the worst device the limiter's shunt MSH (VGD); the core's (xcore, demod_core with it) at most
+3.65 V (stress_core_step_v). The trim bench's ENV is 5.26 / 4.43 / 5.68 V
+against MDENV's 4.68 / 3.86 / 4.99 V: DENV drops 0.6-0.7 V less.
+
+Failures met, with cause and fix:
+- **The simulator trap: the kit's diode stalls ngspice.** The kit's pd2nw_11v0 (libs.tech/combined) sets rs
+  = rs_int = 600e-12, an ohm m2 figure, but the instance's area comes in um2 from xschem and Magic (Magic's
+  netlist: area=25 perim=20), and ngspice divides rs by it: 2.4e-11 ohm. By hand (build/work, 01:14-01:30):
+  the kept schematic in the idle deck at tt, 0.4 us of carrier, ran in 0.06 s (111 time points) with
+  rs_int=600 on the instance; without it ngspice had reached 0.17 us after 15 minutes, its steps a
+  picosecond or less once DENV conducted (from 0.16 us), and was stopped (by its pid). rs_int = 600 (ohm
+  um2) over 25 um2 is 24 ohm, the model's evident intent (its cj and js are per um2 too). The way through:
+  the schematic's DENV carries rs_int=600 (xschem's diode symbol takes an instance `format` that adds it),
+  and sign-off simulates the project's own extracted netlist, Magic's with rs_int=600 added to each
+  pd2nw_11v0 (tools/extracted_rsint.py, run by `make layout` and `make extracted`;
+  tests/test_extracted_rsint.py), through the `extracted` key of demod_core's [[cell]] in
+  signoff/demod_core.toml and signoff/suwave.toml. The script runs `signoff extract -D rsint_copy=
+  signoff/demod_core.toml demod_core`: with the key set, `signoff extract` looks for the copy itself ("there
+  is no file build/extracted_rsint/demod_core.spice", a first failure of the Makefile rule), so the key
+  names the copy through a [vars] entry that the script empties. The kept runs' cells.spice start
+  "demod_core, extracted by the project" and holds `X56 RF1 env sky130_fd_pr__diode_pd2nw_11v0 perim=20
+  area=25 rs_int=600`.
+- **The layout fault would have stopped the build.** `signoff extract` refuses a layout that does not
+  match (tried on a copy with tests/faults/fault_layout.patch applied, /tmp, 00:55: "nets wired
+  differently ... n8, n7", exit 1, nothing written), so `make layout`, which now goes on to the copy, fails
+  on that fault, and a build that fails catches nothing. Fix: fault_layout's build is `make
+  build/layout/demod_core.mag` (the .mag alone); signoff's own LVS then judges it. The copy is part of
+  `make layout` so that fault_circuit_model's build (`make netlists layout`, suwave.toml) remakes what the
+  model benches simulate; tests/faults/fault_circuit_model.patch still applies (patch --dry-run, offsets
+  3 and 19 lines), so it is left as it was.
+- **Nine top segments put M at the old rect's levels, not today's.** The first cut aimed M at the levels
+  that the design notes' string was set for with the old rect (1.56 / 1.22 / 1.72 V): RT1..RT9, 49.7k each
+  (M at 0.305 ENV); the trim bench read M 1.59 / 1.34 / 1.72 V and VAVE 0.66 / 0.24 / 0.93 V, where main
+  (MDENV on the new rect) reads 1.84 / 1.52 / 1.96 V and 0.90 / 0.42 / 1.18 V: VAVE's headroom at ss_cold
+  (R4-4) would have fallen by 0.18 V. Main's trim run at ff_hot (N16 at 0.495 x 4.99 = 2.47 V) shows the
+  switches still turning off there (monotonic, step 0.266). Fix: seven segments (M at 0.344 ENV), within 50
+  mV of main's M at every corner. The nine-segment figures: trim 0.266 / 0.250 / 0.250, codes 10 / 9 / 10,
+  delays 241 / 352 / 218 ns; core_step 0.313 / 0.313 / 0.313 (00:36-00:46).
+- **The demod bench's swing came from the old diodes.** Its replicas (MTOP, a PMOS, and MBOT, an NMOS,
+  at 8 mA) gave RF1 from -0.79 to 5.56 V at tt. Fix: replicas of the new stacks, two 500/0.5 nf 50 NMOS
+  in series, each body on its own source, at 10 mA, where a stack drops 2.28 / 2.44 / 2.14 V (dc sweep,
+  00:32) against the rect bench's drop_v 2.30 / 2.46 / 2.14 V (main's rect runs of 3add110). The bench
+  reads rf1_top 2.28 / 2.43 / 2.13 V.
+- **DENV's size.** ENV in the idle deck (nine segments, 00:33): 9 um2 5.205 / 4.306 V, 25 um2 5.196 /
+  4.320 V, 100 um2 5.116 / 4.255 V at tt / ss_cold; the 100 um2 diode's reverse capacitance between RF1
+  and ENV loses 65-80 mV and widens ENV's carrier ripple from 0.31 to 0.45 V at tt. Kept: 5 x 5 um.
+- Layout: DENV from the kit's generator (sky130_fd_pr__diode_pd2nw_11v0_draw, w = l = 5, with metal 1 on
+  the top and bottom sides of its n-tap ring and its substrate guard ring), right of RT's top; ENV by
+  metal 2 from RT1's top to the ring's top side; RF1 a via at the anode; the guard ring to the metal 4
+  ground line. RT7..RT1 as one generator (7 segments of L = 104), where RT5..RT1 were, 0.77 um short of
+  MNIB's ring; a nine-segment cut overlapped the analog row's left end and had to be raised above it.
+  Bounding box 136.0 x 118.1 um.
+
+Not done here: the vertical PNP of a p+/n-well diode (p+ / n-well / substrate) takes part of DENV's
+forward current to the substrate at each carrier peak; the kit's diode model leaves it out and no run
+here includes it. The envelope model (model/, benches/model*.sp) was fitted for MDENV's body effect
+("The detector's drop falls with ENV"); its benches were not run on DENV. The chain, chain_strong, the
+crossings and the mismatch samples of the trim bench were not run. signoff/pending's row stress still
+names MDENV (5.63 V); the limit runs above read the row met at every corner.
