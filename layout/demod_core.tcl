@@ -243,7 +243,7 @@ m1 $xa $yRW $xz $yRW
 # name generator W L nf  S G D B  (reason in the schematic)
 set row {
     MNIB  sky130_fd_pr__nfet_g5v0d10v5 20   2   4  GND  IB    IB   GND
-    MNBL  sky130_fd_pr__nfet_g5v0d10v5 2.8  4   2  GND  IB    VAVE GND
+    MNBL  sky130_fd_pr__nfet_g5v0d10v5 4.9  4   4  GND  IB    VAVE GND
     MNRS  sky130_fd_pr__nfet_g5v0d10v5 0.42 0.5 1  GND  PGB   VAVE GND
     MPD   sky130_fd_pr__pfet_g5v0d10v5 1    1   1  N8   VAVE  VAVE N8
     MPIN  sky130_fd_pr__pfet_g5v0d10v5 1.3  1   1  L    VAVE  OUT  L

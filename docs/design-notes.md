@@ -819,3 +819,76 @@ here includes it. The envelope model (model/, benches/model*.sp) was fitted for 
 ("The detector's drop falls with ENV"); its benches were not run on DENV. The chain, chain_strong, the
 crossings and the mismatch samples of the trim bench were not run. signoff/pending's row stress still
 names MDENV (5.63 V); the limit runs above read the row met at every corner.
+
+## Ratings with the stacked doubler (R4-1; 2026-12-24)
+
+What was run: block decks by hand in build/work (not committed: coil + a SPICE copy of each candidate
+doubler + a 1 mA sink, the EMF found by secant for VRECT = vdd, then a run from a field step at t = 0;
+model headers copied from signoff run folders), 2026-12-23 23:55 to 2026-12-24 00:20; then `signoff sim`
+runs named below. Block-deck figures are not sign-off figures.
+
+- **Why two devices.** A diode-connected device blocks the other branch's swing across its gate oxide:
+  VRECT + Vd of the other branch, 5.53 / 5.80 / 6.08 V at ff_hot / tt / ss_cold at the clamp with the core's
+  current alone (design review R4-1), so one device per branch cannot meet 5.5 V whatever the knee. With
+  two in series each blocks about (VRECT + 2 Vd)/2: 3.1-3.5 V at the 1 mA operating point (rect bench),
+  3.9-4.3 V at the clamp and through the 1.5x step (limit bench), against 5.5 V.
+- **Attempt 1: PMOS stack on top, NMOS stack below** (top: two pfet_g5v0d10v5 with wells switched to the
+  higher terminal, as MTOP's was). The drop was 2.9 V per top branch at tt (600/0.5 devices), and the
+  switched n-wells lagged RF1 through the switches' dead band (|VGS| < |Vt| of the switch: both off, the
+  p+/n-well junction does the switching): 0.51-0.58 V forward at ss_cold at the first cycle after a field
+  step (the row nwell_forward allows 0.4 V), for switch widths 10 / 40 / 100 / 300 / 1000 um: 0.58 / 0.55 /
+  0.51 / 0.47 / 0.41 V. A switch gated from VRECT (as MTOP's was) would see VRECT + 2 Vd (7 V) across its
+  oxide. Not kept.
+- **Attempt 2: four NMOS in isolated p-wells**, each p-well switched to the lower of its device's terminals
+  (its source while it conducts) by two small NMOS; the deep n-wells on RFT (MT1), VRECT (MT2, MB2) and GND
+  (MB1), each at or above its p-well whatever the state. NMOS has the lower threshold and the stronger
+  channel: p-well forward 0.22-0.34 V. But with the wells' junction capacitance in the model (0.48 pF
+  p-well to deep n-well, 0.34 pF deep n-well to substrate, linear estimates: the kit's pw2dn and ps2dn
+  diode models carry the same sub-ohm series resistance as pd2nw below and stalled ngspice), a well held by
+  its deep n-well stays put through the dead band and its junction does the switching: 0.53 / 0.65 /
+  0.77 V forward at ff_hot / tt / ss_cold.
+- **Fix: well caps.** 3 pF (MIM) from each p-well to each terminal of its device: in the dead band the well
+  then sits between the terminals. Forward bias 0.41 V with 1 pF, 0.15-0.19 V with 3 pF (block decks;
+  rect bench below). One cap of each pair is shorted by a switch, so 3 pF sits across each device in both
+  states: that is also the capacitive balance.
+- **Balance, the arithmetic.** The split of the blocked voltage is capacitive at 13.56 MHz: the middle node
+  moves by k = C1 / (C1 + C2 + Cp) of the swing, C1 across the device on the RF1 side, C2 across the other,
+  Cp the middle node's capacitance to an AC ground. Each device carries about 3 pF (well caps) plus its
+  own 0.1-0.2 pF; Cp is MT1's deep n-well on RFT (0.34 pF) and MB2's p-well on RFB (0.48 pF, to its deep
+  n-well on VRECT). Without trims: k = 0.47 and 0.45, shares 3.32 / 2.97 V (top) and 2.83 / 3.50 V (bottom)
+  at tt, 1 mA. Trims CBT1 = 0.4 pF across MT1 and CBB2 = 0.5 pF across MB2 bring them to 3.11 / 3.17 and
+  3.12 / 3.21 V; rect bench stack_share 0.506-0.513 (the larger device's share; signoff sim rect,
+  2026-12-24 00:43). A bleed was not used: each carrier cycle's conduction resets the middle node, and a
+  bleed of tens of Mohm across 10 V would have cost more area than the caps.
+- **The doubler's cost.** Drop per branch at 1 mA 2.30 / 2.46 / 2.14 V (was 1.29 / 1.37 / 1.21 V), the EMF
+  for VRECT = vdd up 20-30 % (tt 0.538 against 0.432 V), the 7.0 V drive 0.573 / 0.595 / 0.549 V (was
+  0.468 / 0.463 / 0.441 V), and a deeper data dip: m (VRECT + 4 Vd + 8QwL I), VRECT's trough in the 10 %
+  pattern 2.91 V at tt, 1.99 V at ss_cold (the chain, runs named in README).
+- **RF1's trough clamped by a junction.** The first chain run on the stacked doubler (signoff sim chain tt,
+  2026-12-24 00:22-00:37) settled VRECT at 4.73 V against the drive deck's 4.00 V (drive_vrect 18.3 %):
+  RF1 now swings 2.3 V below ground, and MDENV's drain n+ on RF1 (body on the substrate) forward-biased,
+  a single junction across the bottom stack. The envelope diode DENV (p+ in an n-well on ENV) replaced it
+  (section below); with it the same run gives drive_vrect 0.14 % (signoff sim chain --schematic tt,
+  00:58-01:05, DENV in a copy of the netlist).
+- **The limiter's part 2 had an n-well on RF1.** MCA0 (chain A's first PMOS) had its well and source on
+  RF1: in silicon that n-well would forward-bias on the substrate at RF1's trough (-3.2 V at field-on,
+  limit bench), clamp RF1 like MDENV and inject; the kit's MOS models have no well-to-substrate junction, so
+  no run showed it. Fix: part 2 clamps the coil from the stacks' middle nodes: chain A from RFT (through
+  MT1), chain B into RFB (through MB2). RFT - RF2 and RF2 - RFB swing as RF1 - RF2 did with one device per
+  branch, so the chains' four-PMOS thresholds stand; RFT stays above 0.8 V. Chain B's last step into RFB
+  (down to -1.2 V) sits in an isolated p-well: a p+/n-well or n+/p-well junction diode there (pd2nw or
+  pw2nd_11v0) stalled ngspice at start-up (limit tt and ff_hot, 00:47-00:54: "timestep too small" at
+  0.29 us, at the diode's internal node with rs_int = 981 ohm um2, at chain B's node with rs_int = 0);
+  MCB4, a diode-connected NMOS with its body on its drain and gate, ran. Part 2's current at the clamp
+  0.095 / 0.002 / 0.87 uA (limit, by hand with DENV, 01:02-01:06), in the chain 7.6 nA at tt and 0.43 uA
+  at ff_hot, 1 mA (row limiter_part2 <= 1 uA; DR7).
+- **The limiter on the stronger drive.** The shunt sinks 0.80-0.87 mA at the clamp (0.75-0.89 mA before):
+  the stacks' larger drop at the shunt's current offsets the stronger field. Limiter 4.72 / 4.86 /
+  4.61 V, peak 5.34 / 5.46 / 5.25 V, worst rated device MSH's gate-drain at field-on, 4.94 / 5.05 /
+  4.82 V; no change to part 1 was needed. Its loop (rows limit_settle, limit_ring; measure/clamp.py, VRECT's
+  carrier-period mean): overshoot 0.29-0.36 V after the 1.5x step, no crossing, settled within +-1 % in
+  0.82-0.84 us (limit, by hand 00:31 and 01:06). limit_step: release 0.93 / 1.00 / 0.30 us, dip 11.8 /
+  12.1 / 10.5 % of VRECT, field-on peak with no main reference (row ref_off_peak, DR7) 4.83-5.08 V
+  (signoff sim limit_step, 00:37-00:44).
+- **The drive search at ff_hot** stopped 46 mV off after its 8 steps on the flat clamp (drive_vrect
+  1.91 %, chain ff_hot, 01:13-01:23); it now takes up to 12.
