@@ -72,14 +72,15 @@ build/layout/demod_core.mag: layout/demod_core.tcl
 
 # demod_core's extracted netlist with rs_int=600 on each p+/n-well diode, which sign-off simulates (the
 # `extracted` key of its [[cell]] in signoff/demod_core.toml and signoff/suwave.toml): tools/extracted_rsint.py
-# runs `signoff extract` (Magic and the match against the schematic, seconds) and writes the copy. It is
+# runs `signoff extract` (Magic and the match against the schematic, seconds) and writes the copy, leaving
+# out wiring capacitors under 0.2 fF (1.1 % of the capacitance; ngspice 30 % faster on the chain). It is
 # part of `layout`, so that a build that remakes the layout (a planted fault's too) remakes what is
 # simulated; a layout that does not match its schematic stops here (the .mag alone:
 # make build/layout/demod_core.mag)
 extracted: build/extracted_rsint/demod_core.spice
 build/extracted_rsint/demod_core.spice: build/layout/demod_core.mag build/netlist/demod_core.spice \
   tools/extracted_rsint.py signoff/demod_core.toml
-	$(PYTHON) tools/extracted_rsint.py -D rsint_copy= signoff/demod_core.toml demod_core $@
+	$(PYTHON) tools/extracted_rsint.py -D rsint_copy= --cmin 0.2e-15 signoff/demod_core.toml demod_core $@
 
 # docs/demod_core_layout.png, the layout's picture (KLayout's Python module, the kit's layer colours),
 # captioned with the script's last commit and the time it was made; a committed file, so it is remade only
@@ -181,9 +182,9 @@ test: all
 XCORNERS := x_ss_cold_4v5,x_ff_hot_3v0,x_ss_rc_low,x_ff_rc_high
 XBLOCKS  := rect limit_step ldo_dc ldo_loop ldo_step startup trim
 crossings: all
-	-signoff sim sweeps/crossings.toml $(XBLOCKS) --corner $(XCORNERS) --samples 0 -j 2 --out build/crossings/blocks \
+	-signoff sim sweeps/crossings.toml $(XBLOCKS) --corner $(XCORNERS) --samples 0 -j 4 --out build/crossings/blocks \
 	  > build/crossings-blocks.log 2>&1
-	-signoff sim sweeps/crossings.toml chain --corner x_ss_cold_4v5,x_ff_hot_3v0 --samples 0 -j 2 \
+	-signoff sim sweeps/crossings.toml chain --corner x_ss_cold_4v5,x_ff_hot_3v0 --samples 0 -j 4 \
 	  --out build/crossings/chain > build/crossings-chain.log 2>&1
 	$(PYTHON) tools/crossings.py sweeps/crossings.toml "make crossings of $$(git describe --always --dirty), \
 	  $$(date -u '+%Y-%m-%d %H:%M')" build/crossings/blocks build/crossings/chain > docs/crossings.md

@@ -41,8 +41,11 @@ setplot const
 let target = 7.0
 let a0 = 0.44
 let a1 = 0.47
+* the search runs at 2 ns steps, as the limit bench's: at 4 ns the settled VRECT of the stacked doubler
+* scattered by 20-40 mV between EMFs 1 mV apart (not monotonic), and the secant did not converge in 8
+* steps at tt (make test, 2026-12-24 03:17-03:37)
 alter vemfs dc = $&a0
-tran 4n 6u
+tran 2n 6u 0 2n
 meas tran search_v0 avg v(vrs) from=5u to=6u
 set vsv = "$&search_v0"
 destroy all
@@ -52,7 +55,7 @@ let k = 0
 let done = 0
 while k < 8
   alter vemfs dc = $&a1
-  tran 4n 6u
+  tran 2n 6u 0 2n
   meas tran search_v1 avg v(vrs) from=5u to=6u
   set vsv = "$&search_v1"
   destroy all

@@ -72,3 +72,23 @@ def test_main_fails_on_garbled_or_missing(tmp_path):
     assert not out.exists()
     assert er.main(["--from", str(tmp_path / "missing.spice"), str(out)]) == 1
     assert not out.exists()
+
+
+def test_capacitance_threshold_drops_only_the_small_ones_and_counts_them():
+    text = (".subckt c a b\nC0 a b 3.0e-15\nC1 a 0 1.0e-16\nCw2 b 0 0.3f\nX1 a b sky130_fd_pr__diode_pd2nw_11v0"
+            " area=25 perim=20\n.ends\n")
+    body, n, share = er.drop_small_caps(text, 0.2e-15)
+    assert n == 1
+    assert "C1 a 0" not in body and "C0 a b" in body and "Cw2 b 0 0.3f" in body
+    assert share == pytest.approx(0.1 / 3.4, rel=1e-6)
+
+
+def test_capacitance_threshold_that_leaves_out_too_much_fails():
+    text = ".subckt c a b\nC0 a b 1.0e-15\nC1 a 0 0.1e-15\n.ends\n"
+    with pytest.raises(er.RsIntError):
+        er.drop_small_caps(text, 0.5e-15)     # 9 % of the capacitance
+
+
+def test_capacitance_line_that_cannot_be_read_fails():
+    with pytest.raises(er.RsIntError):
+        er.drop_small_caps(".subckt c a b\nC0 a b big\n.ends\n", 0.2e-15)

@@ -892,3 +892,29 @@ runs named below. Block-deck figures are not sign-off figures.
   (signoff sim limit_step, 00:37-00:44).
 - **The drive search at ff_hot** stopped 46 mV off after its 8 steps on the flat clamp (drive_vrect
   1.91 %, chain ff_hot, 01:13-01:23); it now takes up to 12.
+- **Bits lost at ss_cold, 1 mA, on the stacked doubler** (the locked row bit_errors, met since the first
+  cut). The first chain runs with DENV (signoff sim chain, 2026-12-24 01:31-01:41) lost bits 1, 4 and 7
+  of the 16-bit pattern at ss_cold: every single 1 after 0s. Cause: VRECT's trough in the 10 % pattern is
+  1.99 V at ss_cold (2.21 V with one device per branch, the same run of 78870a7's tree, 01:49-01:59), and
+  RF1's peak, so ENV, recovers with it: in a 1 us bit after a 0, L - VAVE came back to 1.06 V against a trip
+  near 1.09 V (idle 1.14 V). The search ended at code 9 there, whose static flip (trim bench) is 3.1 % of
+  index, 0.31 of the 10 % dip from idle; code 10 (5.3 %) decoded the pattern in a block deck (coil + rect +
+  limiter + the extracted core, VREG and IB from bench sources, fixed code; build/work/pat, not committed,
+  02:00-02:40). At tt and ff_hot code 9 lost the same bits and code 10 passed: the pattern needs the
+  found code's trip at about 0.4 of the dip or deeper, and the search's rule (one code above the lowest
+  reading idle, step about 0.25 of the dip) lands it between 0.25 and 0.5, wherever the corner falls in
+  the step. What did not help, in that deck: wider doubler devices (1000/0.5: the same two bits), CL and CM
+  removed, a smaller CENV, the inverter four and two times stronger (MPIN and MNIS together, or MPIN alone:
+  the same or more bits lost). What helped: a faster droop of VAVE in the zeros, so that the trip walks
+  down into the dip before a single 1: MNBL 70 -> 105 nA decoded the pattern at every corner in the deck,
+  but in the chain (signoff sim chain, 02:42-02:52) still lost bit 1 at ss_cold (DATA up at 563 ns into
+  the bit against its sample at 500 ns); 140 nA (02:57-03:06) decoded ss_cold (332 ns) but lost the fourth
+  zero at ff_hot (bit 11) and moved trim_step to 0.297 at tt; 123 nA (kept; 03:06-03:16) decoded at every
+  corner: DATA up at 462 ns in bit 1 at ss_cold, bit 6 at ff_hot down at 192 ns. The margins are thin, and
+  the faster droop costs the long runs and the strongest field (decode_runs 1 / 1 / 8, decode_strong
+  2-6 bits in the same runs, both open): the trip at half the dip (R4-3) and a bleed that follows the peak
+  diode (R4-2) are the next issue's; this change only keeps the locked row.
+- **VREG at ss_cold** in the same runs: the follower's drain falls with VRECT to 1.99 V in the dips and its
+  Vds to 0.09 V, VDH moves 0.25 V p-p, VREG's lowest is 1.64 V and its ripple 45 mV p-p (row ripple, limit
+  50; 13 mV with one device per branch): the deeper dip of m (VRECT + 4 Vd + 8QwL I) leaves the follower no
+  headroom at ss_cold's 3.0 V (design review R4-7: the index range is the next issue's).
