@@ -9,16 +9,26 @@ a search (rtl/sar.sv) moves the envelope inverter's L rail by 16 matched taps un
 just above the peak-detected average, with the peak diode's drop cancelled by a matched device and the
 peak-detector capacitor held empty until power is good.
 
+The rectifier is a Delon doubler whose branches are each two diode-connected 5 V NMOS in series, in
+isolated p-wells switched to the lower of their terminals, so that every 5 V device stays inside its
+5.5 V rating up to the limiter's clamp and through a 1.5x step of the field (design review R4-1: with one
+device per branch the reverse voltage across a gate oxide is VRECT plus the other branch's drop); the
+demodulator takes its envelope from RF1 through a p+/n-well diode rated 11 V. The limiter clamps VRECT
+from a threshold of its own and backs it with diode chains that clamp the coil through the stacks'
+middle nodes.
+
 Every block is transistors simulated from its xschem schematic, except demod_core, which is drawn
-(`layout/demod_core.tcl`, Magic) and simulated from its extracted layout in every bench; its own
+(`layout/demod_core.tcl`, Magic) and simulated from its extracted layout in every bench (the project's
+copy of Magic's netlist, `tools/extracted_rsint.py`: the kit's diode model needs its series resistance
+given, and wiring capacitors under 0.2 fF, 1.1 % of the capacitance, are left out); its own
 configuration `signoff/demod_core.toml` holds its DRC, LVS and the row core_step. An envelope model
 (`model/suwave_env.va`, Verilog-A for OpenVAF), fitted at each run from block decks at the same corner, runs
 with the search logic in Icarus through ngspice's d_cosim and agrees with the transistor chain on the
 minimum error-free index at typical (bench `model`); it also carries the records too long for the
 transistors (bench `model_records`). The search logic has a self-checking bench and a reset test in
 Icarus (bench `logic`) and goes through the kit's stock OpenROAD flow on sky130hd (bench `flow`, `flow/`).
-What is not met yet (the 5 V devices' ratings on RF1, decoding at no load, through long runs and at the
-strongest field) stands in `signoff/pending` with its figures and reasons.
+What is not met yet (decoding at no load, through long runs and at the strongest field) stands in
+`signoff/pending` with its figures and reasons.
 
 ```
             coil (bench): EMF, L = 0.3 uH, Q = 10, shunt C
@@ -135,6 +145,10 @@ failed is on the open list `signoff/pending`.
 
     make chain-tt        # the main job: the whole chain at typical, and docs/chain_tt.png of VRECT, VREG, DATA
     bash .ci/run         # installs what it uses, builds from source, runs `make test` (pytest, signoff run)
+
+`make chain-tt` writes the PNG whenever the run left its waveforms, prints each row, and exits 0 when every
+row it missed stands on `signoff/pending` (as SIGNOFF OPEN does), non-zero when the run failed or a missed
+row is not on the list (`tools/sim_rows.py` reads signoff's row lines).
 
 Other targets: `make` (xschem netlists, the search logic's netlists, demod_core's layout, the envelope
 model and the logic for Icarus), `make logic` (the logic's bench and reset test), `make flow` and `make

@@ -918,3 +918,25 @@ runs named below. Block-deck figures are not sign-off figures.
   Vds to 0.09 V, VDH moves 0.25 V p-p, VREG's lowest is 1.64 V and its ripple 45 mV p-p (row ripple, limit
   50; 13 mV with one device per branch): the deeper dip of m (VRECT + 4 Vd + 8QwL I) leaves the follower no
   headroom at ss_cold's 3.0 V (design review R4-7: the index range is the next issue's).
+- **limit_step's 7.0 V search did not converge at tt** (make test in /work/main, 2026-12-24 03:17-03:37:
+  rows limit_release, limit_dip and ref_off_peak without a figure): at its 4 ns steps the stacked doubler's
+  settled VRECT scattered by 20-40 mV between EMFs 1 mV apart, so the secant wandered for 8 steps. Fix:
+  the search at 2 ns steps, as the limit bench's; it then converged in 2 steps at every corner (signoff sim
+  limit_step, 03:40-03:43: release 0.85 / 0.17-0.85 us, dip 11.3-13.7 %, ref_off_peak 4.85-5.07 V).
+
+## CI time on the stacked doubler (issue of the ratings, 2026-12-24)
+- The first whole run of the tests and both sign-offs on the stacked doubler (make test in /work/main,
+  03:17-03:37, nothing else running) took 1,168 s of wall time and 6,716 s of CPU (user). The stacks add no
+  bench; the bleed and the doubler change no bench length; the trim bench (13 runs, 2,544 s) and the
+  chain (6 runs, 1,435 s) were most of it.
+- **The extracted core's smallest capacitors cost a third of the chain's time.** Magic's netlist of
+  demod_core holds 421 wiring capacitors from 1e-18 to 1.7e-13 F (median 0.34 fF). The chain's whole
+  circuit over its first 12 us at tt (the run folder's main.sp, side by side, 04:05): 39.0 s of CPU with
+  them all, 27.2 s without the 177 under 0.2 fF, which hold 1.1 % of the capacitance (8.9 of 775 fF); a
+  135-segment limiter divider merged into 8 segments changed nothing (35.7 against 36.8 s). Fix:
+  tools/extracted_rsint.py --cmin 0.2e-15 leaves those out of the copy that sign-off simulates (an
+  extraction's capacitance threshold, as Magic's cthresh; at most 5 % may go, or the copy fails), and
+  the copy's header says how many and how much. Checked at the three corners (signoff sim chain and trim,
+  03:47-03:55): every row's figure as with all of them (ripple 45.07 against 45.05 mV at ss_cold, the trim
+  brackets equal, bit 1 at ss_cold rising 468 against 462 ns into its window); chain 1,160 s for 6 runs
+  (1,435 s), trim about 150 s a corner (196 s).
