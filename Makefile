@@ -157,7 +157,8 @@ logic:
 # The main job: the whole chain at the typical corner, and a PNG of VRECT, VREG and DATA from its waveforms.
 # signoff sim exits non-zero when a row misses; the PNG is written whenever the run left its waveforms, and
 # the target then exits 0 if every missed row stands on the open list (as SIGNOFF OPEN does), non-zero if
-# the run failed or a missed row is not listed (tools/sim_rows.py reads signoff's row lines)
+# the run failed or a missed row is not listed (tools/sim_rows.py reads signoff's row lines; a stretch
+# row's miss gates nothing, as in signoff run)
 CHAIN_TT := build/signoff/suwave.sim.chain
 chain-tt: all
 	@mkdir -p build; status=0; \
@@ -166,7 +167,7 @@ chain-tt: all
 	  if [ -f $(CHAIN_TT)/spec/chain/tt/chain_waves.txt ]; then \
 	    $(PYTHON) tools/plot_chain.py $(CHAIN_TT)/spec/chain/tt/chain_waves.txt docs/chain_tt.png || exit 1; \
 	  else echo "chain-tt: the run left no waveforms (chain_waves.txt): no PNG"; fi; \
-	  $(PYTHON) tools/sim_rows.py build/chain-tt.log signoff/pending $$status
+	  $(PYTHON) tools/sim_rows.py build/chain-tt.log signoff/pending $$status --config signoff/suwave.toml
 
 # pytest, then signoff run whole on each configuration in signoff/ (its verdict's exit code stands);
 # then each bench's wall time and the open list

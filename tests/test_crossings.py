@@ -62,3 +62,20 @@ def test_garbled_values_fail(tmp_path, bad):
                                                   "row,where,value,unit,netlist\n" + bad + "\n")
     r = run(f)
     assert r.returncode != 0
+
+
+def test_command_bench_folders_and_rows_at_a_value(tmp_path):
+    """A command bench's run folder holds command.log, not run.sp; a row with `at` reads the folders that
+    signoff names with its value (x_a_iload_0), the other rows the plain ones, and neither the other's."""
+    for c in ("x_a", "x_a_iload_0"):
+        d = tmp_path / "spec" / "bench1" / c
+        d.mkdir(parents=True)
+        (d / "command.log").write_text("ran\n")
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nlow_row,x_a,1.6,V,schematic\nlight_row,x_a iload=0,1.4,V,schematic\n")
+    r = run(str(tmp_path))
+    assert r.returncode == 0, r.stderr
+    got = {(ln.split("|")[1].strip(), ln.split("|")[3].strip()): ln for ln in rows(r.stdout)}
+    assert "| met on the schematic" in got[("`low_row`", "x_a")]
+    assert "missed on the schematic" in got[("`light_row`", "x_a iload=0")]
+    assert ("`low_row`", "x_a_iload_0") not in got and ("`light_row`", "x_a") not in got

@@ -62,3 +62,17 @@ def test_command_line_reads_files(tmp_path):
     r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "sim_rows.py"), str(tmp_path / "none"),
                         str(pend), "0"], capture_output=True, text=True)
     assert r.returncode != 0
+
+
+def test_missed_stretch_row_gates_nothing_but_is_printed():
+    stretch_miss = "row bit_errors_5pct, missed on the schematic: 7 bits (at most 0) at tt\n"
+    code, out = sim_rows.judge(MET + stretch_miss, KEYS, 1, stretch={"bit_errors_5pct"})
+    assert code == 0
+    assert any("stretch row" in ln for ln in out)
+    code, _ = sim_rows.judge(MET + stretch_miss, KEYS, 1)          # not known as stretch: not listed
+    assert code == 1
+
+
+def test_stretch_rows_are_read_from_the_configuration_and_its_include():
+    names = sim_rows.stretch_rows(os.path.join(ROOT, "signoff", "suwave.toml"))
+    assert {"bit_errors_5pct", "untrimmed_index"} <= names and "bit_errors" not in names

@@ -40,13 +40,16 @@ def read_values(folder):
 
 
 def runs_of(folder):
-    """(bench, corner) of every run folder under spec/, samples left out."""
+    """(bench, corner) of every run folder under spec/, samples left out: a deck's (run.sp) or a command
+    bench's (command.log: the chain, since it became three ngspice runs)."""
     spec = os.path.join(folder, "spec")
     out = set()
     for bench in sorted(os.listdir(spec)):
         if os.path.isdir(os.path.join(spec, bench)):
             for corner in sorted(os.listdir(os.path.join(spec, bench))):
-                if os.path.isfile(os.path.join(spec, bench, corner, "run.sp")) and "_sample_" not in corner:
+                here = os.path.join(spec, bench, corner)
+                ran = os.path.isfile(os.path.join(here, "run.sp")) or os.path.isfile(os.path.join(here, "command.log"))
+                if ran and "_sample_" not in corner:
                     out.add((bench, corner))
     return out
 
@@ -67,8 +70,14 @@ def limit_text(lo, hi):
     return "no limit"
 
 
+def at_suffix(spec):
+    """The run folder's suffix that signoff gives a row's `at` values (at = {iload = 0}: "_iload_0")."""
+    return "".join(f"_{k}_{v}" for k, v in spec.get("at", {}).items())
+
+
 def table(config, folders):
     rows = spec_rows(config)
+    suffixes = {at_suffix(r) for r in rows if r.get("at")}
     lines = ["| row | bench | crossing | figure | unit | limit | state |", "|---|---|---|---|---|---|---|"]
     for folder in folders:
         values = read_values(folder)
@@ -77,14 +86,26 @@ def table(config, folders):
             bench = spec["figure"].split(".")[0]
             if spec.get("samples") and not spec.get("corners"):
                 continue  # mismatch rows run at tt only
-            for (b, corner) in sorted(runs):
-                if b != bench or (spec.get("corners") and corner not in spec["corners"]):
+            suffix = at_suffix(spec)
+            for (b, folder_corner) in sorted(runs):
+                if b != bench:
+                    continue
+                # a row with `at` values reads the folders of those values, any other row the plain ones
+                if suffix:
+                    if not folder_corner.endswith(suffix):
+                        continue
+                    corner = folder_corner[: -len(suffix)]
+                else:
+                    if any(folder_corner.endswith(x) for x in suffixes):
+                        continue
+                    corner = folder_corner
+                if spec.get("corners") and corner not in spec["corners"]:
                     continue
                 where = corner
                 if spec.get("at"):
                     where += " " + " ".join(f"{k}={v}" for k, v in spec["at"].items())
                 lo, hi = spec.get("min"), spec.get("max")
-                hit = [v for (r, w), v in values.items() if r == spec["name"] and w.startswith(corner)]
+                hit = [v for (r, w), v in values.items() if r == spec["name"] and (w == where or w.startswith(where + " "))]
                 if not hit:
                     lines.append(f"| `{spec['name']}` | {bench} | {where} | - | {spec.get('unit', '')} | "
                                  f"{limit_text(lo, hi)} | no figure (the run gave none: see its run.log) |")

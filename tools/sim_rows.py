@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
 """Judge a `signoff sim` run against the open list, for make targets that run one bench (make chain-tt).
 
-    sim_rows.py SIM_LOG PENDING STATUS [--name suwave]
+    sim_rows.py SIM_LOG PENDING STATUS [--name suwave] [--config signoff/suwave.toml]
 
 SIM_LOG is what `signoff sim` printed, STATUS its exit code, PENDING the open list (signoff/pending).
 signoff prints one line per row, "row NAME, met ...", "row NAME, missed ..." or "row NAME, not measured
 ...". This prints each row's state and exits 0 when every missed row stands on the open list as
 NAME:spec:ROW (as `signoff run` ends SIGNOFF OPEN), and 1 when a row was not measured, a missed row is not
 on the list, the log holds no row line, or signoff exited non-zero with no missed row to account for it
-(the run itself failed). It judges nothing that signoff does not print: the limits and figures are
+(the run itself failed). A stretch row (stretch = true in the configuration or the file it includes, read
+with --config) gates nothing, as in `signoff run`: its miss is printed and not counted. It judges nothing that signoff does not print: the limits and figures are
 signoff's; this only reads the list of what is known to be open.
 """
 import argparse
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet import spec_rows  # noqa: E402
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)\b(.*)$")
 
@@ -29,8 +34,14 @@ def pending_keys(path):
     return keys
 
 
-def judge(log_text, keys, status, name="suwave"):
-    """(exit code, report lines) for a sim log, the open list's keys and signoff's exit status."""
+def stretch_rows(config):
+    """The names of the configuration's stretch rows (its own and its included file's)."""
+    return {r["name"] for r in spec_rows(config) if r.get("stretch")}
+
+
+def judge(log_text, keys, status, name="suwave", stretch=frozenset()):
+    """(exit code, report lines) for a sim log, the open list's keys, signoff's exit status and the names
+    of the stretch rows."""
     rows = []
     for line in log_text.splitlines():
         m = ROW.match(line.strip())
@@ -40,7 +51,10 @@ def judge(log_text, keys, status, name="suwave"):
         return 1, ["sim_rows: no 'row NAME, ...' line in the log: the run printed no row"]
     out, bad, missed = [], 0, 0
     for row, state, rest in rows:
-        if state == "missed":
+        if state == "missed" and row in stretch:
+            missed += 1
+            out.append(f"  {row}: missed (a stretch row, which gates nothing) {rest}")
+        elif state == "missed":
             missed += 1
             listed = f"{name}:spec:{row}" in keys
             out.append(f"  {row}: missed ({'on the open list' if listed else 'NOT on the open list'}) {rest}")
@@ -64,10 +78,12 @@ def main(argv):
     ap.add_argument("pending")
     ap.add_argument("status", type=int)
     ap.add_argument("--name", default="suwave")
+    ap.add_argument("--config", help="the configuration whose stretch rows gate nothing")
     a = ap.parse_args(argv)
     with open(a.log) as f:
         text = f.read()
-    code, lines = judge(text, pending_keys(a.pending), a.status, a.name)
+    stretch = stretch_rows(a.config) if a.config else frozenset()
+    code, lines = judge(text, pending_keys(a.pending), a.status, a.name, stretch)
     print("\n".join(lines))
     return code
 

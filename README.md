@@ -62,77 +62,90 @@ bench does not exist is a part not built yet; it and every missed row stand in `
 their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the row names fewer.
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/suwave.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | `decode_tt` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
 | `bit_errors` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `bit_errors_5pct` | at most 0 | 8 | bits | tt | transistors | missed on the schematic (stretch) |
-| `search_time` | at most 60 | 36.694 | us | ff_hot | transistors | met on the schematic |
-| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | transistors | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | transistors | met on the schematic |
-| `untrimmed_index` | no limit | 100 | % | tt | transistors | measured on the schematic (stretch) |
+| `bit_errors_5pct` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.517 | us | ff_hot | transistors | met on the schematic |
+| `trim_step` | at most 0.333 | 0.29688 | of the dip | tt | transistors | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.29688 | of the dip | tt sample 6 | transistors | met on the schematic |
+| `untrimmed_index` | no limit | 1.5625 | % | tt | transistors | measured on the schematic (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
 | `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
 | `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | transistors | met on the schematic |
 | `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | transistors | met on the schematic |
 | `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | transistors | met on the schematic |
-| `ripple` | at most 50 | 13.41 | mV | ff_hot | transistors | met on the schematic |
-| `limiter` | at most 5 | 4.8548 | V | ss_cold | transistors | met on the schematic |
-| `stress` | at most 5.5 | 6.6389 | V | ss_cold | transistors | missed on the schematic |
-| `iq` | at most 80 | 33.093 | uA | tt | transistors | met on the schematic |
-| `startup` | at most 100 | 81.424 | us | ss_cold | transistors | met on the schematic |
+| `ripple` | at most 50 | 45.07 | mV | ss_cold | transistors | met on the schematic |
+| `limiter` | at most 5 | 4.8555 | V | ss_cold | transistors | met on the schematic |
+| `stress` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
+| `iq` | at most 80 | 33.067 | uA | tt | transistors | met on the schematic |
+| `startup` | at most 100 | 81.431 | us | ss_cold | transistors | met on the schematic |
 | `model_index` | at most 2 | 0.5 | pp | tt | model vs transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `logic_reset` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `flow_slack_slow` | at least 0 | 0.2318 | ns | tt | routed logic (ORFS) | met |
 | `flow_slack_fast` | at least 0 | 0.0858 | ns | tt | routed logic (ORFS) | met |
 | `flow_violations` | at most 0 | 0 |  | tt | routed logic (ORFS) | met |
-| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | transistors | met on the schematic |
-| `found_code` | at least 1, at most 14 | 10 |  | tt | transistors | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | transistors | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | transistors | met on the schematic |
-| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | transistors | missed on the schematic |
-| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | transistors | met on the schematic |
+| `drive_vrect` | at most 2 | 0.31829 | % | ff_hot | transistors | met on the schematic |
+| `found_code` | at least 1, at most 14 | 9 |  | tt | transistors | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.6423 | V | ss_cold | transistors | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4613 | V | ss_cold | transistors | met on the schematic |
+| `stress_step` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 9 |  | tt | transistors | met on the schematic |
 | `load_step_low` | at least 1.6 | 1.6567 | V | tt | transistors | met on the schematic |
 | `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | transistors | met on the schematic |
 | `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | transistors | met on the schematic |
-| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | transistors | met on the schematic |
-| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | transistors | missed on the schematic |
+| `nwell_forward` | at most 0.4 | 0.18827 | V | ff_hot | transistors | met on the schematic |
+| `decode_0ma` | at most 0 | 4 | bits | ff_hot iload=0 | transistors | missed on the schematic |
 | `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | transistors | met on the schematic |
-| `limit_release` | at most 10 | 0.92565 | us | tt | transistors | met on the schematic |
-| `limit_dip` | at least 5 | 10.585 | % | ff_hot | transistors | met on the schematic |
-| `decode_runs` | at most 0 | 5 | bits | ff_hot | transistors | missed on the schematic |
-| `decode_strong` | at most 0 | 4 | bits | ff_hot | transistors | missed on the schematic |
+| `limit_release` | at most 10 | 0.85192 | us | tt | transistors | met on the schematic |
+| `limit_dip` | at least 5 | 11.321 | % | ff_hot | transistors | met on the schematic |
+| `decode_runs` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_strong` | at most 0 | 6 | bits | ff_hot | transistors | missed on the schematic |
 | `decode_load_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | transistors | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 9 | transistors | met on the schematic |
 | `model_decode` | at most 0 | 0 |  | tt | model | met on the schematic |
+| `limit_settle` | at most 5 | 0.9025 | us | ss_cold | transistors | met on the schematic |
+| `limit_ring` | at most 1 | 0 |  | tt | transistors | met on the schematic |
+| `ref_off_peak` | at most 5.5 | 5.0686 | V | ss_cold | transistors | met on the schematic |
+| `limiter_part2` | at most 1 | 0.37641 | uA | ff_hot | transistors | met on the schematic |
+| `denv_reverse` | at most 11 | 9.595 | V | ss_cold | transistors | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/demod_core.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | transistors | met |
+| `core_step` | at most 0.333 | 0.32812 | of the dip | tt | transistors | met |
 <!-- results: end -->
 
-Every row with a bench has a figure in the CI run above (its make test: 934 s of wall time on 8 cores,
-5,149 s of CPU (user); the machine ran this hour about 2.3 times as fast as in the CI run of 42a55f5, whose
-chain bench took 2,398 s against 1,050 s here, so at that pace the same run would take about 11,800 s (an estimate scaled by that ratio), over
-the 10,800 s that a two-core machine allows). Per corner, tt / ss_cold / ff_hot, from the same run's
-`spec/values.csv`: decode_0ma 1 / 4 / 1 bits, decode_runs 1 / 1 / 5, decode_strong 3 / 0 / 4,
-decode_load_step 0 / 0 / 0, stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 / 7.12 / 6.66 V, bit_errors
-0 / 0 / 0, search_time 35.5 / 35.9 / 36.7 us, bit_errors_5pct 8 / 4 / 8 (stretch). The envelope model's
-minimum error-free index at tt is 9.0% against the transistors' 9.5% (bench model). Other runs named in the docs:
+Every row with a bench has a figure in the CI run above (`bash .ci/run` on a clean clone of 38964b0 with an
+empty HOME, nothing else running: make test 991 s of wall time on 8 cores, 5,561 s of CPU (user), 85 s
+(sys); CI's whole wall time 993 s). CPU time at the slowest pace this machine has shown, an estimate: the
+CI run of 42a55f5 ran the same chain decks as that of 322ab91 in 2,398 s against 1,050 s, 2.28 times as
+slow; this run's flow bench (rtl/sar.sv and flow/ unchanged since 322ab91) took 92.2 s against 74 s there,
+so this hour ran 1.25 times as slow as 322ab91's, and at 42a55f5's pace the run would take
+5,561 x 2.28 / 1.25 = about 10,200 s, under the 10,800 s that a two-core machine allows (by 6 %). Per
+corner, tt / ss_cold / ff_hot, from the same run's `spec/values.csv`: stress 4.93 / 5.04 / 4.82 V (the
+limiter's shunt MSH, gate to drain, at field-on; was 6.42 / 6.64 / 6.13 V with one device per branch),
+stress_step the same, denv_reverse 9.19 / 9.59 / 8.84 V (of 11), bit_errors 0 / 0 / 0, ripple 15.6 / 45.1 /
+18.1 mV, search_time 35.3 / 35.8 / 36.5 us, limit_settle 0.85 / 0.90 / 0.85 us, decode_load_step 0 / 0 / 0,
+decode_0ma 2 / 1 / 4 bits, decode_runs 4 / 1 / 8, decode_strong 3 / 2 / 6, bit_errors_5pct 7 / 5 / 8
+(stretch). The envelope model's minimum error-free index at tt is 9.0% against the transistors' 9.5% (bench
+model). Other runs named in the docs:
 - demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
-  LVS match, core_step above, area 16,118 um2 with CF).
-- The crossings: docs/crossings.md (make crossings of 945f2c4, and the trim bench at its four crossings
-  again, signoff sim 2026-12-23 09:08-09:33, all met).
-- The attempts on the peak detector's bleed (block decks, not sign-off figures): docs/design-notes.md.
+  LVS match, core_step above, area 17,063 um2 with CF).
+- The crossings: docs/crossings.md (make crossings of 58d177e, 2026-12-24 03:56-04:05; two LDO misses at
+  ff, 85 C, resistors and capacitors high, and VREG's ripple at ff, 85 C, VRECT 3.0 V, listed in
+  signoff/pending).
+- The attempts on the stacked doubler, the limiter's part 2, the envelope diode and the peak detector's
+  bleed (block decks and by-hand runs, not sign-off figures): docs/design-notes.md.
 
 The main curves (VRECT, VREG and DATA through power-up, search and both patterns at tt) are in
-`docs/chain_tt.png`, from the chain's tt run in the CI run of commit 6f286b8 (`make chain-tt` makes it
+`docs/chain_tt.png`, from the chain's tt run in the CI run of commit 38964b0 (`make chain-tt` makes it
 anew); the full datasheet is `docs/datasheet.md`.
 
 ## Use on a fresh machine
@@ -148,7 +161,8 @@ failed is on the open list `signoff/pending`.
 
 `make chain-tt` writes the PNG whenever the run left its waveforms, prints each row, and exits 0 when every
 row it missed stands on `signoff/pending` (as SIGNOFF OPEN does), non-zero when the run failed or a missed
-row is not on the list (`tools/sim_rows.py` reads signoff's row lines).
+row is not on the list; a stretch row's miss gates nothing, as in `signoff run` (`tools/sim_rows.py` reads
+signoff's row lines).
 
 Other targets: `make` (xschem netlists, the search logic's netlists, demod_core's layout, the envelope
 model and the logic for Icarus), `make logic` (the logic's bench and reset test), `make flow` and `make

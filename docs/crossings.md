@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench, once, at the crossings that the specification's ranges allow beyond the three signed-off corners (sweeps/crossings.toml): slow and cold at VRECT 4.5 V (x_ss_cold_4v5), fast and hot at VRECT 3.0 V (x_ff_hot_3v0), slow transistors with resistors and capacitors low (x_ss_rc_low, -40 C, 3.0 V), fast transistors with them high (x_ff_rc_high, 85 C, 4.5 V); the chain at the first two. Written by tools/crossings.py from make crossings of 58d177e-dirty,   2026-12-24 04:05. Misses are kept; what a miss led to is in docs/design-notes.md and signoff/pending.
+Each block's shortest bench, once, at the crossings that the specification's ranges allow beyond the three signed-off corners (sweeps/crossings.toml): slow and cold at VRECT 4.5 V (x_ss_cold_4v5), fast and hot at VRECT 3.0 V (x_ff_hot_3v0), slow transistors with resistors and capacitors low (x_ss_rc_low, -40 C, 3.0 V), fast transistors with them high (x_ff_rc_high, 85 C, 4.5 V); the chain at the first two. Written by tools/crossings.py from make crossings of 58d177e (its tree changed only in docs/design-notes.md), 2026-12-24 03:56-04:05 UTC (blocks 03:56-04:01, chain 04:01-04:05); the table written again from the same run folders after tools/crossings.py read the chain's command-bench folders (its first table had no chain row). Misses are kept; what a miss led to is in docs/design-notes.md and signoff/pending.
 
 | row | bench | crossing | figure | unit | limit | state |
 |---|---|---|---|---|---|---|
@@ -68,3 +68,23 @@ Each block's shortest bench, once, at the crossings that the specification's ran
 | `ref_off_peak` | limit_step | x_ff_rc_high | 4.7723 | V | <= 5.5 | met on the schematic |
 | `ref_off_peak` | limit_step | x_ss_cold_4v5 | 5.0686 | V | <= 5.5 | met on the schematic |
 | `ref_off_peak` | limit_step | x_ss_rc_low | 5.1347 | V | <= 5.5 | met on the schematic |
+| `bit_errors` | chain | x_ff_hot_3v0 | 0 | bits | <= 0 | met on the schematic |
+| `bit_errors` | chain | x_ss_cold_4v5 | 0 | bits | <= 0 | met on the schematic |
+| `bit_errors_5pct` | chain | x_ff_hot_3v0 | 6 | bits | <= 0 | missed (stretch) on the schematic |
+| `bit_errors_5pct` | chain | x_ss_cold_4v5 | 7 | bits | <= 0 | missed (stretch) on the schematic |
+| `search_time` | chain | x_ff_hot_3v0 | 35.68 | us | <= 60 | met on the schematic |
+| `search_time` | chain | x_ss_cold_4v5 | 36.516 | us | <= 60 | met on the schematic |
+| `ripple` | chain | x_ff_hot_3v0 | 57.69 | mV | <= 50 | missed on the schematic |
+| `ripple` | chain | x_ss_cold_4v5 | 13.54 | mV | <= 50 | met on the schematic |
+| `drive_vrect` | chain | x_ff_hot_3v0 | 0.22393 | % | <= 2 | met on the schematic |
+| `drive_vrect` | chain | x_ss_cold_4v5 | 0.18329 | % | <= 2 | met on the schematic |
+| `found_code` | chain | x_ff_hot_3v0 | 9 |  | 1 to 14 | met on the schematic |
+| `found_code` | chain | x_ss_cold_4v5 | 9 |  | 1 to 14 | met on the schematic |
+| `pgood_held` | chain | x_ff_hot_3v0 | 1.6356 | V | >= 1.4 | met on the schematic |
+| `pgood_held` | chain | x_ss_cold_4v5 | 1.7768 | V | >= 1.4 | met on the schematic |
+| `decode_0ma` | chain | x_ff_hot_3v0 iload=0 | 2 | bits | <= 0 | missed on the schematic |
+| `decode_0ma` | chain | x_ss_cold_4v5 iload=0 | 1 | bits | <= 0 | missed on the schematic |
+| `decode_runs` | chain | x_ff_hot_3v0 | 7 | bits | <= 0 | missed on the schematic |
+| `decode_runs` | chain | x_ss_cold_4v5 | 1 | bits | <= 0 | missed on the schematic |
+| `limiter_part2` | chain | x_ff_hot_3v0 | 0.020647 | uA | <= 1 | met on the schematic |
+| `limiter_part2` | chain | x_ss_cold_4v5 | 0.00025247 | uA | <= 1 | met on the schematic |

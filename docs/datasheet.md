@@ -33,10 +33,29 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 
 | | signed off | not yet (signoff/pending) |
 |---|---|---|
-| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`vrect_peak`, `limit_release`, `limit_dip`) | decode at the strongest field (`decode_strong`); the 5 V devices' ratings at field-on and through the 1.5x step (`stress`, `stress_step`) |
+| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`limiter`, `vrect_peak`, `limit_release`, `limit_dip`, `limit_settle`, `limit_ring`), and every 5 V device stays inside its 5.5 V rating from field-on through a 1.5x step (`stress`, `stress_step`; the envelope diode's 11 V, `denv_reverse`) | decode at the strongest field (`decode_strong`); VREG's ripple at ff, 85 C, VRECT 3.0 V (57.7 mV, a crossing) |
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`) | decode at 0 mA (`decode_0ma`) |
-| index | 10% decodes with no error; the transistors' minimum error-free index at tt is 9.5%, the envelope model's 9.0% (bench `model`, staircase 10 / 9.5 / 9 / 8%, the CI run of 322ab91) | 5% (`bit_errors_5pct`, a stretch row) |
-| runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`); the envelope model reads 4 errors in its 207-bit frames at 10% at tt, 1 at 12%, and 5 and 24 at 10% with the found code forced one step down and up (bench `model_records`, the CI run of 322ab91) |
+| index | 10% decodes with no error; the transistors' minimum error-free index at tt is 9.5%, the envelope model's 9.0% (bench `model`, staircase 10 / 9.5 / 9 / 8%, the CI run of 38964b0) | 5% (`bit_errors_5pct`, a stretch row); the deepest index (the next issue's) |
+| runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`, 4 / 1 / 8 bits in the CI run of 38964b0) |
+
+## Ratings (the limit bench, no load, the drive that gives 7.0 V with the limiter left out)
+
+The doubler's branches are each two diode-connected nfet_g5v0d10v5 in series in isolated p-wells, so each
+blocks about half of VRECT plus the other branch's drop; the envelope diode is a p+/n-well junction. From
+field-on in 1 us through a 1.5x step of the field, in the CI run of 38964b0 (tt / ss_cold / ff_hot):
+
+| figure | tt | ss_cold | ff_hot | rating |
+|---|---|---|---|---|
+| largest gate-oxide or body voltage of any 5 V device (row `stress`, the limiter's shunt MSH at field-on) | 4.93 V | 5.04 V | 4.82 V | 5.5 V |
+| the stacks' larger device (stack_top_v, stack_bot_v) | 4.07, 3.87 V | 4.23, 3.99 V | 3.92, 3.75 V | 5.5 V |
+| the larger device's share of its stack (stack_split) | 0.506 | 0.509 | 0.510 | (0.5 even) |
+| the envelope diode's reverse ENV - RF1 (row `denv_reverse`) | 9.19 V | 9.59 V | 8.84 V | 11 V |
+| RF1's lowest point (rf1_min_v) | -3.04 V | -3.17 V | -2.89 V | (no n-well or substrate junction on RF1) |
+| the p-wells' forward bias on their n+ (row `nwell_forward`, rect bench, 1 mA) | 0.18 V | 0.16 V | 0.19 V | 0.4 V |
+
+The cost of the stacks: a drop of 2.1-2.5 V per branch at 1 mA (1.2-1.4 V with one device), so a 20-30 %
+stronger field for the same VRECT, and a deeper data dip in VRECT (to 1.99 V at ss_cold, VREG ripple
+45.1 mV p-p, limit 50 mV).
 
 ## The envelope model
 
@@ -59,65 +78,70 @@ figure is given.
 ## Results
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/suwave.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | `decode_tt` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
 | `bit_errors` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `bit_errors_5pct` | at most 0 | 8 | bits | tt | transistors | missed on the schematic (stretch) |
-| `search_time` | at most 60 | 36.694 | us | ff_hot | transistors | met on the schematic |
-| `trim_step` | at most 0.333 | 0.26562 | of the dip | tt | transistors | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.28125 | of the dip | tt sample 2 | transistors | met on the schematic |
-| `untrimmed_index` | no limit | 100 | % | tt | transistors | measured on the schematic (stretch) |
+| `bit_errors_5pct` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.517 | us | ff_hot | transistors | met on the schematic |
+| `trim_step` | at most 0.333 | 0.29688 | of the dip | tt | transistors | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.29688 | of the dip | tt sample 6 | transistors | met on the schematic |
+| `untrimmed_index` | no limit | 1.5625 | % | tt | transistors | measured on the schematic (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
 | `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
 | `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | transistors | met on the schematic |
 | `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | transistors | met on the schematic |
 | `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | transistors | met on the schematic |
-| `ripple` | at most 50 | 13.41 | mV | ff_hot | transistors | met on the schematic |
-| `limiter` | at most 5 | 4.8548 | V | ss_cold | transistors | met on the schematic |
-| `stress` | at most 5.5 | 6.6389 | V | ss_cold | transistors | missed on the schematic |
-| `iq` | at most 80 | 33.093 | uA | tt | transistors | met on the schematic |
-| `startup` | at most 100 | 81.424 | us | ss_cold | transistors | met on the schematic |
+| `ripple` | at most 50 | 45.07 | mV | ss_cold | transistors | met on the schematic |
+| `limiter` | at most 5 | 4.8555 | V | ss_cold | transistors | met on the schematic |
+| `stress` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
+| `iq` | at most 80 | 33.067 | uA | tt | transistors | met on the schematic |
+| `startup` | at most 100 | 81.431 | us | ss_cold | transistors | met on the schematic |
 | `model_index` | at most 2 | 0.5 | pp | tt | model vs transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `logic_reset` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `flow_slack_slow` | at least 0 | 0.2318 | ns | tt | routed logic (ORFS) | met |
 | `flow_slack_fast` | at least 0 | 0.0858 | ns | tt | routed logic (ORFS) | met |
 | `flow_violations` | at most 0 | 0 |  | tt | routed logic (ORFS) | met |
-| `drive_vrect` | at most 2 | 1.6496 | % | ff_hot | transistors | met on the schematic |
-| `found_code` | at least 1, at most 14 | 10 |  | tt | transistors | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.7361 | V | ss_cold | transistors | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4471 | V | ss_cold | transistors | met on the schematic |
-| `stress_step` | at most 5.5 | 7.1238 | V | ss_cold | transistors | missed on the schematic |
-| `trim_found_code` | at least 2, at most 13 | 10 |  | tt | transistors | met on the schematic |
+| `drive_vrect` | at most 2 | 0.31829 | % | ff_hot | transistors | met on the schematic |
+| `found_code` | at least 1, at most 14 | 9 |  | tt | transistors | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.6423 | V | ss_cold | transistors | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4613 | V | ss_cold | transistors | met on the schematic |
+| `stress_step` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 9 |  | tt | transistors | met on the schematic |
 | `load_step_low` | at least 1.6 | 1.6567 | V | tt | transistors | met on the schematic |
 | `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | transistors | met on the schematic |
 | `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | transistors | met on the schematic |
-| `nwell_forward` | at most 0.4 | 0.37871 | V | ss_cold | transistors | met on the schematic |
-| `decode_0ma` | at most 0 | 4 | bits | ss_cold iload=0 | transistors | missed on the schematic |
+| `nwell_forward` | at most 0.4 | 0.18827 | V | ff_hot | transistors | met on the schematic |
+| `decode_0ma` | at most 0 | 4 | bits | ff_hot iload=0 | transistors | missed on the schematic |
 | `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | transistors | met on the schematic |
-| `limit_release` | at most 10 | 0.92565 | us | tt | transistors | met on the schematic |
-| `limit_dip` | at least 5 | 10.585 | % | ff_hot | transistors | met on the schematic |
-| `decode_runs` | at most 0 | 5 | bits | ff_hot | transistors | missed on the schematic |
-| `decode_strong` | at most 0 | 4 | bits | ff_hot | transistors | missed on the schematic |
+| `limit_release` | at most 10 | 0.85192 | us | tt | transistors | met on the schematic |
+| `limit_dip` | at least 5 | 11.321 | % | ff_hot | transistors | met on the schematic |
+| `decode_runs` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_strong` | at most 0 | 6 | bits | ff_hot | transistors | missed on the schematic |
 | `decode_load_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 3 | transistors | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 9 | transistors | met on the schematic |
 | `model_decode` | at most 0 | 0 |  | tt | model | met on the schematic |
+| `limit_settle` | at most 5 | 0.9025 | us | ss_cold | transistors | met on the schematic |
+| `limit_ring` | at most 1 | 0 |  | tt | transistors | met on the schematic |
+| `ref_off_peak` | at most 5.5 | 5.0686 | V | ss_cold | transistors | met on the schematic |
+| `limiter_part2` | at most 1 | 0.37641 | uA | ff_hot | transistors | met on the schematic |
+| `denv_reverse` | at most 11 | 9.595 | V | ss_cold | transistors | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit 322ab91 (clean clone, empty HOME, 2026-12-23 21:44-22:00) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/demod_core.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| `core_step` | at most 0.333 | 0.29688 | of the dip | ss_cold | transistors | met |
+| `core_step` | at most 0.333 | 0.32812 | of the dip | tt | transistors | met |
 <!-- results: end -->
 
 ## Plots
 
 - `docs/chain_tt.png`: VRECT, VREG, DATA and READY of the whole chain at tt, from the CI run of commit
-  6f286b8 (`make chain-tt` makes it anew).
+  38964b0 (`make chain-tt` makes it anew).
 - `docs/vreg_dc.png`: VREG against VRECT at 0 and 1 mA (bench ldo_dc), `docs/ldo_loop.png`: the LDO's
   loop gain and phase at tt, 0 / 1 mA and 0 / 100 pF outside (bench ldo_loop), `docs/trip_code.png`: the
   smallest EMF index that flips DATA per trim code (bench trim), `docs/model_index.png`: bit errors over

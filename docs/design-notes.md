@@ -19,6 +19,12 @@ build/work (not committed).
 - The ripple filter's time constant is 44 us (plan: >= 10 us) and VDH 2.07 V at ss_cold (plan: 2.0 V);
   VDH moves 117 mV p-p during data at ss_cold against the plan's 20 mV budget.
 - VREG carries 800 pF on chip, for 0 to 1 mA load steps (second review, case 5).
+- The doubler is NMOS in both branches (the plan: PMOS devices in wells switched to the higher terminal):
+  a PMOS stack's switched n-wells lagged through the switches' dead band (section "Ratings with the
+  stacked doubler"). The limiter's part 2 clamps the coil through the stacks' middle nodes RFT and RFB
+  (ports of rect and limiter), not across RF1-RF2, so that no n-well of it sits on RF1.
+- The peak detector's bleed is 123 nA (plan: the same bias in search and data, as it is; 70 nA before):
+  the stacked doubler's slower envelope recovery at ss_cold (same section).
 
 ## Search logic and benches (top level)
 
@@ -940,3 +946,21 @@ runs named below. Block-deck figures are not sign-off figures.
   03:47-03:55): every row's figure as with all of them (ripple 45.07 against 45.05 mV at ss_cold, the trim
   brackets equal, bit 1 at ss_cold rising 468 against 462 ns into its window); chain 1,160 s for 6 runs
   (1,435 s), trim about 150 s a corner (196 s).
+
+The CI run of 38964b0 (bash .ci/run on a clean clone with an empty HOME, 2026-12-24 04:09-04:26, nothing
+else running): exit 0, make test 991 s of wall time and 5,561 s of CPU (user), SIGNOFF OPEN for suwave
+(decode_0ma, decode_runs and decode_strong open) and SIGNOFF PASS for demod_core. Figures of this issue's
+rows, tt / ss_cold / ff_hot: stress 4.93 / 5.04 / 4.82 V, stress_step the same, denv_reverse 9.19 / 9.59 /
+8.84 V, limit_settle 0.85 / 0.90 / 0.85 us, limit_ring 0 / 0 / 0, ref_off_peak 4.96 / 5.07 / 4.85 V,
+limiter_part2 0.008 / 0.000 / 0.38 uA, nwell_forward 0.18 / 0.16 / 0.19 V; bit_errors 0 / 0 / 0, ripple
+15.6 / 45.1 / 18.1 mV, drive_vrect 0.05 / 0.30 / 0.32 %, found code 9 / 9 / 9 (10 at every corner before, docs/review.md DR4:
+the stacks and the bleed moved it one code down), trim_step 0.297 at each corner (0.266 / 0.250 / 0.250 in
+the CI run of 0638e6b), core_step 0.328 / 0.313 / 0.328 (0.266 / 0.297 / 0.266 in that of 322ab91; limit 0.333: the faster bleed
+moved the trim's brackets, a thin margin). Bench wall times: trim 1,992 s for 13 runs, chain 1,165 s for 6,
+chain_strong 780 s, startup 338 s, limit 317 s, model 289 s.
+- **make chain-tt flagged the stretch row.** Its first run on the final design (make chain-tt in
+  /work/main at 38964b0's tree with the docs changed, 2026-12-24 04:36-04:44) exited 1 because
+  bit_errors_5pct (a stretch row, 7 bits) missed and was not on the open list: signoff's row lines do not
+  say that a row is a stretch one. Fix: tools/sim_rows.py reads the stretch rows from the configuration
+  (--config); the same log, judged again, gives "every missed row is on the open list" (exit 0). The
+  target was not run again after the fix.

@@ -25,7 +25,7 @@ in `signoff/pending`.
 | case | what was held for the plan | covered by | state |
 |---|---|---|---|
 | R2-1 light load: VRECT cannot fall fast enough | at 0 mA only the core's current discharges the 150 pF of storage, so a dip is slew-limited | demod_core has its own envelope detector on RF1 with a bleed; row `decode_0ma` (the chain with no load on VREG) | still open: 1 / 2 / 2 bits at tt / ss_cold / ff_hot (the single 0 after 11 comes late and short); pending |
-| R2-2 parasitic bipolars of the rectifier | the top PMOS's well must follow the higher of RF1 and VRECT; the bottom NMOS injects into the substrate | rect: switched n-well; the rect bench adds the kit's pnp_05v5 as the vertical PNPs; row `nwell_forward` | top well fixed: forward bias 0.30 / 0.38 / 0.24 V, PNP current 23-35 nA; the bottom NMOS's isolated well is not built (pending `rect_bottom_well`) |
+| R2-2 parasitic bipolars of the rectifier | the top PMOS's well must follow the higher of RF1 and VRECT; the bottom NMOS injects into the substrate | rect: switched n-well; the rect bench adds the kit's pnp_05v5 as the vertical PNPs; row `nwell_forward` | closed: the doubler's four NMOS sit in isolated p-wells switched to the lower of their terminals (rect_bottom_well); row nwell_forward reads their forward bias, 0.18 / 0.16 / 0.19 V, and the rect bench the parasitic NPNs (0.12-0.16 uA) (CI run of 38964b0) |
 | R2-3 limiter loop removes the dip while acting | the release must be much slower than a run of low bits | limiter: fast proportional attack, integral path released by a 5 nA stack (about 50 us) | fixed in the circuit: a 4 us 10 % dip with the limiter acting kept 0.46 V of VRECT dip at tt (by hand); not a row yet (pending `limit_dip`) |
 | R2-4 search ends with no idle margin; short wait | the final code is one above the lowest code reading idle, higher codes raise L; the wait is at least 5 acquisition time constants | rtl/sar.sv; Icarus run over every boundary; trim prints each code's flip index either side | fixed: wait 24 us against tau 1.6-2.9 us; thresholds rise with the code at every corner, the found code's smallest flipping index 4.5 / 2.7 / 3.9 % against the 10 % dip |
 | R2-5 a load step drops VREG and resets the trim | a 0 to 1 mA step with too little VREG capacitance or a slow loop | ldo: 800 pF on VREG, a faster error amplifier; ldo_step bench; rows `load_step_low`, `load_step_high`, `load_step_pgood` | fixed: VREG 1.651 to 1.923 V, PGOOD held |
@@ -37,10 +37,25 @@ three figures are tt / ss_cold / ff_hot; demod_core is simulated from its extrac
 
 | finding | covered by | state |
 |---|---|---|
-| R3-1 5 V devices on RF1 over their rating | limit bench: measure/stress.py over every g5v0d10v5 and native device of the IP, field-on to the settled clamp (locked row `stress`) and through the 1.5x step (`stress_step`); `rf1_min_v` | open: stress 6.42 / 6.64 / 6.13 V, stress_step 6.89 / 7.12 / 6.66 V (CI run of 0638e6b, as in that of e001a7b; MBOT's |VGS| at field-on; MDENV 5.63 V at tt in the CI run of e001a7b); the limiter's and rectifier's attempts (shunts at the coil, threshold-compensated diodes: best 5.94 V at ss_cold) are in docs/design-notes.md and were not taken; RF1 swings to -1.29 V at tt V, forward-biasing the n+ and n-wells on it (`rect_bottom_well` listed) |
+| R3-1 5 V devices on RF1 over their rating | limit bench: measure/stress.py over every g5v0d10v5 and native device of the IP, field-on to the settled clamp (locked row `stress`) and through the 1.5x step (`stress_step`); `rf1_min_v` | closed (R4-1 below): stress 4.93 / 5.04 / 4.82 V and stress_step the same in the CI run of 38964b0, with each doubler branch a stack of two and the envelope diode a p+/n-well junction; 6.42 / 6.64 / 6.13 V in the CI run of 0638e6b |
 | R3-2 the limiter's slow release turns a load step into a 100 us sag | limiter: a fast release below 0.81 of the knee (second comparator on tap DT114, MNFR), the 5 nA release kept for data dips; bench limit_step: rows `limit_release`, `limit_dip`; chain_strong: `decode_load_step` | release 0.93 / 0.92 / 0.63 us, data dip kept 10.8 / 10.7 / 10.6 % of VRECT; decode_load_step 0 / 0 / 0 bits (CI run of 0638e6b; 2 us from the step to the first good bit at tt) |
 | R3-3 at no load the limiter acts and no row decodes there | chain_strong at the strongest field (7.0 V unclamped), no load: row `decode_strong` (replaces `limit_dip` of the list) | open: decode_strong 3 / 0 / 4 bits (CI runs of e001a7b and 0638e6b; its search had never left reset before, a bench fault fixed in e001a7b's parent: docs/design-notes.md); the peak detector's droop follows the slow fall of the clamped envelope; listed with decode_runs' attempts |
 | R3-4 PGOOD rises while VREG is 1.1 V | ldo: the error amplifier takes VREFD, VREF through 3.7 Mohm into 1.1 pF, so the POR's VREF leads the LDO's; startup prints VREG at PGOOD's first rise: row `pgood_vreg` | pgood_vreg 1.521 / 1.541 / 1.541 V (1.13 V at ff_hot before) |
 | R3-5 the untrimmed index read 0 % | measure/dip.py prints 100 with the reason when the reset code reads data with no dip; test_untrimmed_code_reading_data_decodes_at_no_index; the datasheet shows a row measured at some corners with those figures (tools/datasheet.py, tests/test_datasheet.py) | done: untrimmed_index_pct 100 with its reason where code 8 reads data (trim at tt, 03:06, the decode work's run); the datasheet rows measured at some corners name the corner without a figure |
 | R3-6 schematics written by a program | xschem/gen and its rebuilt check retired; the .sch files are edited as schematics, each device's reason as text beside it | done |
 | R3-7 long runs: the peak detector droops too fast and recharges too slowly | chain: a 28-bit runs pattern (12 low, 1, 12 high, 1 ...) after the 5% pattern, row `decode_runs` | open: decode_runs 1 / 1 / 5 bits (CI run of 0638e6b, extracted core); attempt 3 (a bleed switched by the peak diode's own current, block decks) held VAVE through the runs but lost bit 4 of the 16-bit pattern at ss_cold, 1 mA, and was not taken; the 25 nA bleed (droop 0.18-0.25 of the dip over 12 bits) decoded the runs at ss_cold but lost bit 4 of the 16-bit pattern there and was not taken; a single high bit still does not restore VAVE (about 5 us) |
+
+## Review of the closed and drawn design (R4-1 to R4-7)
+
+Figures are from the CI run of 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) unless a run is
+named; three figures are tt / ss_cold / ff_hot; demod_core is simulated from its extracted layout.
+
+| finding | covered by | state |
+|---|---|---|
+| R4-1 one diode-connected device per doubler branch cannot meet the 5.5 V rating | rect: two diode-connected NMOS in series per branch, each in an isolated p-well switched to the lower of its terminals, 3 pF well caps and two balance trims (the split is capacitive at 13.56 MHz); demod_core's envelope diode DENV a p+/n-well junction rated 11 V; the limiter's part 2 from the stacks' middle nodes; limit bench: locked `stress`, project rows `stress_step`, `denv_reverse`, `limit_settle`, `limit_ring`, `ref_off_peak`; the bench prints each stack's largest device (stack_top_v, stack_bot_v, stress_stack_v, stack_split) and rf1_min_v | closed: stress 4.93 / 5.04 / 4.82 V (the limiter's shunt MSH, gate to drain, at field-on; the stacks' larger device at most 4.07 / 4.23 / 3.92 V, split 0.506-0.510), stress_step equal, denv_reverse 9.19 / 9.59 / 8.84 V; limiter 4.72 / 4.86 / 4.61 V, vrect_peak 5.34 / 5.46 / 5.24 V, the loop settled in 0.85 / 0.90 / 0.85 us with no ringing; every row met in the CI run of 78870a7 still met (docs/design-notes.md, "Ratings with the stacked doubler") |
+| R4-2 no single linear bleed meets hold, acquisition, one-bit attack and follow | the next issue's: a bleed that follows the peak diode and a hold timer | open: the stacked doubler's slower recovery at ss_cold needed a faster bleed (70 -> 123 nA) to keep bit_errors, which costs the runs: decode_runs 4 / 1 / 8, decode_0ma 2 / 1 / 4, decode_strong 3 / 2 / 6 bits (pending) |
+| R4-3 the trip lands 1-2 steps from idle; the starved inverter's slow fall | the next issue's: the trip at half the dip, the specification's inverter | open: found code 9 at every corner, its static trip 4.5 / 5.2 / 3.9 % of index (trim bench); trim_step 0.297 / 0.297 / 0.297 (0.266-0.297 over the samples), core_step 0.328 / 0.313 / 0.328 (limit 0.333) |
+| R4-4 no headroom for the peak diode at ss_cold's weakest field | the p+/n-well envelope diode (0.6-0.7 V less drop than MDENV) on the stacked doubler's higher RF1 peak; RT1..RT7 keep M's level | VAVE at READY 0.40 V at ss_cold, 1 mA (9-35 mV before; chain by hand, 2026-12-24 01:31-01:41); row vave_headroom is the next issue's |
+| R4-5 the model's agreement row cannot resolve two points | the next issue's | open: model_index 0.5 pp (model 9.0 %, transistors 9.5 %), the staircase unchanged |
+| R4-6 the untrimmed index is a flip at 0.16 % | the next issue's | open: untrimmed_index 1.56 / 2.19 / 0.94 % (a static flip of code 8) |
+| R4-7 the deepest index is not known | the next issue's | open; with the stacked doubler the 10 % dip takes VRECT to 1.99 V at ss_cold (VREG ripple 45.1 mV, limit 50) and the ripple misses at ff, 85 C, VRECT 3.0 V (57.7 mV, make crossings of 58d177e; pending crossing_ripple_ff_hot_3v0) |
