@@ -959,7 +959,7 @@ the CI run of 0638e6b), core_step 0.328 / 0.313 / 0.328 (0.266 / 0.297 / 0.266 i
 moved the trim's brackets, a thin margin). Bench wall times: trim 1,992 s for 13 runs, chain 1,165 s for 6,
 chain_strong 780 s, startup 338 s, limit 317 s, model 289 s.
 - **make chain-tt flagged the stretch row.** Its first run on the final design (make chain-tt in
-  /work/main at 38964b0's tree with the docs changed, 2026-12-24 04:36-04:44) exited 1 because
+  /work/main at 38964b0's tree with the docs changed, 2026-12-24 04:37-04:41) exited 1 because
   bit_errors_5pct (a stretch row, 7 bits) missed and was not on the open list: signoff's row lines do not
   say that a row is a stretch one. Fix: tools/sim_rows.py reads the stretch rows from the configuration
   (--config); the same log, judged again, gives "every missed row is on the open list" (exit 0). The
