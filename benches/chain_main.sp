@@ -57,7 +57,8 @@ meas tran pgood_min_v min v(PGOOD) from=50u to=$tlast
 let vdh_rect = v(VRECT) - v(xdut.xcore.xafe.VDH)
 meas tran follower_vds_min_v min vdh_rect from=60u to=76u
 meas tran vdh_pp_v pp v(xdut.xcore.xafe.VDH) from=60u to=76u
-* the limiter's part 2 (two diode chains across RF1-RF2, DR7): mean of their currents' magnitudes
+* the limiter's part 2 (DR7: its two diode chains, from the doubler's middle nodes RFT and RFB to RF2,
+* across the coil through MT1 and MB2): mean of the magnitudes of their first devices' currents
 let ipart2 = abs(@m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id])
 meas tran part2_a avg ipart2 from=60u to=76u
 let part2_ua = part2_a * 1e6

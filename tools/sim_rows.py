@@ -9,8 +9,9 @@ signoff prints one line per row, "row NAME, met ...", "row NAME, missed ..." or 
 NAME:spec:ROW (as `signoff run` ends SIGNOFF OPEN), and 1 when a row was not measured, a missed row is not
 on the list, the log holds no row line, or signoff exited non-zero with no missed row to account for it
 (the run itself failed). A stretch row (stretch = true in the configuration or the file it includes, read
-with --config) gates nothing, as in `signoff run`: its miss is printed and not counted. It judges nothing that signoff does not print: the limits and figures are
-signoff's; this only reads the list of what is known to be open.
+with --config) gates nothing, as in `signoff run`: its miss is printed and not counted. It judges nothing
+that signoff does not print: the limits and figures are signoff's; this only reads the list of what is
+known to be open.
 """
 import argparse
 import os

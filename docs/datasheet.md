@@ -42,7 +42,9 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 
 The doubler's branches are each two diode-connected nfet_g5v0d10v5 in series in isolated p-wells, so each
 blocks about half of VRECT plus the other branch's drop; the envelope diode is a p+/n-well junction. From
-field-on in 1 us through a 1.5x step of the field, in the CI run of 38964b0 (tt / ss_cold / ff_hot):
+field-on in 1 us through a 1.5x step of the field, in the CI run of 38964b0 (tt / ss_cold / ff_hot;
+transistors: every block from its schematic, demod_core from its extracted layout; the p-wells' row from the
+rect bench, schematic):
 
 | figure | tt | ss_cold | ff_hot | rating |
 |---|---|---|---|---|
