@@ -35,8 +35,8 @@ What is not met yet (decoding at no load, through long runs and at the strongest
    RF1 o-----------+-----------------+----------------------------------o RF2 (doubler mid node)
                    |                 |                                  |
              +-----v------+    +-----v-------+ part 2: diode chains     |
-             | rect       |    | limiter     | RF1 <-> RF2              |
-             | doubler    |<---+ part 1:     |                          |
+             | rect       |    | limiter     | RFT, RFB <-> RF2         |
+             | doubler    |<---+ part 1:     | (stacks' middle nodes)   |
              +-----+------+    | shunts VRECT|                          |
                    | VRECT     +-------------+                          |
      +-------------+-----------------------------------+                |
