@@ -3,8 +3,9 @@
 # measure/model_fit.py), then the model runs with the search logic (rtl/sar.sv in Icarus, d_cosim):
 #
 #     SIGNOFF_DIR=FOLDER bash benches/model.sh index     bench model (row model_index): the model over the
-#         16-bit index staircase, the transistor chain over its own staircase (benches/stair_main.sp after
-#         the chain's steps 1 and 2), and index_gap_pp
+#         16-bit index staircase, the transistor chain over its own staircase, placed on the model's edge
+#         (measure/model_index.py place; benches/stair_main.sp after the chain's steps 1 and 2), and
+#         index_gap_pp, each edge bracketed to 0.5 pp by a failing copy below it or no figure
 #     SIGNOFF_DIR=FOLDER bash benches/model.sh records   bench model_records: the model over the 16-bit
 #         staircase, the 207-bit frames over index, and the frames at the found code forced one step either
 #         side (the records too long for the transistors)
@@ -51,8 +52,9 @@ fit demod .
 model_run stair model_cosim
 
 if [ "$mode" = index ]; then
-  # ---- the transistor chain over its staircase at the corner (its steps print the chain's own figure
-  # names: prefixed tr_ here, so that none is read as the model's)
+  # ---- the transistor chain over its staircase at the corner, placed on the model's edge (stair_indices.inc;
+  # its steps print the chain's own figure names: prefixed tr_ here, so that none is read as the model's)
+  python3 "$root/measure/model_index.py" place .
   (cd "$root" && bash benches/steps.sh --post stair stair chain:icore chain:drive main) > tr_stair.log 2>&1 || {
     sed 's/^\([a-z_0-9]*\) = /tr_\1 = /' tr_stair.log; echo "model: the transistor staircase failed" >&2; exit 1; }
   sed 's/^\([a-z_0-9]*\) = /tr_\1 = /' tr_stair.log

@@ -245,6 +245,8 @@ VT15 TS15 0 PWL(0 {vreg*(15==8)}
 + 64.400u {vreg*(15==c13)} 64.401u {vreg*(15==c14)} 68.000u {vreg*(15==c14)} 68.001u {vreg*(15==c15)}
 + )
 RT15 TS15 TAP15 1k
+* the kit's mismatch switch, 1 in a mismatch sample: the untrimmed staircase below runs at the corners only
+.csparam mcmm = {MC_MM_SWITCH}
 .control
 set num_threads=1
 * control state lives in its own plot; each transient's results are copied in from its plot
@@ -368,5 +370,90 @@ while run le 7
   let run = run + 1
 end
 echo "sched done"
+* ---- untrimmed: code 8 (the search's reset code) over the 16-bit pattern 0100 1101 0000 1111 at an index
+* staircase (measure/dip.py untrimmed_index_pct: the smallest index at which code 8 reads it with no error).
+* Six copies, highest first: 10% (the locked rows' index, or 0.5 pp above the rest if that is higher), then
+* five 0.5 pp apart from g0 + 1 pp down to g0 - 1 pp, g0 the 0.5-pp grid point nearest twice code 8's
+* smallest flipping single dip (hi[8]). Code 8 sits near its trip, so it reads a window of indices: by hand
+* (2026-12-24 05:30-05:35, this circuit at code 8 over 10 and 11 copies; 05:38-05:42, signoff sim trim at
+* tt) it decoded 3.5-6 / 5-8 / 2-4 % at tt / ss_cold / ff_hot, failing at 3 / 4 / 1.5 % below and at
+* 8 / 10 / 5 % above (a lone 1 after a 0 lost): the lower edge lay at 1.6 to 2.3 times the flipping dip
+* (1.56 / 2.19 / 0.94 %). Field on as in the search, PGOOD at 4 us, copies from 16 us, 18 us apart (16 bits,
+* 2 us of idle carrier), 50 ns edges. Not in a mismatch sample (no samples row reads it): 123 us of this
+* circuit at each corner.
+if mcmm eq 0
+  if idle0[8] eq 0
+    let g0 = floor(2*hi[8]/0.005 + 0.5)*0.005
+    * the lowest copy at 0.5% at least
+    if g0 lt 0.015
+      let g0 = 0.015
+    end
+    let nu = 6
+    alterparam c0 = 8
+    alterparam c1 = 8
+    alterparam c2 = 8
+    alterparam c3 = 8
+    alterparam c4 = 8
+    alterparam c5 = 8
+    alterparam c6 = 8
+    alterparam c7 = 8
+    alterparam c8 = 8
+    alterparam c9 = 8
+    alterparam c10 = 8
+    alterparam c11 = 8
+    alterparam c12 = 8
+    alterparam c13 = 8
+    alterparam c14 = 8
+    alterparam c15 = 8
+    reset
+    * the EMF: field on in 1 us, then each copy's runs of zeros (start bit zs, length zl) dipped by its index
+    compose zs values 0 2 6 8
+    compose zl values 1 2 1 4
+    let upts = vector(2*(2 + 16*nu))
+    let upts[2] = 1u
+    let upts[3] = emf_v
+    let ip = 4
+    let j = 0
+    while j lt nu
+      let mj = g0 + 0.01 - 0.005*(j - 1)
+      if j eq 0
+        let mj = 0.10
+        if g0 + 0.015 gt 0.10
+          let mj = g0 + 0.015
+        end
+      end
+      let tj = 16u + j*18u
+      echo "sched untrimmed copy=$&j m=$&mj t=$&tj"
+      let z = 0
+      while z lt 4
+        let ta = tj + zs[z]*1u
+        let tb = ta + zl[z]*1u
+        let upts[ip] = ta
+        let upts[ip+1] = emf_v
+        let upts[ip+2] = ta + 50n
+        let upts[ip+3] = emf_v*(1 - mj)
+        let upts[ip+4] = tb
+        let upts[ip+5] = emf_v*(1 - mj)
+        let upts[ip+6] = tb + 50n
+        let upts[ip+7] = emf_v
+        let ip = ip + 8
+        let z = z + 1
+      end
+      let j = j + 1
+    end
+    alter @vemf[pwl] = upts
+    let tstop = 16u + (nu - 1)*18u + 17u
+    tran 2n $&tstop
+    set wr_singlescale
+    set wr_vecnames
+    wrdata trim_untrimmed v(data) v(vreg)
+    setplot $sp
+    echo "sched untrimmed done"
+  else
+    echo "sched untrimmed skipped: code 8 reads DATA = 0 with no dip"
+  end
+else
+  echo "sched untrimmed skipped: a mismatch sample"
+end
 .endc
 .end

@@ -15,9 +15,12 @@ A code that reads idle and never flips is a failure, as is a non-flipping index 
 
 Figures (name = number):
   step_of_dip          largest change of the threshold between adjacent codes, as a share of m = 10%
-  untrimmed_index_pct  threshold at the search's reset code 8, in %. A code 8 that reads data (DATA = 0)
-                       with no dip decodes at no index: the figure is then UNDECODED_PCT (100, an index
-                       that no carrier has) and the reason is printed, never 0
+  untrimmed_index_pct  the smallest index at which the search's reset code 8 (the untrimmed demodulator)
+                       reads the 16-bit pattern with no error, in %: the deck's last run holds code 8 over
+                       copies of the pattern 0.5 pp apart (see untrimmed() below); untrimmed_fail_pct is
+                       the failing copy just below it. No figure, with the reason, where code 8 reads
+                       DATA = 0 with no dip (it decodes at no index), in a mismatch sample (the run is left
+                       out there), or where no copy decodes or the lowest one does (not bracketed)
   found_code           one above the lowest code reading idle (the search's rule), at most 15
   inv_delay_ns         at the found code and m = 10%: DATA's fall through VREG/2 after L falls through
                        the level at which that code flips (from its bracketing windows)
@@ -39,6 +42,14 @@ import sys
 
 import numpy as np
 
+try:
+    from measure.stair import copy_errors
+    from measure.waves import WaveError, read_wrdata
+except ImportError:  # run as a script (python3 measure/dip.py) or with measure/ on the path (tests)
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    from measure.stair import copy_errors
+    from measure.waves import WaveError, read_wrdata
+
 NAMES = ["DATA", "L", "ENV", "VRECT", "VAVE", "M", "PGOOD"]
 M_REF = 0.10                        # the m = 10% dip that shares are taken of
 IDLE = (0.75e-6, 0.95e-6)           # idle read, after the window's start
@@ -47,8 +58,10 @@ FLIP_END = 2.5e-6                   # DATA may fall this late and still count fo
 SETTLED = (1.80e-6, 2.0e-6)         # end of the dip: L and ENV settled in the low bit
 CARRIER = 1 / 13.56e6
 RESET_CODE = 8                      # the search's reset code: the untrimmed demodulator
-UNDECODED_PCT = 100.0               # the untrimmed index of a code that reads 0 with no dip (decodes at no index)
+UNTRIMMED_STEP = 0.005              # the untrimmed staircase's spacing, and the widest bracket of its edge
 
+UNTRIMMED_COPY = re.compile(r"^sched untrimmed copy=(\d+) m=(\S+) t=(\S+)\s*$")
+UNTRIMMED_END = re.compile(r"^sched untrimmed (done|skipped: .*\S)\s*$")
 SCHED = re.compile(r"^sched run=(\d+) win=(\d+) code=(\d+) m=(\S+) tw=(\S+)\s*$")
 LEVELS = re.compile(r"^sched vdd=(\S+) vreg=(\S+)\s*$")
 
@@ -280,17 +293,8 @@ def analyse(folder):
         raise DipError("VAVE does not approach a final level")
     tau = -1.0 / b_
 
-    # the untrimmed demodulator: a reset code that reads 0 at idle reads data with no dip at all, so it
-    # decodes at no index (its thr 0 above only orders the codes for step_of_dip)
-    if idle[RESET_CODE]:
-        untrimmed, why = thr[RESET_CODE] * 100, None
-    else:
-        untrimmed = UNDECODED_PCT
-        why = (f"code {RESET_CODE} reads DATA = 0 with no dip: the untrimmed demodulator decodes at no index "
-               f"(printed as {UNDECODED_PCT:g} %)")
-    return {
+    figs = {
         "step_of_dip": step,
-        "untrimmed_index_pct": untrimmed,
         "found_code": found,
         "inv_delay_ns": delay * 1e9,
         "hl_move_share": hl_move,
@@ -299,7 +303,80 @@ def analyse(folder):
         "tap_settle_ns": settle * 1e9,
         "monotonic": mono,
         "thr_res_pct": res * 100,
-    }, thr, bracket, why
+    }
+    ufigs, unotes = untrimmed(folder)
+    figs.update(ufigs)
+    return figs, thr, bracket, unotes
+
+
+def untrimmed_result(results, step=UNTRIMMED_STEP):
+    """From (index, errors) pairs of code 8's copies: (index_min, index_fail) or (None, reason).
+    index_min is the smallest index reading no error; index_fail the copy just below it, which must fail
+    and lie at most `step` below. Code 8 sits near its trip, so it may fail above a window of indices too
+    (a lone 1 after a 0 is lost): only the window's lower edge is the figure."""
+    ordered = sorted(results)
+    ok = [m for m, e in ordered if e == 0]
+    if not ok:
+        return None, (f"no copy of code {RESET_CODE}'s staircase ({ordered[0][0] * 100:g}% to "
+                      f"{ordered[-1][0] * 100:g}%) reads the pattern with no error")
+    lo = ok[0]
+    below = [m for m, _ in ordered if m < lo]
+    if not below:
+        return None, (f"not bracketed: the lowest copy of code {RESET_CODE}'s staircase, {lo * 100:g}%, "
+                      "reads the pattern with no error, so its smallest error-free index lies at or below it")
+    fail = below[-1]
+    if lo - fail > step + 1e-9:
+        return None, (f"not resolved: code {RESET_CODE}'s smallest error-free index lies in "
+                      f"({fail * 100:g}%, {lo * 100:g}%], wider than {step * 100:g} pp")
+    return (lo, fail), None
+
+
+def untrimmed(folder):
+    """Code 8 over the 16-bit pattern (the deck's last run, trim_untrimmed): ({figure: value}, notes).
+    A log without the run's lines, a missing or garbled record, or copies the record does not hold fail
+    (DipError); a run the deck left out, or an edge it did not bracket, gives no figure and the reason."""
+    copies, end = [], None
+    with open(os.path.join(folder, "run.log"), errors="replace") as f:
+        for line in f:
+            line = line.strip()
+            mc = UNTRIMMED_COPY.match(line)
+            if mc:
+                m, t0 = float(mc.group(2)), float(mc.group(3))
+                if not (0.0 < m < 1.0) or not t0 > 0:
+                    raise DipError(f"bad untrimmed schedule line: {line}")
+                copies.append((t0, m))
+                continue
+            me = UNTRIMMED_END.match(line)
+            if me:
+                end = me.group(1)
+    if end is None:
+        raise DipError("the deck did not run the untrimmed staircase (no 'sched untrimmed done' or skipped)")
+    if end != "done":
+        why = end.split(": ", 1)[1]
+        return {}, [f"untrimmed_index_pct not measured: {why}" +
+                    (" (the staircase runs at the corners only; no samples row reads it)"
+                     if "mismatch" in why else " (it decodes at no index)")]
+    if len(copies) < 2:
+        raise DipError(f"the untrimmed staircase has {len(copies)} copies; a bracket needs two or more")
+    try:
+        w = read_wrdata(os.path.join(folder, "trim_untrimmed"), ["v(data)", "v(vreg)"])
+        res = copy_errors(w["time"], w["v(data)"], w["v(vreg)"], copies)
+    except WaveError as e:
+        raise DipError(f"untrimmed staircase: {e}") from e
+    notes = [f"code {RESET_CODE} over the 16-bit pattern, bit errors per index: " +
+             ", ".join(f"{m * 100:g}%: {e}" for m, e, _, _ in res)]
+    got, why = untrimmed_result([(m, e) for m, e, _, _ in res])
+    if got is None:
+        return {}, notes + [f"untrimmed_index_pct not measured: {why}"]
+    lo, fail = got
+    top = max(m for m, _, _, _ in res)
+    above = [m for m, e, _, _ in res if m > lo and e > 0]
+    if above:
+        notes.append(f"code {RESET_CODE} fails again above its window, at " +
+                     ", ".join(f"{m * 100:g}%" for m in above))
+    elif dict((m, e) for m, e, _, _ in res)[top] == 0:
+        notes.append(f"code {RESET_CODE} decodes up to the staircase's top, {top * 100:g}%")
+    return {"untrimmed_index_pct": lo * 100, "untrimmed_fail_pct": fail * 100}, notes
 
 
 def main(argv):
@@ -308,15 +385,15 @@ def main(argv):
         print("usage: dip.py RUN_FOLDER (or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        figs, thr, bracket, why = analyse(folder)
+        figs, thr, bracket, notes = analyse(folder)
     except DipError as e:
         print(f"dip.py: {e}", file=sys.stderr)
         return 1
     print("# smallest flipping index per code (%): " + " ".join(f"{k}:{thr[k]*100:.2f}" for k in range(16)))
     print("# crossings either side, largest non-flipping..smallest flipping index (%): " +
           " ".join(f"{k}:{lo*100:.2f}..{hi*100:.2f}" for k, (lo, hi) in sorted(bracket.items())))
-    if why:
-        print(f"# untrimmed_index_pct: {why}")
+    for n in notes:
+        print(f"# {n}")
     for n, v in figs.items():
         print(f"{n} = {v:.6g}")
     return 0

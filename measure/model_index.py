@@ -3,13 +3,16 @@
     python3 measure/model_index.py stim KIND RUN_DIR       writes model_run.inc, model_stim.inc and the
                                                            schedule model_KIND_params.txt for one run
     python3 measure/model_index.py read KIND RUN_DIR       reads model_KIND_waves.txt, prints the figures
+    python3 measure/model_index.py place RUN_DIR           stair_indices.inc: the transistor staircase's
+                                                           indices, placed on the model's edge
     python3 measure/model_index.py gap RUN_DIR             index_gap_pp from both staircases' figures
 
 KIND:
   stair   the 16-bit pattern 0100 1101 0000 1111 (measure/chain.py PATTERN) from 60 us after field-on, a
-          copy every 18 us, at STAIR indices high to low (12% to 3% by 0.5 pp): the transistor staircase's
-          pattern, timing and reading (benches/stair_patterns.inc, measure/stair.py) on a finer and wider
-          grid, so that the model's minimum error-free index is resolved to 0.5 pp wherever it falls.
+          copy every 18 us, at STAIR indices high to low (12% to 2% by 0.5 pp): the transistor staircase's
+          pattern, timing, grid and reading (benches/stair_patterns.inc, measure/stair.py) on a wider
+          range, so that the model's minimum error-free index is bracketed to 0.5 pp wherever it falls
+          in (2%, 12%].
   frames  after the search, one FRAME of 207 bits per index (FRAME_INDICES, 12% to 5% by 1 pp), 3 us of
           idle carrier between them: the 16-bit pattern, the runs of 12 equal bits of measure/chain.py RUNS,
           the 127 bits of PRBS7 (x^7 + x^6 + 1 from all ones), 10 zeros and 10 ones, the 16-bit pattern.
@@ -19,15 +22,27 @@ The drive: the EMF amplitude at which the model's own equations give VRECT = vdd
 i_q + i_lim(vdd)). The corner's vdd and vreg come from SIGNOFF_VDD and SIGNOFF_VREG; iload is 1 mA, the locked
 rows' load.
 
+place: the transistor staircase (benches/stair_main.sp, one chain run of about 1.8 s of CPU per us) is
+placed on the model's bracketed edge e (model_index_min_pct), so that it costs a few copies wherever the
+edge falls (design review R4-5, and CI's time): 10% (the locked rows' index, the top: it must decode),
+copies 2 pp apart below it down to 1 pp above the window, and the window: every 0.5 pp from e + 1.5 down
+to e - 1.0 pp (below 10%). The transistors' edge has lain 0.5 pp above the model's (9.5 / 9.0 and 9.0 /
+8.5 %), so the window holds it for any gap from -1.0 to +1.5 pp; outside it, measure/stair.py finds it
+unbracketed or unresolved and the bench fails, with the reason. Where the model's edge is not bracketed,
+the staircase is FULL_STAIR, 10% to 4% by 0.5 pp (13 copies), and a comment line says so. At most
+MAX_COPIES (13) copies: benches/stair_patterns.inc has that many steps.
+
 Figures (read), named model_NAME for stair and model_KIND_NAME otherwise: per index bit_errors_mNN;
 index_min_pct; index_fail_pct (stair); search_us and trim_code (runs with the logic); with measure/stair.py's
 definitions: a copy's errors are measure/chain.py's, read with its own latency; the minimum error-free index
 is the lowest index at and above which every copy decodes; search_us and trim_code are read before the
 first copy. gap: index_gap_pp = |model_index_min_pct - tr_index_min_pct| from
-model_stair_figures.txt and tr_stair_figures.txt (the transistors', benches/model.sh). A figure that a run
-that a run can't give is printed as not measured, with the reason, on a comment line: index_min_pct where
-no index decodes, index_fail_pct where every index does; gap then fails (exit 1) without the model's
-index_min_pct. Where DATA does not fall at a run's highest index, every copy is read with no latency (a
+model_stair_figures.txt and tr_stair_figures.txt (the transistors', benches/model.sh), each edge bracketed
+(design review R4-5): both staircases' index_min_pct and index_fail_pct, at most 0.5 pp apart (the
+transistors' measure/stair.py fails without them, so its file then lacks them too). A figure that a run
+can't give is printed as not measured, with the reason, on a comment line: index_min_pct where no index
+decodes, index_fail_pct where every index does; gap then fails (exit 1), printing the reason and no
+index_gap_pp. Where DATA does not fall at a run's highest index, every copy is read with no latency (a
 DATA that ignores the copies counts their zeros whatever the latency), and a comment line says so. A
 missing or garbled record fails (exit 1).
 """
@@ -39,20 +54,25 @@ import sys
 try:
     from measure.chain import PATTERN, RUNS, bit_errors, read_params, search_time, trim_code
     from measure.model_fit import FitError, read_params as read_inc
-    from measure.stair import copy_errors, index_min, name, pct
+    from measure.stair import EDGE_STEP, copy_errors, index_min, name, pct
     from measure.waves import WaveError, read_wrdata
 except ImportError:  # run as a script from the project's root
     sys.path.insert(0, __file__.rsplit("/measure/", 1)[0])
     from measure.chain import PATTERN, RUNS, bit_errors, read_params, search_time, trim_code
     from measure.model_fit import FitError, read_params as read_inc
-    from measure.stair import copy_errors, index_min, name, pct
+    from measure.stair import EDGE_STEP, copy_errors, index_min, name, pct
     from measure.waves import WaveError, read_wrdata
 
 BIT = 1e-6
 EDGE = 50e-9
 T_FIRST = 60e-6          # the first copy's start, as the transistor staircase's (READY by 54 us)
 STAIR_PERIOD = 18e-6
-STAIR = [round(0.12 - 0.005 * k, 4) for k in range(19)]   # 12% .. 3% by 0.5 pp
+STAIR = [round(0.12 - 0.005 * k, 4) for k in range(21)]   # 12% .. 2% by 0.5 pp
+FULL_STAIR = [round(0.10 - 0.005 * k, 4) for k in range(13)]   # 10% .. 4% by 0.5 pp
+MAX_COPIES = 13
+TOP = 0.10
+WINDOW = (0.015, -0.010)   # the transistor window, from e + 1.5 pp down to e - 1.0 pp
+COARSE = 0.02              # between the top and the window
 FRAME_GAP = 3e-6
 FRAME_INDICES = [round(0.12 - 0.01 * k, 4) for k in range(8)]   # 12% .. 5% by 1 pp
 ILOAD = 1e-3
@@ -195,12 +215,52 @@ def read_run(kind, run_dir):
         print(f"# {prefix}{n}")
 
 
+def placed(figures):
+    """The transistor staircase's indices, high to low, from the model's stair figures (a dict), and a
+    comment saying where they came from."""
+    e, fail = figures.get("index_min_pct"), figures.get("index_fail_pct")
+    if e is None or fail is None or e - fail > pct(EDGE_STEP) + 1e-6:
+        return list(FULL_STAIR), ("the model's edge is not bracketed, so the transistor staircase is the full "
+                                  f"{pct(FULL_STAIR[0]):g}% to {pct(FULL_STAIR[-1]):g}% by 0.5 pp")
+    e = round(e / 100, 4)
+    hi, lo = e + WINDOW[0], e + WINDOW[1]
+    n_win = int(round((hi - lo) / EDGE_STEP)) + 1
+    window = [round(hi - EDGE_STEP * k, 4) for k in range(n_win)]
+    window = [m for m in window if 0 < m < TOP - 1e-9]
+    coarse, m = [], round(TOP - COARSE, 4)
+    while window and m > window[0] + 0.01 - 1e-9:
+        coarse.append(m)
+        m = round(m - COARSE, 4)
+    out = [TOP] + coarse + window
+    return out, (f"the transistor staircase is placed on the model's edge, {pct(e):g}%: "
+                 + ", ".join(f"{pct(m):g}" for m in out) + " %")
+
+
+def place(run_dir):
+    model = read_params(os.path.join(run_dir, "model_stair_figures.txt"))
+    indices, why = placed(model)
+    if len(indices) > MAX_COPIES:
+        raise ValueError(f"{len(indices)} copies: benches/stair_patterns.inc has {MAX_COPIES} steps")
+    params = [f"m{k + 1}={indices[k] if k < len(indices) else 0:g}" for k in range(MAX_COPIES)]
+    with open(os.path.join(run_dir, "stair_indices.inc"), "w") as f:
+        f.write(f"* written by measure/model_index.py place: {why}\n")
+        f.write(f".param nstair={len(indices)}\n.param " + " ".join(params[:7]) + "\n.param "
+                + " ".join(params[7:]) + "\n")
+    print(f"# {why}")
+
+
 def gap(run_dir):
     model = read_params(os.path.join(run_dir, "model_stair_figures.txt"))
     tr = read_params(os.path.join(run_dir, "tr_stair_figures.txt"))
     for what, d in (("the model's", model), ("the transistors'", tr)):
         if "index_min_pct" not in d:
-            raise WaveError(f"{what} staircase gave no index_min_pct")
+            raise WaveError(f"{what} staircase gave no index_min_pct (no copy decodes at its top)")
+        if "index_fail_pct" not in d:
+            raise WaveError(f"{what} edge is not bracketed: every copy down to {d['index_min_pct']:g}% decodes "
+                            "(no failing copy below it)")
+        if d["index_min_pct"] - d["index_fail_pct"] > pct(EDGE_STEP) + 1e-6:
+            raise WaveError(f"{what} edge is not resolved: it lies in ({d['index_fail_pct']:g}%, "
+                            f"{d['index_min_pct']:g}%], wider than {pct(EDGE_STEP):g} pp")
     g = abs(model["index_min_pct"] - tr["index_min_pct"])
     print(f"index_gap_pp = {g:g}")
 
@@ -213,6 +273,8 @@ def main(argv):
             read_run(argv[2], argv[3])
         elif len(argv) == 3 and argv[1] == "gap":
             gap(argv[2])
+        elif len(argv) == 3 and argv[1] == "place":
+            place(argv[2])
         else:
             print(__doc__.split("\n\n")[0], file=sys.stderr)
             return 2

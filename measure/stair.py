@@ -14,8 +14,10 @@ Definitions:
   printed on a comment line). If the highest index reads errors, no index qualifies: the per-index errors
   are printed and the measurement fails (exit 1), with the reason; it prints no index_min_pct.
 - index_fail_pct: the highest index that read errors, so the minimum error-free index of the circuit lies
-  above it and at or below index_min_pct (the resolution is their difference). If every index decodes,
-  index_fail_pct is printed as not measured, with the reason: index_min_pct is then only an upper bound.
+  above it and at or below index_min_pct (the resolution is their difference).
+- The edge must be bracketed (design review R4-5): a failing copy below the lowest passing one, at most
+  EDGE_STEP (0.5 pp) below it. If every index decodes, or the bracket is wider, the per-index errors are
+  printed and the measurement fails (exit 1) with the reason; it prints neither index figure.
 - Per index, bit_errors_mNN and latency_mNN_ns, NN the index in percent with 'p' for a decimal point
   (m = 0.055: bit_errors_m5p5). search_us and trim_code as measure/chain.py's, before the first copy; a
   READY that rises after t_stair fails the run.
@@ -103,6 +105,26 @@ def index_min(results):
     return (min(above) if above else None), fail, below_ok
 
 
+EDGE_STEP = 0.005   # the widest bracket (index_min - index_fail) that gives a figure: 0.5 pp
+
+
+def edge(results, step=EDGE_STEP):
+    """From (index, errors) pairs: (index_min, index_fail, indices decoding below index_fail), the edge
+    bracketed to `step` by a failing copy below it; else WaveError with the reason."""
+    lo, fail, below_ok = index_min(results)
+    errs = dict(results)
+    if lo is None:
+        raise WaveError(f"no index of the staircase decodes: the highest, {pct(fail):g}%, reads "
+                        f"{errs[fail]} bit errors, so the minimum error-free index lies above the staircase")
+    if fail is None:
+        raise WaveError(f"the edge is not bracketed: every index of the staircase decodes, down to "
+                        f"{pct(lo):g}%, so the minimum error-free index lies at or below it (no failing copy)")
+    if pct(lo) - pct(fail) > pct(step) + 1e-6:
+        raise WaveError(f"the edge is not resolved: it lies in ({pct(fail):g}%, {pct(lo):g}%], wider than "
+                        f"{pct(step):g} pp (no copy between them)")
+    return lo, fail, below_ok
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: stair.py WAVEFILE PARAMFILE", file=sys.stderr)
@@ -122,17 +144,9 @@ def main(argv):
             if not own:
                 print(f"# m = {pct(m):g}%: DATA has no falling edge within one bit of the copy's first zero; "
                       f"its bits are read with the highest index's latency")
-        lo, fail, below_ok = index_min([(m, e) for m, e, _, _ in results])
-        if lo is None:
-            raise WaveError(f"no index of the staircase decodes: the highest, {pct(fail):g}%, reads "
-                            f"{dict((m, e) for m, e, _, _ in results)[fail]} bit errors, so the minimum "
-                            f"error-free index lies above the staircase")
+        lo, fail, below_ok = edge([(m, e) for m, e, _, _ in results])
         print(f"index_min_pct = {pct(lo):g}")
-        if fail is None:
-            print(f"# index_fail_pct not measured: every index of the staircase decodes, so the minimum "
-                  f"error-free index is at or below {pct(lo):g}% (an upper bound)")
-        else:
-            print(f"index_fail_pct = {pct(fail):g}")
+        print(f"index_fail_pct = {pct(fail):g}")
         if below_ok:
             print(f"# decoding below {pct(fail):g}% but not counted (a higher index failed): "
                   + ", ".join(f"{pct(m):g}%" for m in below_ok))

@@ -35,7 +35,6 @@ def test_known_answer(tmp_path):
         assert got[k] == pytest.approx(want[k], abs=1e-6)
     # adjacent thresholds differ by 1.5% of index, 0.15 of the 10% dip; from code 5 (0) to 6 by 2.2%
     assert figs["step_of_dip"] == pytest.approx(0.22, abs=1e-6)
-    assert figs["untrimmed_index_pct"] == pytest.approx((0.02 + 2 * 0.015 + trim_case.EPS) * 100, abs=1e-4)
     assert figs["found_code"] == 7
     assert figs["monotonic"] == 1
     assert figs["inv_delay_ns"] == pytest.approx(150, abs=6)
@@ -157,20 +156,64 @@ def test_main_prints_figures_or_fails(tmp_path, capsys):
     assert "step_of_dip" not in capsys.readouterr().out
 
 
-def test_untrimmed_code_reading_data_decodes_at_no_index(tmp_path, capsys):
-    """Code 8 reading 0 with no dip (idle only from code 9) decodes at no index: 100 %, never 0, with
-    the reason printed; one code lower (idle from 8) it reads its own threshold."""
-    thr = ramp_thr(9, 0.02, 0.015)
-    trim_case.write_case(str(tmp_path / "low"), thr=thr, idle_from=9)
-    figs, got, _, why = dip.analyse(str(tmp_path / "low"))
-    assert got[8] == 0.0
-    assert figs["untrimmed_index_pct"] == pytest.approx(100.0)
-    assert "code 8 reads DATA = 0 with no dip" in why
-    assert dip.main(["dip.py", str(tmp_path / "low")]) == 0
-    out = capsys.readouterr().out
-    assert "untrimmed_index_pct = 100" in out and "decodes at no index" in out
+def test_untrimmed_known_answer(tmp_path, capsys):
+    """Code 8 over the pattern (R4-6): the smallest index reading it with no error, the failing copy 0.5 pp
+    below, and a window that fails again above (10% loses a bit) said on a comment line."""
     thr = ramp_thr(8, 0.02, 0.015)
-    trim_case.write_case(str(tmp_path / "at"), thr=thr, idle_from=8)
-    figs, _, _, why = dip.analyse(str(tmp_path / "at"))
-    assert why is None
-    assert figs["untrimmed_index_pct"] == pytest.approx((0.02 + trim_case.EPS) * 100, abs=1e-4)
+    trim_case.write_case(str(tmp_path), thr=thr, idle_from=8)
+    trim_case.write_untrimmed(str(tmp_path), [(0.10, [1]), (0.05, []), (0.045, []), (0.04, []), (0.035, [6]),
+                                              (0.03, [6, 11]), (0.025, [3, 6, 8])])
+    figs, _, _, notes = dip.analyse(str(tmp_path))
+    assert figs["untrimmed_index_pct"] == pytest.approx(4.0) and figs["untrimmed_fail_pct"] == pytest.approx(3.5)
+    assert any("10%: 1, 5%: 0" in n and "2.5%: 3" in n for n in notes)
+    assert any("fails again above its window, at 10%" in n for n in notes)
+    assert dip.main(["dip.py", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "untrimmed_index_pct = 4" in out and "step_of_dip = " in out
+
+
+@pytest.mark.parametrize("copies, why", [
+    ([(0.10, [1]), (0.05, [6]), (0.045, [6])], "no copy of code 8's staircase"),
+    ([(0.10, [1]), (0.05, []), (0.045, [])], "not bracketed: the lowest copy"),
+    ([(0.10, [1]), (0.05, []), (0.04, [6])], "not resolved"),
+])
+def test_untrimmed_without_a_bracketed_edge_gives_no_figure(tmp_path, capsys, copies, why):
+    thr = ramp_thr(8, 0.02, 0.015)
+    trim_case.write_case(str(tmp_path), thr=thr, idle_from=8)
+    trim_case.write_untrimmed(str(tmp_path), copies)
+    assert dip.main(["dip.py", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "untrimmed_index_pct =" not in out and "untrimmed_index_pct not measured" in out and why in out
+    assert "step_of_dip = " in out
+
+
+@pytest.mark.parametrize("line, says", [
+    ("skipped: a mismatch sample", "corners only"),
+    ("skipped: code 8 reads DATA = 0 with no dip", "decodes at no index"),
+])
+def test_untrimmed_left_out_gives_no_figure_and_the_reason(tmp_path, capsys, line, says):
+    thr = ramp_thr(9, 0.02, 0.015)
+    trim_case.write_case(str(tmp_path), thr=thr, idle_from=9, untrimmed=line)
+    assert dip.main(["dip.py", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "untrimmed_index_pct =" not in out and "untrimmed_index_pct not measured" in out and says in out
+    assert "found_code = 10" in out
+
+
+def test_untrimmed_run_missing_or_garbled_fails(tmp_path):
+    thr = ramp_thr(8, 0.02, 0.015)
+    trim_case.write_case(str(tmp_path / "none"), thr=thr, idle_from=8, untrimmed=None)
+    with pytest.raises(dip.DipError, match="did not run the untrimmed staircase"):
+        dip.analyse(str(tmp_path / "none"))
+    trim_case.write_case(str(tmp_path / "nowave"), thr=thr, idle_from=8)
+    trim_case.write_untrimmed(str(tmp_path / "nowave"), [(0.05, []), (0.045, [6])], write_waves=False)
+    with pytest.raises(dip.DipError, match="trim_untrimmed"):
+        dip.analyse(str(tmp_path / "nowave"))
+    trim_case.write_case(str(tmp_path / "short"), thr=thr, idle_from=8)
+    trim_case.write_untrimmed(str(tmp_path / "short"), [(0.05, []), (0.045, [6])])
+    path = tmp_path / "short" / "trim_untrimmed"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) * 3 // 4]) + "\n")
+    with pytest.raises(dip.DipError, match="record ends"):
+        dip.analyse(str(tmp_path / "short"))
+    assert dip.main(["dip.py", str(tmp_path / "short")]) == 1

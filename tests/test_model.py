@@ -176,19 +176,67 @@ def test_stair_reading_known_answer(tmp_path, capsys):
 
 def test_gap_both_orders(tmp_path, capsys):
     for model, tr, want in ((8.0, 9.5, 1.5), (9.5, 8.0, 1.5), (9.0, 9.0, 0.0)):
-        (tmp_path / "model_stair_figures.txt").write_text(f"index_min_pct = {model}\n")
-        (tmp_path / "tr_stair_figures.txt").write_text(f"index_min_pct = {tr}\n")
+        (tmp_path / "model_stair_figures.txt").write_text(f"index_min_pct = {model}\nindex_fail_pct = {model - 0.5}\n")
+        (tmp_path / "tr_stair_figures.txt").write_text(f"index_min_pct = {tr}\nindex_fail_pct = {tr - 0.5}\n")
         mi.gap(str(tmp_path))
         assert f"index_gap_pp = {want:g}" in capsys.readouterr().out
 
 
-def test_gap_fails_without_a_figure(tmp_path):
-    (tmp_path / "model_stair_figures.txt").write_text("index_fail_pct = 12\n")
-    (tmp_path / "tr_stair_figures.txt").write_text("index_min_pct = 9.5\n")
-    with pytest.raises(WaveError):
+@pytest.mark.parametrize("model, tr, why", [
+    ("index_fail_pct = 12\n", "index_min_pct = 9.5\nindex_fail_pct = 9\n", "the model's staircase gave no index_min_pct"),
+    ("index_min_pct = 3\n", "index_min_pct = 9.5\nindex_fail_pct = 9\n", "the model's edge is not bracketed"),
+    ("index_min_pct = 9\nindex_fail_pct = 8.5\n", "index_min_pct = 9.5\n", "the transistors' edge is not bracketed"),
+    ("index_min_pct = 9\nindex_fail_pct = 8.5\n", "index_min_pct = 9.5\nindex_fail_pct = 8\n",
+     "the transistors' edge is not resolved"),
+])
+def test_gap_fails_without_a_bracketed_edge(tmp_path, capsys, model, tr, why):
+    """R4-5: no gap unless both edges are bracketed to 0.5 pp by a failing copy below."""
+    (tmp_path / "model_stair_figures.txt").write_text(model)
+    (tmp_path / "tr_stair_figures.txt").write_text(tr)
+    with pytest.raises(WaveError, match=why):
         mi.gap(str(tmp_path))
+    assert mi.main(["model_index.py", "gap", str(tmp_path)]) == 1
+    cap = capsys.readouterr()
+    assert "index_gap_pp" not in cap.out and why in cap.err
+
+
+def test_model_staircase_holds_both_demodulators_edges():
+    """R4-5: the model's staircase is 0.5 pp apart from 12% down to 2%, wider than the transistors' 10-4%."""
+    steps = [round(a - b, 6) for a, b in zip(mi.STAIR, mi.STAIR[1:])]
+    assert mi.STAIR[0] == 0.12 and mi.STAIR[-1] == 0.02 and set(steps) == {0.005}
 
 
 def test_read_fails_on_a_missing_record(tmp_path):
     with pytest.raises(WaveError):
         mi.read_run("frames", str(tmp_path))
+
+
+@pytest.mark.parametrize("figs, want", [
+    ({"index_min_pct": 8.5, "index_fail_pct": 8}, [10, 9.5, 9, 8.5, 8, 7.5]),
+    ({"index_min_pct": 5, "index_fail_pct": 4.5}, [10, 8, 6.5, 6, 5.5, 5, 4.5, 4]),
+    ({"index_min_pct": 9.5, "index_fail_pct": 9}, [10, 9.5, 9, 8.5]),
+    ({"index_min_pct": 3, "index_fail_pct": 2.5}, [10, 8, 6, 4.5, 4, 3.5, 3, 2.5, 2]),
+])
+def test_transistor_staircase_is_placed_on_the_models_edge(figs, want):
+    """R4-5: 10%, then every 0.5 pp from the model's edge + 1.5 down to - 1.0 pp, 2 pp apart between."""
+    got, why = mi.placed(figs)
+    assert [round(100 * m, 6) for m in got] == want and "placed on the model's edge" in why
+    steps = [round(100 * (a - b), 6) for a, b in zip(got, got[1:])]
+    assert max(steps) <= 2 and len(got) <= mi.MAX_COPIES
+
+
+@pytest.mark.parametrize("figs", [{"index_min_pct": 8.5}, {"index_fail_pct": 8}, {},
+                                  {"index_min_pct": 8.5, "index_fail_pct": 7.5}])
+def test_unbracketed_model_edge_gives_the_full_staircase(figs):
+    got, why = mi.placed(figs)
+    assert got == mi.FULL_STAIR and len(got) == 13 and got[0] == 0.10 and got[-1] == 0.04
+    assert "not bracketed" in why
+
+
+def test_place_writes_the_decks_parameters(tmp_path, capsys):
+    (tmp_path / "model_stair_figures.txt").write_text("index_min_pct = 8.5\nindex_fail_pct = 8\n")
+    assert mi.main(["model_index.py", "place", str(tmp_path)]) == 0
+    inc = (tmp_path / "stair_indices.inc").read_text()
+    assert ".param nstair=6" in inc and "m1=0.1 " in inc and "m6=0.075" in inc and "m13=0" in inc
+    assert "placed on the model's edge, 8.5%" in capsys.readouterr().out
+    assert mi.main(["model_index.py", "place", str(tmp_path / "none")]) == 1

@@ -65,29 +65,30 @@ P = chain.PATTERN
 
 
 def test_staircase_known_answer(tmp_path, capsys):
-    # 10..7 % clean (latencies 300, 320, 340, 360 ns), 6 % with two wrong bits (3 and 9), 5 % ignored by DATA
-    copies = [(0.10, P, 300e-9), (0.09, P, 320e-9), (0.08, P, 340e-9), (0.07, P, 360e-9),
-              (0.06, wrong_bits(P, [3, 9]), 380e-9), (0.05, None, 0.0)]
+    # 10..8.5 % clean (latencies 300, 320, 340, 360 ns), 8 % with two wrong bits (3 and 9), 7.5 % ignored by
+    # DATA: the edge lies in (8%, 8.5%], bracketed to 0.5 pp
+    copies = [(0.10, P, 300e-9), (0.095, P, 320e-9), (0.09, P, 340e-9), (0.085, P, 360e-9),
+              (0.08, wrong_bits(P, [3, 9]), 380e-9), (0.075, None, 0.0)]
     assert stair.main(staircase_record(tmp_path, copies)) == 0
     out = capsys.readouterr().out
     f = figures(out)
-    assert [f[f"bit_errors_m{k}"] for k in (10, 9, 8, 7, 6, 5)] == [0, 0, 0, 0, 2, 8]
-    assert f["index_min_pct"] == 7 and f["index_fail_pct"] == 6
-    # each copy's own latency; the 5% copy, with no fall, is read with the 10% copy's
-    assert f["latency_m10_ns"] == pytest.approx(300, abs=12) and f["latency_m7_ns"] == pytest.approx(360, abs=12)
-    assert f["latency_m5_ns"] == f["latency_m10_ns"] and "m = 5%: DATA has no falling edge" in out
+    assert [f[f"bit_errors_{stair.name(m)}"] for m, _, _ in copies] == [0, 0, 0, 0, 2, 8]
+    assert f["index_min_pct"] == 8.5 and f["index_fail_pct"] == 8
+    # each copy's own latency; the 7.5% copy, with no fall, is read with the 10% copy's
+    assert f["latency_m10_ns"] == pytest.approx(300, abs=12) and f["latency_m8p5_ns"] == pytest.approx(360, abs=12)
+    assert f["latency_m7p5_ns"] == f["latency_m10_ns"] and "m = 7.5%: DATA has no falling edge" in out
     assert f["search_us"] == pytest.approx(50 - 1.6 / 1.8 * 12, abs=0.02) and f["trim_code"] == 10
 
 
 def test_order_of_the_copies_does_not_move_the_figure(tmp_path, capsys):
-    # the same indices and results, low to high in the deck: 5 and 6 % fail, 7 % and up decode
-    results = {0.05: wrong_bits(P, [1]), 0.06: wrong_bits(P, [0, 5, 12]), 0.07: P, 0.08: P, 0.09: P, 0.10: P}
+    # the same indices and results, low to high in the deck: 6 and 6.5 % fail, 7 % and up decode
+    results = {0.06: wrong_bits(P, [1]), 0.065: wrong_bits(P, [0, 5, 12]), 0.07: P, 0.075: P, 0.08: P, 0.10: P}
     for order in (sorted(results), sorted(results, reverse=True)):
         copies = [(m, results[m], 300e-9) for m in order]
         assert stair.main(staircase_record(tmp_path, copies)) == 0
         f = figures(capsys.readouterr().out)
-        assert f["index_min_pct"] == 7 and f["index_fail_pct"] == 6
-        assert f["bit_errors_m5"] == 1 and f["bit_errors_m6"] == 3
+        assert f["index_min_pct"] == 7 and f["index_fail_pct"] == 6.5
+        assert f["bit_errors_m6"] == 1 and f["bit_errors_m6p5"] == 3
 
 
 @pytest.mark.parametrize("results, lo, fail, below", [
@@ -101,23 +102,49 @@ def test_index_min_definition(results, lo, fail, below):
 
 
 def test_a_lower_copy_that_decodes_is_said_not_counted(tmp_path, capsys):
-    copies = [(0.10, P, 300e-9), (0.09, wrong_bits(P, [4]), 300e-9), (0.08, P, 300e-9)]
-    assert stair.main(staircase_record(tmp_path, copies)) == 0
-    out = capsys.readouterr().out
-    assert figures(out)["index_min_pct"] == 10 and "not counted (a higher index failed): 8%" in out
-
-
-def test_every_index_decoding_gives_an_upper_bound(tmp_path, capsys):
-    copies = [(0.10, P, 300e-9), (0.055, P, 300e-9)]
+    copies = [(0.10, P, 300e-9), (0.095, wrong_bits(P, [4]), 300e-9), (0.09, P, 300e-9)]
     assert stair.main(staircase_record(tmp_path, copies)) == 0
     out = capsys.readouterr().out
     f = figures(out)
-    assert f["index_min_pct"] == 5.5 and f["bit_errors_m5p5"] == 0
-    assert "index_fail_pct" not in f and "upper bound" in out
+    assert f["index_min_pct"] == 10 and f["index_fail_pct"] == 9.5
+    assert "not counted (a higher index failed): 9%" in out
+
+
+def test_every_index_decoding_is_not_bracketed_and_fails(tmp_path, capsys):
+    """R4-5: with no failing copy below the lowest passing one the edge is only an upper bound: no figure."""
+    copies = [(0.10, P, 300e-9), (0.095, P, 300e-9), (0.055, P, 300e-9)]
+    assert stair.main(staircase_record(tmp_path, copies)) == 1
+    cap = capsys.readouterr()
+    f = figures(cap.out)
+    assert f["bit_errors_m5p5"] == 0 and "index_min_pct" not in f and "index_fail_pct" not in f
+    assert "not bracketed" in cap.err and "5.5%" in cap.err
+
+
+@pytest.mark.parametrize("fail_at, ok", [(0.09, False), (0.0949, False), (0.095, True)])
+def test_a_bracket_wider_than_half_a_point_fails(tmp_path, capsys, fail_at, ok):
+    """R4-5: the failing copy must lie at most 0.5 pp below the lowest passing one."""
+    copies = [(0.10, P, 300e-9), (fail_at, wrong_bits(P, [6]), 300e-9)]
+    assert stair.main(staircase_record(tmp_path, copies)) == (0 if ok else 1)
+    cap = capsys.readouterr()
+    if ok:
+        assert figures(cap.out)["index_fail_pct"] == 9.5
+    else:
+        assert "index_min_pct" not in cap.out and "not resolved" in cap.err
+
+
+@pytest.mark.parametrize("results, why", [
+    ([(0.10, 0), (0.095, 0)], "not bracketed"),
+    ([(0.10, 0), (0.09, 2)], "not resolved"),
+    ([(0.10, 1), (0.095, 0)], "no index of the staircase decodes"),
+])
+def test_edge_reasons(results, why):
+    with pytest.raises(WaveError, match=why):
+        stair.edge(results)
+    assert stair.edge([(0.10, 0), (0.095, 0), (0.09, 1)]) == (0.095, 0.09, [])
 
 
 def test_the_highest_index_failing_fails(tmp_path, capsys):
-    copies = [(0.10, wrong_bits(P, [2]), 300e-9), (0.09, P, 300e-9)]
+    copies = [(0.10, wrong_bits(P, [2]), 300e-9), (0.095, P, 300e-9)]
     assert stair.main(staircase_record(tmp_path, copies)) == 1
     cap = capsys.readouterr()
     assert "bit_errors_m10 = 1" in cap.out and "index_min_pct" not in cap.out
@@ -132,12 +159,12 @@ def test_no_fall_in_the_highest_copy_fails(tmp_path, capsys):
 
 def test_a_copy_read_one_period_off_is_errors(tmp_path, capsys):
     # DATA sent at twice the deck's period: copy 2 is then read where DATA idles at 1 (8 zeros lost)
-    copies = [(0.10, P, 300e-9), (0.09, P, 300e-9)]
+    copies = [(0.10, P, 300e-9), (0.095, P, 300e-9)]
     argv = staircase_record(tmp_path, copies, period=2 * PERIOD,
-                            params=f"t_stair = {T_STAIR}\nt_period = {PERIOD}\nn_copies = 2\nm_1 = 0.1\nm_2 = 0.09\n")
+                            params=f"t_stair = {T_STAIR}\nt_period = {PERIOD}\nn_copies = 2\nm_1 = 0.1\nm_2 = 0.095\n")
     assert stair.main(argv) == 0
     f = figures(capsys.readouterr().out)
-    assert f["bit_errors_m9"] == 8 and f["index_min_pct"] == 10
+    assert f["bit_errors_m9p5"] == 8 and f["index_min_pct"] == 10
 
 
 def test_ready_after_the_first_copy_fails(tmp_path, capsys):
@@ -171,9 +198,11 @@ def test_record_ending_inside_the_last_copy_fails(tmp_path, capsys):
 
 def test_record_ending_1us_after_the_last_copy_is_read(tmp_path, capsys):
     # the deck stops 1 us after the last copy's end (stair_main.sp), on a time grid that need not hit it
-    argv = staircase_record(tmp_path, [(0.10, P, 500e-9), (0.09, P, 500e-9)], t_end=T_STAIR + PERIOD + 17e-6)
+    # (the last copy's last bit wrong: it is read, and it brackets the edge)
+    argv = staircase_record(tmp_path, [(0.10, P, 500e-9), (0.095, wrong_bits(P, [15]), 500e-9)],
+                            t_end=T_STAIR + PERIOD + 17e-6)
     assert stair.main(argv) == 0
-    assert figures(capsys.readouterr().out)["bit_errors_m9"] == 0
+    assert figures(capsys.readouterr().out)["bit_errors_m9p5"] == 1
 
 
 def test_garbled_waves_fail(capsys, tmp_path):

@@ -9,6 +9,9 @@ value pairs of DATA, L, ENV, VRECT, VAVE, M, PGOOD) as the deck would, from a pl
   VAVE  an exponential approach with time constant TAU from PGOOD's rise.
 Schedule: run 1 tries every code at m = 10%; run 2 each idle code at its threshold - 0.2%; run 3 at its
 threshold + 0.2%. So the smallest flipping index of an idle code is its threshold + 0.2%.
+The untrimmed run (code 8 over the 16-bit pattern): write_case logs it as left out (`untrimmed`, a mismatch
+sample by default); write_untrimmed(folder, copies) logs copies and writes trim_untrimmed (wrdata with
+vector names: time, v(data), v(vreg)), DATA showing each copy's pattern with the given bits wrong.
 """
 import os
 
@@ -39,7 +42,7 @@ def _env(t, windows, e0=E0):
 
 
 def write_case(folder, thr, idle_from, delay=150e-9, tau=1.5e-6, delta=0.002, settle=(100e-9, 300e-9),
-               finish=True, drop_run=None, runs=3):
+               finish=True, drop_run=None, runs=3, untrimmed="skipped: a mismatch sample"):
     """thr: threshold index per idle code (dict code -> m); codes below idle_from read 0 at idle."""
     os.makedirs(folder, exist_ok=True)
     idle = [k >= idle_from for k in range(16)]
@@ -102,6 +105,8 @@ def write_case(folder, thr, idle_from, delay=150e-9, tau=1.5e-6, delta=0.002, se
         np.savetxt(os.path.join(folder, f"trim_run_{r}"), out, fmt="%.9e")
     if finish:
         log.append("sched done")
+        if untrimmed is not None:
+            log.append(f"sched untrimmed {untrimmed}")
     with open(os.path.join(folder, "run.log"), "w") as f:
         f.write("\n".join(log) + "\n")
     return sched
@@ -109,3 +114,33 @@ def write_case(folder, thr, idle_from, delay=150e-9, tau=1.5e-6, delta=0.002, se
 
 def expected_threshold(thr, idle_from):
     return {k: (thr[k] + EPS if k >= idle_from else 0.0) for k in range(16)}
+
+
+PATTERN = "0100110100001111"
+U_T0, U_PER, U_LAT = 16e-6, 18e-6, 400e-9
+
+
+def write_untrimmed(folder, copies, finish=True, write_waves=True):
+    """copies: (index, wrong bit positions) in the deck's order, copy j from U_T0 + j * U_PER; DATA shows
+    the pattern U_LAT late with those bits inverted (each one bit error). Replaces the log's untrimmed lines."""
+    path = os.path.join(folder, "run.log")
+    with open(path) as f:
+        log = [ln for ln in f.read().splitlines() if not ln.startswith("sched untrimmed")]
+    t = np.arange(0, U_T0 + len(copies) * U_PER + 1e-6, 5e-9)
+    level = np.ones_like(t)
+    for j, (m, bad) in enumerate(copies):
+        t0 = U_T0 + j * U_PER
+        log.append(f"sched untrimmed copy={j} m={m:g} t={t0:g}")
+        for k, b in enumerate(PATTERN):
+            v = float(b) if k not in bad else 1.0 - float(b)
+            level[(t >= t0 + k * 1e-6 + U_LAT) & (t < t0 + (k + 1) * 1e-6 + U_LAT)] = v
+    if finish:
+        log.append("sched untrimmed done")
+    with open(path, "w") as f:
+        f.write("\n".join(log) + "\n")
+    if write_waves:
+        data = np.convolve(level, np.ones(4) / 4, mode="same") * VREG
+        with open(os.path.join(folder, "trim_untrimmed"), "w") as f:
+            f.write("time v(data) v(vreg)\n")
+            for row in zip(t, data, np.full_like(t, VREG)):
+                f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
