@@ -964,3 +964,46 @@ chain_strong 780 s, startup 338 s, limit 317 s, model 289 s.
   say that a row is a stretch one. Fix: tools/sim_rows.py reads the stretch rows from the configuration
   (--config); the same log, judged again, gives "every missed row is on the open list" (exit 0). The
   target was not run again after the fix.
+
+## Honest index figures from the staircases (R4-5, R4-6; 2026-12-24)
+Runs (UTC, this worktree, up to two at a time beside other sessions' runs): `signoff sim signoff/suwave.toml
+model --corner tt -j 1` (05:41-05:51 on a fixed staircase, 05:56-06:03 on the placed one), `signoff sim
+... trim --samples 0` at tt (05:24 before the change; 05:56-06:00 after), ss_cold (06:05-06:09), ff_hot
+(06:10-06:13); by hand, the trim circuit at code 8 over 10 or 11 copies (build/work, 05:30-05:35) and the
+placed staircase's main.sp under `time` (06:06-06:11).
+- **The model's agreement row could not resolve its gap** (R4-5): the transistors' 10 / 9.5 / 9 / 8% left
+  the edge 1 pp wide when 9% failed, and a staircase that decodes to its bottom gave only an upper bound.
+  Fix: measure/stair.py and `model_index.py gap` give no figure (exit 1, with the reason) unless each edge
+  has a failing copy at most 0.5 pp below its lowest passing one; the model's staircase is 12% to 2% by
+  0.5 pp. New project row index_min_tt (model.tr_index_min_pct, at most 8%).
+- **Every 0.5 pp from 10 to 4% cost 162 us of the whole chain.** That staircase (13 copies, 293 us) ran 545
+  s of wall time (05:42-05:51; transistors 0 / 0 / 0 / 1 / 1 / 1 / 2 / 2 / 4 / 6 / 7 / 8 / 8 bits from 10%
+  down, index_min_pct 9, index_fail_pct 8.5), about 340 s of CPU more than the four copies (2.1 s a us,
+  below): more than CI's margin. Fix: measure/model_index.py place puts the transistor staircase on the model's bracketed
+  edge e, which runs first and costs seconds: 10%, copies 2 pp apart below it, then every 0.5 pp from
+  e + 1.5 down to e - 1.0 pp (the transistors' edge has lain 0.5 pp above the model's); where the model's
+  edge is not bracketed, the full 10-4%. Today (e = 8.5%): 10 / 9.5 / 9 / 8.5 / 8 / 7.5%, 0 / 0 / 0 / 1 /
+  1 / 1 bits, index_min_pct 9, index_fail_pct 8.5, the same as on the full staircase; the model 8.5 / 8;
+  gap 0.5 pp; index_min_tt 9% misses its 8%. 167 us (36 us more than before); its main.sp by hand: 262 s
+  of CPU (user), 275 s of wall time, against 187 s and 196 s for the old four copies on the same run
+  folder (06:14-06:17; measure/stair.py now fails that one: "the edge is not resolved: it lies in (8%, 9%]"),
+  so 75 s of CPU more at tt; the bench 390 s of wall time beside the trim bench. An edge moved to
+  5% by the redesign takes 8 copies (203 us). A transistor edge more than 1.5 pp above or 1 pp below the
+  model's is not bracketed, and the bench fails with the reason.
+- **The untrimmed figure was a static flip** (R4-6: 1.56 / 2.19 / 0.94% at tt / ss_cold / ff_hot). Code 8
+  sits near its trip: by hand it decoded the 16-bit pattern only in a window (4-6 / 5-8 / 2-4%), failing
+  below it and again above it (8 / 10 / 5%: a lone 1 after a 0 lost), so a flip is no decode figure.
+  Fix: the trim deck's last run (at the corners, not in mismatch samples: no samples row reads it) holds
+  code 8 over six copies of the pattern, 10% and five 0.5 pp apart around twice code 8's flipping dip
+  (the window's lower edge lay at 1.6 to 2.3 times it), the EMF rewritten with `alter @vemf[pwl]` (the
+  circuit unchanged); measure/dip.py untrimmed_index_pct is the smallest index read with no error, with a
+  failing copy 0.5 pp below, else no figure and the reason. Figures: 3.5 / 4.5 / 2.0% (failing at 3 / 4 /
+  1.5%; 10% reads 1 / 2 / 1 bits), every other trim figure as before. Cost: 123 us of the trim circuit a
+  corner, the run 60 / 72 / 51 s of wall time (its files' times), about 52 s of CPU a corner at the by-hand
+  code-8 deck's 0.42 s a us (196 us in 83 s, tt, 05:30). In two mismatch samples (`--samples 2`,
+  06:15-06:24) the run is left out and the post says why; trim_step_mc and trim_found_code_mc as before.
+- What the two add to CI, at this machine's pace: 75 s (staircase) and about 160 s (three trim corners) of
+  CPU.
+- **The post died on its own return.** The first cut of dip.py returned analyse's figures before adding
+  the untrimmed ones (ValueError in the tt run of 05:38-05:42). Fix: one dictionary, then the untrimmed
+  figures; the post run again by hand on that run folder.
