@@ -1,4 +1,5 @@
-* chain, step 2 of 3 (benches/steps.sh runs it): the EMF amplitude that gives VRECT = {vdd}
+* chain, step 2 of 3 (benches/steps.sh runs it; also part 3 of chain_strong, for its field step): the EMF
+* amplitude that gives VRECT = {vdd}
 * Coil, rect and limiter loaded with {iload} plus the IP's own current that step 1 wrote (chain_icore.inc);
 * the amplitude found goes to chain_emf.inc for step 3 (architecture, Conditions: Drive).
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the bench at 0 (second

@@ -1,4 +1,5 @@
-* chain, step 1 of 3 (benches/steps.sh runs it): the IP's own current at VRECT = {vdd}, no carrier
+* chain, step 1 of 3 (benches/steps.sh runs it; also part 2 of chain_strong): the IP's own current at VRECT =
+* {vdd}, no carrier
 * The whole circuit (benches/chain_whole.inc, with chain_patterns.inc at emf = 0: no carrier) with VRECT
 * forced to {vdd} through a bench switch and the load off; the current through the switch, averaged over
 * 25-30 us, goes to chain_icore.inc for step 2.

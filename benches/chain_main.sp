@@ -2,10 +2,11 @@
 * Coil to DATA at the corner (benches/chain_whole.inc, its patterns in chain_patterns.inc): field on in
 * 1 us, the search from PGOOD, then the 16-bit pattern at m = 10% (60 us) and m = 5% (78 us), then a
 * 28-bit m = 10% pattern with runs of 12 equal bits and a single bit after each run (96 us; design review
-* R3-7; measure/chain.py RUNS) (1 Mbps NRZ-L, {iload} on VREG). Simulated length: 127 us (the patterns end
-* at 124 us); at iload = 0 (row decode_0ma, which reads the 16-bit m = 10% pattern only) it stops at 78 us,
-* after that pattern, and writes only_pat10 = 1, so measure/chain.py prints the 5% and runs figures as not
-* measured. The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt,
+* R3-7; measure/chain.py RUNS), then the 16-bit pattern at m = 14% (126 us; R4-7, row decode_14pct)
+* (1 Mbps NRZ-L, {iload} on VREG). Simulated length: 143 us (the last pattern ends at 142 us, and its last
+* bit is read up to one bit of latency later; 127 us before the 14% pattern); at iload = 0 (row decode_0ma,
+* which reads the 16-bit m = 10% pattern only) it stops at 78 us, after that pattern, and writes
+* only_pat10 = 1, so measure/chain.py prints the 5%, runs and 14% figures as not measured. The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt,
 * sar_evt): as transistor gates it costs several times the analog circuit's time at the carrier rate.
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the bench at 0 (second
 * review, case 1: a weak field at light load, where VRECT alone could not follow a dip). Set before
@@ -28,6 +29,7 @@
 .csparam t10 = {t10}
 .csparam t5 = {t5}
 .csparam truns = {truns}
+.csparam t14 = {t14}
 
 .control
 set wr_singlescale
@@ -38,10 +40,11 @@ set wr_vecnames
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 + v(xdut.xcore.xafe.VDH) v(xdut.xcore.xafe.xdem.VAVE)
 + @m.xdut.xlim.xmca0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xlim.xmcb0.msky130_fd_pr__pfet_g5v0d10v5[id]
-* the 16-bit pattern alone at iload = 0 (decode_0ma), all three patterns otherwise
+* the 16-bit pattern alone at iload = 0 (decode_0ma), all four patterns otherwise; tlast bounds the
+* figures of the first three (the locked rows'), measure/chain.py reads the 14% pattern's own
 * (control variables: each tran's vectors go with its plot; iload, a .csparam, is in every plot)
 if iload > 0
-  set tend = 127u
+  set tend = 143u
   set tlast = 125u
 else
   set tend = 78u
@@ -73,6 +76,7 @@ echo "t_pat10 = $&t10" > chain_params.txt
 if iload > 0
   echo "t_pat5 = $&t5" >> chain_params.txt
   echo "t_runs = $&truns" >> chain_params.txt
+  echo "t_pat14 = $&t14" >> chain_params.txt
 else
   echo "only_pat10 = 1" >> chain_params.txt
 end

@@ -1,8 +1,8 @@
-* chain_strong, part 1 of 2 (benches/steps.sh runs it): the drive at the strongest field
+* chain_strong, part 1 of 4 (benches/steps.sh runs it): the drive at the strongest field
 * The search set: coil + rect + suwave_core, no limiter, no load. The EMF amplitude (a DC source, altered
 * between runs) is found by secant iteration on the settled VRECT of short transients, at most 8 steps, for
 * VRECT = 7.0 V: the strongest field that the specification names. It writes the amplitude to strong_emf.inc
-* for part 2 (benches/chain_strong_main.sp). The run folder's header.spice (models, corner, seed) and
+* for part 4 (benches/chain_strong_main.sp). The run folder's header.spice (models, corner, seed) and
 * cells.spice (the cells, demod_core extracted) come from signoff.
 .include header.spice
 .include cells.spice

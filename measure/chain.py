@@ -13,17 +13,25 @@ Definitions (architecture, Conditions):
   The runs and the 5% pattern alike: where DATA does not fall on the pattern's first zero, its bits are
   read with the 16-bit m = 10% pattern's latency, so a DATA that ignores the pattern counts its zeros.
   A deck that ran only the 16-bit m = 10% pattern (chain at iload = 0, to save CI time) writes
-  only_pat10 = 1: the 5% and runs figures are then printed as not measured, with that reason.
+  only_pat10 = 1: the 5%, runs and 14% figures are then printed as not measured, with that reason.
+- 14% (chain, design review R4-7): the 16-bit pattern at m = 14% after the runs pattern, its errors
+  bit_errors_14pct (read as the 5% pattern is), and the lowest VREG and PGOOD from its start to its end
+  plus the latency its bits were read with (vreg_min_14pct_v, pgood_min_14pct_v).
 - Strong field (chain_strong): the 16-bit pattern at no load (bit_errors_strong); after a 0 -> 1 mA step
   of the VREG load, the pattern repeated back to back from t_stream; bit_errors_step counts the errors of
   the copy that starts 50 us after the step (its latency on its own first fall, or, if DATA does not fall
   there, that of the no-load pattern); step_to_bit_us is the time from the step to the start of the first
   stream bit from which every later bit decodes right (none: printed as not measured, with the reason).
+  Then the field moves in 1 us from t_fall to the corner's nominal drive and the 16-bit pattern starts at
+  t_field (design review R4-2): bit_errors_field, read with its own latency, or where DATA does not fall on
+  its first zero with the load-step copy's. t_fall must come one bit after the stream's end (its last bit
+  is read before the field moves) and t_field at least 1 us after t_fall.
 A missing vector, a missing 1.6 V crossing, READY or DATA edge fails the measurement; it is never a zero.
 
 Command line (the decks' post script):  python3 measure/chain.py WAVEFILE PARAMFILE
-PARAMFILE holds `name = value` lines that the deck wrote: for chain t_pat10, t_pat5, t_runs (pattern
-starts, s; or only_pat10 = 1 with t_pat10 alone); for chain_strong t_strong, t_step, t_stream, n_copies (its keys select this mode).
+PARAMFILE holds `name = value` lines that the deck wrote: for chain t_pat10, t_pat5, t_runs, t_pat14
+(pattern starts, s; or only_pat10 = 1 with t_pat10 alone); for chain_strong t_strong, t_step, t_stream,
+n_copies, t_fall, t_field (its keys select this mode).
 """
 import sys
 
@@ -40,6 +48,7 @@ PATTERN = "0100110100001111"  # first bit first; 1 = full carrier
 # single 0, 12 ones, a single 0, a 1 back to the idle carrier
 RUNS = "0" * 12 + "10" + "1" * 12 + "01"
 STEP_COPY_DELAY = 50e-6  # the load-step row reads the stream's copy that starts this long after the step
+FIELD_DELAY = 50e-6  # the field-step row reads the pattern that starts this long after the field moves
 BIT_TIME = 1e-6
 VREG_GOOD = 1.6
 GUARD = 1 / 8  # of a bit, at each end of its window, left to the bit's own edges
@@ -84,13 +93,13 @@ def bit_wrong(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME, lat=None):
     return wrong_bits, lat
 
 
-def pattern_errors(t, data, vreg, t0, pattern, lat_fallback, label):
+def pattern_errors(t, data, vreg, t0, pattern, lat_fallback, label, fallback="the 16-bit pattern's"):
     """Bit errors of a later pattern and the latency used: its own, measured on its first fall, or, where
-    DATA does not fall there, lat_fallback (said on a comment line)."""
+    DATA does not fall there, lat_fallback (said on a comment line, naming whose latency it is)."""
     try:
         lat = latency(t, data, vreg, t0, pattern)
     except WaveError as e:
-        print(f"# {label}: {e}; its bits are read with the 16-bit pattern's latency")
+        print(f"# {label}: {e}; its bits are read with {fallback} latency")
         lat = lat_fallback
     errs, _ = bit_errors(t, data, vreg, t0, pattern, lat=lat)
     return errs, lat
@@ -121,6 +130,24 @@ def step_figures(t, data, vreg, t_step, t_stream, n_copies, lat_fallback, patter
         first_good = j
     to_bit = None if first_good is None else t_stream + first_good * bit_time - t_step
     return sum(wrong), lat, to_bit
+
+
+def read_to_end(t, t0, lat, label, pattern=PATTERN, bit_time=BIT_TIME):
+    """Fail unless the record reaches the last bit window of a pattern at t0 read with latency lat (to its
+    last counted instant, GUARD before the window's end): a pattern at a record's end is never cut short."""
+    end = t0 + (len(pattern) - GUARD) * bit_time + lat
+    if t[-1] < end:
+        raise WaveError(f"the record ends at {t[-1] * 1e6:.3f} us, before the last bit of the {label} can be "
+                        f"read (to {end * 1e6:.3f} us)")
+
+
+def lowest(t, v, start, stop, label):
+    """The lowest value of v within [start, stop]; the record must cover the window."""
+    sel = (t >= start) & (t <= stop)
+    if t[0] > start or t[-1] < stop or np.count_nonzero(sel) < 2:
+        raise WaveError(f"the record ({t[0]:.3e} to {t[-1]:.3e} s) does not cover {label} "
+                        f"({start:.3e} to {stop:.3e} s)")
+    return float(v[sel].min())
 
 
 def search_time(t, vreg, ready, before=None):
@@ -173,16 +200,19 @@ def main(argv):
         print("usage: chain.py WAVEFILE PARAMFILE", file=sys.stderr)
         return 2
     try:
-        w = read_wrdata(argv[1], ["v(vreg)", "v(data)", "v(ready)", "v(trim3)", "v(trim2)", "v(trim1)",
-                                  "v(trim0)"])
         p = read_params(argv[2])
+        strong = "t_strong" in p
+        only10 = p.get("only_pat10", 0) == 1
+        # PGOOD is read over the 14% pattern only
+        extra = [] if strong or only10 else ["v(pgood)"]
+        w = read_wrdata(argv[1], ["v(vreg)", "v(data)", "v(ready)", "v(trim3)", "v(trim2)", "v(trim1)",
+                                  "v(trim0)"] + extra)
         t, vreg, data = w["time"], w["v(vreg)"], w["v(data)"]
-        if "t_strong" in p:
+        if strong:
             return main_strong(t, vreg, data, w, p)
         t10 = p["t_pat10"]
-        only10 = p.get("only_pat10", 0) == 1
         if not only10:
-            t5, truns = p["t_pat5"], p["t_runs"]
+            t5, truns, t14 = p["t_pat5"], p["t_runs"], p["t_pat14"]
         n = len(PATTERN) * BIT_TIME
         print(f"search_us = {search_time(t, vreg, w['v(ready)'], before=t10) * 1e6:.3f}")
         code = trim_code(t, [w[f"v(trim{i})"] for i in (3, 2, 1, 0)], vreg, t10)
@@ -192,8 +222,8 @@ def main(argv):
         print(f"bit_errors = {errs}")
         print(f"latency_ns = {lat * 1e9:.1f}")
         if only10:
-            print("# bit_errors_runs and bit_errors_5pct not measured: the deck ran only the 16-bit m = 10% "
-                  "pattern (only_pat10 = 1)")
+            print("# bit_errors_runs, bit_errors_5pct and the 14% figures not measured: the deck ran only the "
+                  "16-bit m = 10% pattern (only_pat10 = 1)")
             return 0
         # the runs pattern, then the 5% pattern (the stretch row): each read with its own latency, or with
         # the 16-bit pattern's where DATA does not fall on its first zero (every 0 then reads as a 1)
@@ -201,6 +231,14 @@ def main(argv):
             errs_p, lat_p = pattern_errors(t, data, vreg, t0, pattern, lat, label)
             print(f"bit_errors_{key} = {errs_p}")
             print(f"latency_{key}_ns = {lat_p * 1e9:.1f}")
+        # the 14% pattern at the record's end (R4-7): its bits, and the lowest VREG and PGOOD over it
+        errs14, lat14 = pattern_errors(t, data, vreg, t14, PATTERN, lat, "14% pattern")
+        read_to_end(t, t14, lat14, "14% pattern")
+        n14 = len(PATTERN) * BIT_TIME + lat14
+        print(f"bit_errors_14pct = {errs14}")
+        print(f"latency_14pct_ns = {lat14 * 1e9:.1f}")
+        print(f"vreg_min_14pct_v = {lowest(t, vreg, t14, t14 + n14, 'the 14% pattern'):.4f}")
+        print(f"pgood_min_14pct_v = {lowest(t, w['v(pgood)'], t14, t14 + n14, 'the 14% pattern'):.4f}")
     except (WaveError, KeyError) as e:
         print(f"chain.py: measurement failed: {e}", file=sys.stderr)
         return 1
@@ -211,8 +249,16 @@ def main_strong(t, vreg, data, w, p):
     """chain_strong: the no-load pattern at the strongest field, then the stream after the load step."""
     ts, t_step, t_stream = p["t_strong"], p["t_step"], p["t_stream"]
     n_copies = int(p["n_copies"])
+    t_fall, t_field = p["t_fall"], p["t_field"]
+    stream_end = t_stream + n_copies * len(PATTERN) * BIT_TIME
     if not (ts + len(PATTERN) * BIT_TIME <= t_step < t_stream) or n_copies < 1:
         raise WaveError(f"the strong-field schedule is out of order: {p}")
+    if t_fall < stream_end + BIT_TIME - 1e-12 or t_field < t_fall + BIT_TIME - 1e-12:
+        raise WaveError(f"the field step's schedule is out of order: the field moves at {t_fall:.3e} s, "
+                        f"the stream ends at {stream_end:.3e} s, the pattern starts at {t_field:.3e} s")
+    if abs(t_field - t_fall - FIELD_DELAY) > BIT_TIME / 2:
+        raise WaveError(f"the field step's pattern starts {(t_field - t_fall) * 1e6:g} us after the field moves, "
+                        f"not {FIELD_DELAY * 1e6:g} us")
     print(f"search_us = {search_time(t, vreg, w['v(ready)'], before=ts) * 1e6:.3f}")
     print(f"trim_code = {trim_code(t, [w[f'v(trim{i})'] for i in (3, 2, 1, 0)], vreg, ts)}")
     errs, lat = bit_errors(t, data, vreg, ts)
@@ -226,6 +272,11 @@ def main_strong(t, vreg, data, w, p):
               "after the step")
     else:
         print(f"step_to_bit_us = {to_bit * 1e6:.3f}")
+    errs_f, lat_f = pattern_errors(t, data, vreg, t_field, PATTERN, lat_s, "field step's pattern",
+                                  fallback="the load-step copy's")
+    read_to_end(t, t_field, lat_f, "field step's pattern")
+    print(f"bit_errors_field = {errs_f}")
+    print(f"latency_field_ns = {lat_f * 1e9:.1f}")
     return 0
 
 

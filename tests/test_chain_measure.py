@@ -232,28 +232,46 @@ def test_step_schedule_without_a_copy_50us_later_fails():
         chain.step_figures(t, d, v, 90e-6, 92e-6, 3, 300e-9)   # copy 3 is not in a 3-copy stream
 
 
+STRONG_PARAMS = ("t_strong = 70e-6\nt_step = 90e-6\nt_stream = 92e-6\nn_copies = 4\n"
+                 "t_fall = 157e-6\nt_field = 207e-6\n")
+
+
+def stream_bits(n_copies, bad_bits):
+    """The 16-bit pattern n_copies times back to back, the stream bits in bad_bits inverted."""
+    s = list(chain.PATTERN * n_copies)
+    for k in bad_bits:
+        s[k] = "1" if s[k] == "0" else "0"
+    return "".join(s)
+
+
+def multi_data(t, patterns, lat=300e-9, edge=20e-9, vreg=1.8, bit_time=T):
+    """DATA on grid t (2 ns) for several (start, bits) patterns, idle (1) elsewhere, delayed by lat."""
+    levels = np.ones_like(t)
+    for t0, bits in patterns:
+        for k, b in enumerate(bits):
+            levels[(t >= t0 + k * bit_time + lat) & (t < t0 + (k + 1) * bit_time + lat)] = float(b)
+    n = max(1, int(edge / 2e-9))
+    return np.convolve(levels, np.ones(n) / n, mode="same") * vreg
+
+
 def test_strong_command_line_prints_its_figures(tmp_path, capsys):
     # power-up ramp, READY, the no-load pattern at 70 us, and the stream from 92 us (copy 0 wrong at bit 2)
-    t, d, _ = stream_wave(4, [2], t_stream=92e-6)
-    _, d1, _ = bits_wave(chain.PATTERN, 70e-6, t_end=t[-1] + 1e-9)
-    # one grid from 0: the no-load pattern's record and the stream's, each where the other is idle (1)
-    t = np.arange(0, t[-1], 2e-9)
-    g1 = np.arange(70e-6 - 5e-6, t[-1] + 1e-9, 2e-9)
-    g2 = np.arange(92e-6 - 5e-6, t[-1] + 1e-9, 2e-9)
-    d = np.minimum(np.interp(t, g1, d1[:len(g1)], left=1.8), np.interp(t, g2, np.asarray(
-        stream_wave(4, [2], t_stream=92e-6)[1])[:len(g2)], left=1.8))
+    # and the field step's pattern at 207 us (the field moves at 157 us, one bit after the stream's end)
+    t = np.arange(0, 225e-6, 2e-9)
+    d = multi_data(t, [(70e-6, chain.PATTERN), (92e-6, stream_bits(4, [2])), (207e-6, chain.PATTERN)])
     vreg = np.clip(t / 12e-6, 0, 1) * 1.8
     ready = np.where(t > 50e-6, vreg, 0.0)
     cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": ready}
     for i in range(4):
         cols[f"v(trim{i})"] = vreg if i == 1 else 0 * t
     write_record(tmp_path / "w.txt", cols)
-    (tmp_path / "p.txt").write_text("t_strong = 70e-6\nt_step = 90e-6\nt_stream = 92e-6\nn_copies = 4\n")
+    (tmp_path / "p.txt").write_text(STRONG_PARAMS)
     assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 0
     out = capsys.readouterr().out
     assert "bit_errors_strong = 0" in out and "bit_errors_step = 0" in out
     assert "step_to_bit_us = 5.000" in out and "trim_code = 2" in out
-    (tmp_path / "p.txt").write_text("t_strong = 70e-6\nt_step = 60e-6\nt_stream = 92e-6\nn_copies = 4\n")
+    assert "bit_errors_field = 0" in out and "latency_field_ns = 300.0" in out
+    (tmp_path / "p.txt").write_text(STRONG_PARAMS.replace("t_step = 90e-6", "t_step = 60e-6"))
     assert chain.main(["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]) == 1
 
 
@@ -265,10 +283,13 @@ def main_record(tmp_path, params):
     return chain_record(tmp_path, t, d, params, trim_bit=3)
 
 
-def chain_record(tmp_path, t, d, params, trim_bit):
-    """A chain record of DATA d on t: VREG ramping to 1.8 V in 12 us, READY from 50 us, TRIM<trim_bit> high."""
-    vreg = np.clip(t / 12e-6, 0, 1) * 1.8
+def chain_record(tmp_path, t, d, params, trim_bit, vreg=None, pgood=None):
+    """A chain record of DATA d on t: VREG ramping to 1.8 V in 12 us (or as given), READY from 50 us,
+    TRIM<trim_bit> high; PGOOD (VREG unless given) is written unless pgood is False."""
+    vreg = np.clip(t / 12e-6, 0, 1) * 1.8 if vreg is None else vreg
     cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": np.where(t > 50e-6, vreg, 0.0)}
+    if pgood is not False:
+        cols["v(pgood)"] = vreg if pgood is None else pgood
     for i in range(4):
         cols[f"v(trim{i})"] = vreg if i == trim_bit else 0 * t
     write_record(tmp_path / "w.txt", cols)
@@ -297,18 +318,163 @@ def test_ready_after_the_pattern_start_fails():
         chain.search_time(t, vreg, ready, before=48e-6)
 
 
+FULL_PARAMS = "t_pat10 = 70e-6\nt_pat5 = 88e-6\nt_runs = 106e-6\nt_pat14 = 137e-6\n"
+
+
 def test_5pct_pattern_data_ignores_counts_its_zeros(tmp_path, capsys):
     # 10% pattern right at 70 us, the 5% pattern at 88 us where DATA stays high (8 zeros lost), the runs
-    # pattern at 106 us with its single 0 after the 12 ones lost (1 error)
+    # pattern at 106 us with its single 0 after the 12 ones lost (1 error), the 14% pattern right at 137 us
     runs = list(chain.RUNS)
     runs[26] = "1"
-    t1, d1, _ = bits_wave(chain.PATTERN, 70e-6, t_end=140e-6)
-    t3, d3, _ = bits_wave("".join(runs), 106e-6, t_end=140e-6)
-    t = np.arange(0, 140e-6, 2e-9)
-    d = np.minimum(np.interp(t, t1, d1, left=1.8), np.interp(t, t3, d3, left=1.8))
-    argv = chain_record(tmp_path, t, d, "t_pat10 = 70e-6\nt_pat5 = 88e-6\nt_runs = 106e-6\n", trim_bit=0)
+    t = np.arange(0, 155e-6, 2e-9)
+    d = multi_data(t, [(70e-6, chain.PATTERN), (106e-6, "".join(runs)), (137e-6, chain.PATTERN)])
+    argv = chain_record(tmp_path, t, d, FULL_PARAMS, trim_bit=0)
     assert chain.main(argv) == 0
     out = capsys.readouterr().out
     assert chain.PATTERN.count("0") == 8
     assert "bit_errors = 0" in out and "bit_errors_5pct = 8" in out and "bit_errors_runs = 1" in out
     assert "latency_5pct_ns = 300.0" in out and "5% pattern: DATA has no falling edge" in out
+    assert "bit_errors_14pct = 0" in out and "latency_14pct_ns = 300.0" in out
+
+
+# ---- the 14% pattern (design review R4-7, row decode_14pct, vreg_14pct, pgood_14pct) ----
+
+def record_14pct(tmp_path, bits14=chain.PATTERN, lat14=300e-9, bit14=T, t_end=155e-6, vreg=None,
+                 pgood=None, params=FULL_PARAMS):
+    """A full chain record: 10% pattern at 70 us, runs at 106 us, and bits14 at 137 us (with its own
+    latency and bit time), the 5% pattern ignored by DATA."""
+    t = np.arange(0, t_end, 2e-9)
+    d = np.minimum(multi_data(t, [(70e-6, chain.PATTERN), (106e-6, chain.RUNS)]),
+                   multi_data(t, [(137e-6, bits14)], lat=lat14, bit_time=bit14))
+    return chain_record(tmp_path, t, d, params, trim_bit=0, vreg=vreg, pgood=pgood)
+
+
+def dips(t, base, at):
+    """A level with rectangular dips (start, length, depth) on a 1.8 V ramp-up."""
+    v = np.clip(t / 12e-6, 0, 1) * base
+    for start, length, depth in at:
+        v[(t >= start) & (t < start + length)] -= depth
+    return v
+
+
+def figures(out):
+    return dict((k.strip(), float(v)) for k, v in (ln.split("=", 1) for ln in out.splitlines()
+                                                    if "=" in ln and not ln.startswith("#")))
+
+
+def test_14pct_known_answer(tmp_path, capsys):
+    # bits 3 and 10 of the 14% pattern wrong; VREG 1.55 V for 0.3 us at 146 us (inside the pattern), and
+    # lower (1.2 V) at 125 us and 153.6 us (outside it: the runs pattern, and after its end plus its
+    # latency, 153.45 us);
+    # PGOOD 1.3 V at 140 us and 0.5 V at 130 us (outside)
+    bits = list(chain.PATTERN)
+    bits[3], bits[10] = "1" if bits[3] == "0" else "0", "1" if bits[10] == "0" else "0"
+    t = np.arange(0, 155e-6, 2e-9)
+    vreg = dips(t, 1.8, [(146e-6, 0.3e-6, 0.25), (125e-6, 0.3e-6, 0.6), (153.6e-6, 0.3e-6, 0.6)])
+    pgood = dips(t, 1.8, [(140e-6, 0.2e-6, 0.5), (130e-6, 0.2e-6, 1.3)])
+    argv = record_14pct(tmp_path, bits14="".join(bits), lat14=450e-9, vreg=vreg, pgood=pgood)
+    assert chain.main(argv) == 0
+    f = figures(capsys.readouterr().out)
+    assert f["bit_errors_14pct"] == 2 and f["latency_14pct_ns"] == pytest.approx(450, abs=15)
+    assert f["vreg_min_14pct_v"] == pytest.approx(1.55, abs=1e-3)
+    assert f["pgood_min_14pct_v"] == pytest.approx(1.30, abs=1e-3)
+    # the 10% pattern keeps its own latency
+    assert f["bit_errors"] == 0 and f["latency_ns"] == pytest.approx(300, abs=15)
+
+
+def test_14pct_at_half_rate_is_many_errors(tmp_path, capsys):
+    argv = record_14pct(tmp_path, bit14=2 * T, t_end=175e-6)
+    assert chain.main(argv) == 0
+    assert figures(capsys.readouterr().out)["bit_errors_14pct"] >= 5
+
+
+def test_14pct_swapped_edges_count_every_bit(tmp_path, capsys):
+    # DATA inverted over the 14% pattern (it rises where the carrier dips): no fall on its first zero, so
+    # its bits are read with the 16-bit pattern's latency, and all 16 are wrong
+    inverted = "".join("1" if b == "0" else "0" for b in chain.PATTERN)
+    t = np.arange(0, 155e-6, 2e-9)
+    d = multi_data(t, [(70e-6, chain.PATTERN), (106e-6, chain.RUNS), (137e-6, inverted)])
+    argv = chain_record(tmp_path, t, d, FULL_PARAMS, trim_bit=0)
+    assert chain.main(argv) == 0
+    out = capsys.readouterr().out
+    assert len(inverted) == 16 and "bit_errors_14pct = 16" in out
+    assert "14% pattern: DATA has no falling edge" in out
+
+
+def test_14pct_missing_start_fails(tmp_path, capsys):
+    argv = record_14pct(tmp_path, params=FULL_PARAMS.replace("t_pat14 = 137e-6\n", ""))
+    assert chain.main(argv) == 1
+    assert "bit_errors =" not in capsys.readouterr().out
+
+
+def test_14pct_garbled_start_fails(tmp_path, capsys):
+    argv = record_14pct(tmp_path, params=FULL_PARAMS.replace("t_pat14 = 137e-6", "t_pat14 = 1.37e-4us"))
+    assert chain.main(argv) == 1
+
+
+def test_14pct_without_pgood_fails(tmp_path, capsys):
+    argv = record_14pct(tmp_path, pgood=False)
+    assert chain.main(argv) == 1
+    err = capsys.readouterr().err
+    assert "v(pgood)" in err
+
+
+def test_14pct_record_cut_short_fails(tmp_path, capsys):
+    # the record ends 0.5 us into the pattern's last bit window: neither its bits nor VREG over it are read
+    argv = record_14pct(tmp_path, t_end=152.8e-6)
+    assert chain.main(argv) == 1
+    assert "bit_errors_14pct" not in capsys.readouterr().out
+
+
+# ---- the field step (design review R4-2, row decode_field_step) ----
+
+def strong_record(tmp_path, field_bits=chain.PATTERN, field_lat=300e-9, t_field=207e-6, t_end=225e-6,
+                  params=STRONG_PARAMS):
+    t = np.arange(0, t_end, 2e-9)
+    d = np.minimum(multi_data(t, [(70e-6, chain.PATTERN), (92e-6, stream_bits(4, []))]),
+                   multi_data(t, [(t_field, field_bits)], lat=field_lat))
+    vreg = np.clip(t / 12e-6, 0, 1) * 1.8
+    cols = {"time": t, "v(vreg)": vreg, "v(data)": d, "v(ready)": np.where(t > 50e-6, vreg, 0.0)}
+    for i in range(4):
+        cols[f"v(trim{i})"] = vreg if i == 1 else 0 * t
+    write_record(tmp_path / "w.txt", cols)
+    (tmp_path / "p.txt").write_text(params)
+    return ["chain.py", str(tmp_path / "w.txt"), str(tmp_path / "p.txt")]
+
+
+def test_field_step_known_answer(tmp_path, capsys):
+    bits = list(chain.PATTERN)
+    for k in (4, 5, 13):
+        bits[k] = "1" if bits[k] == "0" else "0"
+    assert chain.main(strong_record(tmp_path, field_bits="".join(bits), field_lat=520e-9)) == 0
+    f = figures(capsys.readouterr().out)
+    assert f["bit_errors_field"] == 3 and f["latency_field_ns"] == pytest.approx(520, abs=15)
+    assert f["bit_errors_step"] == 0
+
+
+def test_field_step_read_one_bit_off_is_errors(tmp_path, capsys):
+    # the deck says the pattern starts a bit later than it does: read one bit late, 7 of 16 differ (its
+    # first fall then lies outside a bit of the first zero, so the load-step copy's latency is used)
+    params = STRONG_PARAMS.replace("t_fall = 157e-6", "t_fall = 158e-6").replace("t_field = 207e-6",
+                                                                                 "t_field = 208e-6")
+    assert chain.main(strong_record(tmp_path, params=params, t_end=226e-6)) == 0
+    out = capsys.readouterr().out
+    assert figures(out)["bit_errors_field"] >= 5 and "the load-step copy's latency" in out
+
+
+@pytest.mark.parametrize("change", [
+    ("t_field = 207e-6", "t_field = 197e-6"),        # 40 us after the field moves, not 50
+    ("t_fall = 157e-6", "t_fall = 155e-6"),          # the field moves during the stream's last copy
+    ("t_field = 207e-6\n", ""),                       # no pattern start
+    ("t_fall = 157e-6\n", ""),                        # no field move
+])
+def test_field_step_bad_schedule_fails(tmp_path, capsys, change):
+    params = STRONG_PARAMS.replace(*change)
+    t_field = 197e-6 if "197" in change[1] else 207e-6
+    assert chain.main(strong_record(tmp_path, params=params, t_field=t_field)) == 1
+    assert "bit_errors_field" not in capsys.readouterr().out
+
+
+def test_field_step_record_cut_short_fails(tmp_path, capsys):
+    assert chain.main(strong_record(tmp_path, t_end=222.5e-6)) == 1
+    assert "bit_errors_field" not in capsys.readouterr().out
