@@ -31,6 +31,8 @@ Figures (name = number):
                        DATA through two flip-flops, so it must settle within 1 us)
   monotonic            1 if the threshold never falls as the code rises, else 0
   thr_res_pct          widest bracket (smallest flip less largest non-flip) of a code that flips
+  trip_of_dip          the found code's smallest flipping index as a share of m = 10% (design review R4-3:
+                       the trip near half the dip); a found code that reads 0 with no dip fails
 """
 import math
 import os
@@ -144,6 +146,15 @@ def crossings(wave, level, t0, t1):
     s = np.sign(v - level)
     i = np.nonzero(s[1:] * s[:-1] < 0)[0]
     return t[i + 1]
+
+
+def trip_of_dip(thr, found):
+    """The found code's threshold (its smallest flipping index) as a share of the M_REF dip."""
+    if found not in thr:
+        raise DipError(f"no threshold for the found code {found}")
+    if not thr[found] > 0:
+        raise DipError(f"the found code {found} reads DATA = 0 with no dip: it has no trip within the dip")
+    return thr[found] / M_REF
 
 
 def analyse(folder):
@@ -309,6 +320,7 @@ def main(argv):
         return 2
     try:
         figs, thr, bracket, why = analyse(folder)
+        figs["trip_of_dip"] = trip_of_dip(thr, figs["found_code"])
     except DipError as e:
         print(f"dip.py: {e}", file=sys.stderr)
         return 1
