@@ -8,6 +8,8 @@
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
 #   make crossings                each block's shortest bench at the crossings (sweeps/crossings.toml), outside
 #                                 CI, and docs/crossings.md from the runs
+#   make index-range              the chain over a rising index staircase at each corner, 1 mA and 0 mA, outside CI,
+#                                 and docs/index-range.md from the runs (design review R4-7)
 #   make flow                     the search logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow
 #   make flow-png                 docs/sar_layout.png from that flow's routed block
 SHELL    := /bin/bash
@@ -22,7 +24,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout model extracted sim test clean crossings logic
+.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range
 all: netlists sar layout model extracted
 
 netlists: $(NETLISTS)
@@ -189,6 +191,20 @@ crossings: all
 	  --out build/crossings/chain > build/crossings-chain.log 2>&1
 	$(PYTHON) tools/crossings.py sweeps/crossings.toml "make crossings of $$(git describe --always --dirty), \
 	  $$(date -u '+%Y-%m-%d %H:%M')" build/crossings/blocks build/crossings/chain > docs/crossings.md
+
+# The index range (outside CI; design review R4-7): the chain over eight copies of the 16-bit pattern at 10 to
+# 30% (benches/chain_index_main.sp after the chain's steps 1 and 2) at each corner's drive at 1 mA and at 0 mA,
+# two runs at a time (each runs its ngspice steps one after another: at most two ngspice processes); a run
+# that misses or fails stays in the table, so signoff sim's exit code does not stop it, and
+# tools/index_range.py writes docs/index-range.md (generated, with this command, its time and wall time)
+index-range: all
+	@mkdir -p build; start=$$(date -u +%s); \
+	  signoff sim sweeps/index_range.toml chain_index --corner tt,ss_cold,ff_hot --at iload=0.001,0 --samples 0 \
+	    -j 2 --out build/index_range > build/index-range.log 2>&1; status=$$?; \
+	  wall=$$(( $$(date -u +%s) - start )); echo "index-range: signoff sim exited $$status after $$wall s"; \
+	  $(PYTHON) tools/index_range.py "make index-range of $$(git describe --always --dirty), \
+	    $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$wall s of wall time for the six runs" build/index_range \
+	    > docs/index-range.md.new && mv docs/index-range.md.new docs/index-range.md
 
 clean:
 	rm -rf build
