@@ -124,8 +124,8 @@ def test_doc_lists_every_run_failures_too(tmp_path):
     root = os.path.join(os.path.dirname(__file__), "..")
     out = subprocess.run([sys.executable, os.path.join(root, "tools", "index_range.py"), "test run",
                           str(tmp_path)], capture_output=True, text=True, check=True).stdout
-    assert "| tt | 1 mA | 0.5434 | 3.999 | 9 | 10% | 12% |" in out
-    assert "| ss_cold | 0 mA | - | - | - | run failed |" in out and "ngspice exited with 1" in out
+    assert "| tt | 1 mA | 0.5434 | 3.999 | 9 | 10% | 12% | 10 |" in out
+    assert "| ss_cold | 0 mA | - | - | - | run failed | - | - |" in out and "ngspice exited with 1" in out
     assert "| 12% | 2 | 510 | 1.740 | 1.740 | no |" in out
     empty = subprocess.run([sys.executable, os.path.join(root, "tools", "index_range.py"), "x",
                             str(tmp_path / "none")], capture_output=True, text=True)

@@ -81,11 +81,12 @@ def main(argv):
         "times, 20 us apart from 60 us (4 us of full carrier between copies), at 10, 12, 14, 16, 18, 20, 25 and",
         "30% index. A copy holds if it loses no bit, VREG stays >= 1.6 V and PGOOD >= 1.4 V over it (its start",
         "to its end plus DATA's latency). The deepest index held is the deepest copy that holds with every",
-        "shallower copy; the first failing index is the shallowest copy that does not. Not a sign-off figure:",
+        "shallower copy; the first failing index is the shallowest copy that does not; every copy that holds is",
+        "listed (in %), deeper ones after a failure too. Not a sign-off figure:",
         "the rows decode_14pct, vreg_14pct and pgood_14pct hold 14% in the chain bench.",
         "",
-        "| corner | load | EMF (V) | VRECT before (V) | code | deepest index held | first failing index | wall time (s) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | load | EMF (V) | VRECT before (V) | code | deepest index held | first failing index | copies that hold | wall time (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     detail = []
     for run in runs:
@@ -94,14 +95,20 @@ def main(argv):
         log_path = os.path.join(here, "command.log")
         log = open(log_path, errors="replace").read() if os.path.isfile(log_path) else ""
         f = figures(log)
-        load = f"{f['iload_ma']:g} mA" if "iload_ma" in f else ("0 mA" if "_iload_0" in run else "1 mA")
+        m_at = re.search(r"_iload_([-+0-9.eE]+)$", run)       # signoff sim's folder name for --at iload=X
+        if "iload_ma" in f:
+            load = f"{f['iload_ma']:g} mA"
+        elif m_at:
+            load = f"{float(m_at.group(1)) * 1e3:g} mA"
+        else:
+            load = "1 mA"                                       # the deck's own default
         cs = copies(f)
         wt = wall_s(here)
         wt_s = f"{wt:.0f}" if wt is not None else "-"
         if not cs:
             tail = [ln for ln in log.splitlines() if ln.strip()][-3:]
             why = "; ".join(t.strip()[:120] for t in tail) or "no log"
-            lines.append(f"| {corner} | {load} | - | - | - | run failed | - | {wt_s} |")
+            lines.append(f"| {corner} | {load} | - | - | - | run failed | - | - | {wt_s} |")
             detail += [f"### {corner}, {load}: the run failed", "", f"No copy was measured. Last lines of its log: {why}", ""]
             continue
         deep = f"{f['index_deepest_pct']:g}%" if "index_deepest_pct" in f else "none (the 10% copy fails)"
@@ -109,7 +116,8 @@ def main(argv):
         emf = f"{f['emf_v']:.4f}" if "emf_v" in f else "-"
         vr = f"{f['vrect_v']:.3f}" if "vrect_v" in f else "-"
         code = f"{f['trim_code']:g}" if "trim_code" in f else "-"
-        lines.append(f"| {corner} | {load} | {emf} | {vr} | {code} | {deep} | {first} | {wt_s} |")
+        hold = ", ".join(f"{p:g}" for p, s in cs if f.get("ok_m" + s) == 1) or "none"
+        lines.append(f"| {corner} | {load} | {emf} | {vr} | {code} | {deep} | {first} | {hold} | {wt_s} |")
         detail += [f"### {corner}, {load}", "",
                    "| index | bit errors | latency (ns) | lowest VREG (V) | lowest PGOOD (V) | holds |",
                    "|---|---|---|---|---|---|"]
