@@ -202,9 +202,10 @@ index-range: all
 	  signoff sim sweeps/index_range.toml chain_index --corner tt,ss_cold,ff_hot --at iload=0.001,0 --samples 0 \
 	    -j 2 --out build/index_range > build/index-range.log 2>&1; status=$$?; \
 	  wall=$$(( $$(date -u +%s) - start )); echo "index-range: signoff sim exited $$status after $$wall s"; \
-	  $(PYTHON) tools/index_range.py "make index-range of $$(git describe --always --dirty), \
-	    $$(date -u -d @$$start '+%Y-%m-%d %H:%M') UTC, $$wall s of wall time for the six runs" build/index_range \
-	    > docs/index-range.md.new && mv docs/index-range.md.new docs/index-range.md
+	  when=$$(date -u -d @$$start '+%Y-%m-%d %H:%M'); \
+	  title="make index-range of $$(git describe --always --dirty), $$when UTC, $$wall s of wall time for the six runs"; \
+	  $(PYTHON) tools/index_range.py "$$title" build/index_range > docs/index-range.md.new \
+	    && mv docs/index-range.md.new docs/index-range.md
 
 clean:
 	rm -rf build
