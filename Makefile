@@ -10,6 +10,7 @@
 #                                 CI, and docs/crossings.md from the runs
 #   make index-range              the chain over a rising index staircase at each corner, 1 mA and 0 mA, outside CI,
 #                                 and docs/index-range.md from the runs (design review R4-7)
+#   make noise                    the noise estimate at L - VAVE (benches/noise.sp, measure/noise.py), outside CI
 #   make flow                     the search logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow
 #   make flow-png                 docs/sar_layout.png from that flow's routed block
 SHELL    := /bin/bash
@@ -24,7 +25,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range
+.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range noise
 all: netlists sar layout model extracted
 
 netlists: $(NETLISTS)
@@ -206,6 +207,12 @@ index-range: all
 	  title="make index-range of $$(git describe --always --dirty), $$when UTC, $$wall s of wall time for the six runs"; \
 	  $(PYTHON) tools/index_range.py "$$title" build/index_range > docs/index-range.md.new \
 	    && mv docs/index-range.md.new docs/index-range.md
+
+# The noise estimate (outside CI): benches/noise.sp's .noise of L - VAVE at each corner, integrated by
+# measure/noise.py (the datasheet's noise section quotes build/noise.log)
+noise: all
+	signoff sim sweeps/noise.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise \
+	  > build/noise.log 2>&1; grep -h "= " build/noise/spec/noise/*/post.log
 
 clean:
 	rm -rf build
