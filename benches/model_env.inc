@@ -9,7 +9,7 @@
 + v_pg={m_v_pg} v_env={m_v_env} k_env={m_k_env} tau_env={m_tau_env} tau_env_up={m_tau_env_up} f_m={m_f_m} f0={m_f0}
 + f1={m_f1} f2={m_f2} f3={m_f3} f4={m_f4} f5={m_f5} f6={m_f6} f7={m_f7} f8={m_f8} f9={m_f9}
 + f10={m_f10} f11={m_f11} f12={m_f12} f13={m_f13} f14={m_f14} f15={m_f15} v_pd={m_v_pd}
-+ droop={m_droop} droop_k={m_droop_k} t_hold={m_t_hold} n_vt={m_n_vt} tau_m={m_tau_m} v_in={m_v_in} c_in={m_c_in} n_in={m_n_in}
++ droop={m_droop} n_vt={m_n_vt} tau_m={m_tau_m} v_in={m_v_in} c_in={m_c_in} n_in={m_n_in}
 + slew_inv={m_slew_inv}
 Nenv ENV VRECT VREG PGOOD DATA TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
 + TAP14 TAP15 0 suwave_m

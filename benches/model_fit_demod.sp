@@ -14,16 +14,13 @@
 *             a 15% dip of A for 1 us at 48 us, 50 ns edges (ENV's fall, the inverter's delay)
 *   50-56     code 10; an 8% dip of A for 1 us at 52 us (the inverter's delay at a small overdrive, as
 *             near the minimum index)
-*   56-92     code 10; A steps down 20% in 50 ns at 57 us and holds (the hold: VAVE falls on the keeper
-*             alone until the hold timer fires, then on the full bleed until the diode conducts again)
 * measure/model_fit.py reads model_demod.txt.
 .include header.spice
 .include cells.spice
 .include model_rect.inc
 .param a0={vdd + v_d} vb=0.9
 Vshape SHAPE 0 PWL(0 0 1u 1 26u 1 27.5u 0.8 28u 0.8 28.05u 1 34u 1 35.5u 0.7 36u 0.7 36.05u 1 42u 1
-+ 42.05u 0.8 44u 0.8 44.05u 1 48u 1 48.05u 0.85 49u 0.85 49.05u 1 52u 1 52.05u 0.92 53u 0.92 53.05u 1
-+ 57u 1 57.05u 0.8)
++ 42.05u 0.8 44u 0.8 44.05u 1 48u 1 48.05u 0.85 49u 0.85 49.05u 1 52u 1 52.05u 0.92 53u 0.92 53.05u 1)
 Brf RFS 0 V = -{vb} + ({a0} * v(SHAPE) + {vb}) * 0.5 * (1 + sin(2 * 3.141592653589793 * 13.56e6 * time))
 Rrf RFS RF1 100
 Vcode CODE 0 PWL(0 8 18.990u 8 19.000u 0 19.340u 0 19.350u 1 19.690u 1 19.700u 2 20.040u 2 20.050u 3
@@ -62,8 +59,8 @@ Rpg PGS PGOOD 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.N10) v(xdem.VAVE)
-tran 2n 92u 0 2n
-wrdata model_demod.txt v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.N10) v(xdem.VAVE)
+save v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.N8) v(xdem.VAVE)
+tran 2n 56u 0 2n
+wrdata model_demod.txt v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.N8) v(xdem.VAVE)
 .endc
 .end

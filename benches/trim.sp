@@ -329,7 +329,7 @@ while run le 7
   let tstop = 14.0u + nw*3.6u
   tran 2n $&tstop
   set tp = $curplot
-  wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.N10) v(pgood)
+  wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.N8) v(pgood)
   setplot $sp
   * read each window and move the brackets
   let w = 0

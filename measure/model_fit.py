@@ -36,10 +36,7 @@ rect (coil and rect; model_rect.txt)
 demod (demod_core on a bench carrier; model_demod.txt) - L, M, ENV are averages over one carrier period
     v_env, k_env  RF1's peak less ENV = v_env + k_env ENV, from 18-19 us (A0) and 43.5-43.9 us (0.8 A0)
     f_m, f0..f15  M / ENV, L / ENV per code
-    droop_k   VAVE's fall rate on the keeper alone, 58-68 us (its diode off after A's 20% step down at 57 us)
-    t_hold    from that step to the hold timer's firing (VAVE's fall, averaged over 50 samples, passes the
-              mean of the keeper's rate and HOLD_FULL_GUESS)
-    droop     VAVE's fall rate on the full bleed, 0.5-2.5 us after the firing
+    droop     VAVE's fall rate, 42.3-43.8 us (its diode off after A's 20% step down at 42 us)
     v_pd, n_vt, tau_m   least squares of VAVE's acquisition from PGOOD (3-19 us) with the model's diode law
     tau_env   ENV's free fall at the 15% dip at 48 us: ENV = E0 exp(-t/tau) until it meets the new level
     tau_env_up    ENV's 63% rise after the dip
@@ -75,7 +72,6 @@ F_CARRIER = 13.56e6
 I_K = 10e-6          # the limiter's knee current
 V_BUF = 0.8          # the demodulator's buffer threshold (design value)
 K_Q = 8.617333e-5    # Boltzmann's constant over q, V/K
-HOLD_FULL_GUESS = 23e3  # the full bleed's rate on CF by design (159 nA / 7 pF, V/s): only where the timer fires
 
 
 class FitError(Exception):
@@ -315,12 +311,12 @@ def inverter_fall(t, l, vave, v_in, c_in, slew, n_in):
 
 def fit_demod(run_dir, temp_c):
     names = ["v(rf1)", "v(data)", "v(pgood)", "v(vreg)", "v(code)", "v(shape)", "v(xdem.env)", "v(xdem.l)",
-             "v(xdem.n10)", "v(xdem.vave)"]
+             "v(xdem.n8)", "v(xdem.vave)"]
     w = read_wrdata(os.path.join(run_dir, "model_demod.txt"), names)
     t = w["time"]
     tg, env = period_mean(t, w["v(xdem.env)"])
     _, lm = period_mean(t, w["v(xdem.l)"])
-    _, mm = period_mean(t, w["v(xdem.n10)"])
+    _, mm = period_mean(t, w["v(xdem.n8)"])
     vave = np.interp(tg, t, w["v(xdem.vave)"])
     data = np.interp(tg, t, w["v(data)"])
     vreg = float(np.mean(w["v(vreg)"]))
@@ -336,22 +332,8 @@ def fit_demod(run_dir, temp_c):
     for k in range(16):
         te = 19e-6 + 0.35e-6 * (k + 1) - 0.02e-6
         p[f"f{k}"] = mean_in(g, "l", te - 0.15e-6, te) / mean_in(g, "env", te - 0.15e-6, te)
-    # the hold: VAVE's fall on the keeper alone after A's 20% step down at 57 us (the diode off), then the
-    # hold timer's firing (VAVE's fall speeds up), then the full bleed's fall
-    sel = (tg >= 58e-6) & (tg <= 68e-6)
-    p["droop_k"] = -float(np.polyfit(tg[sel], vave[sel], 1)[0])
-    slope = -np.gradient(vave, tg)
-    sm = np.convolve(slope, np.ones(50) / 50, mode="same")
-    after = np.nonzero((tg > 58e-6) & (sm > 0.5 * (p["droop_k"] + HOLD_FULL_GUESS)))[0]
-    if after.size == 0:
-        raise FitError("VAVE's fall does not speed up after A's step down at 57 us: the hold timer did not fire")
-    t_fire = float(tg[after[0]])
-    p["t_hold"] = t_fire - 57.05e-6
-    sel = (tg >= t_fire + 0.5e-6) & (tg <= t_fire + 2.5e-6)
+    sel = (tg >= 42.3e-6) & (tg <= 43.8e-6)
     p["droop"] = -float(np.polyfit(tg[sel], vave[sel], 1)[0])
-    if not p["droop"] > 2 * p["droop_k"]:
-        raise FitError(f"the full bleed's fall ({p['droop']:.3g} V/s) is not above twice the keeper's "
-                       f"({p['droop_k']:.3g} V/s)")
     # acquisition from PGOOD's release: the diode's drop, slope and series time constant together
     t_pg = first_cross(t, w["v(pgood)"], vreg / 2, +1, 0.0, "PGOOD")
     sel = (tg >= t_pg) & (tg <= 19e-6)
@@ -417,7 +399,6 @@ def fit_demod(run_dir, temp_c):
         x_trip = ls - vs - (p["v_in"] + p["c_in"] * ls)
         p["inv_delay_ns"] = (t_fall - first_cross(ts, x_trip, 0.0, -1, ts[0], "the trip at the fast dip")) * 1e9
     check_range(p, {"v_env": (-1.0, 2.5), "k_env": (-0.5, 0.5), "f_m": (0.2, 0.6), "v_pd": (0.1, 1.5), "droop": (1e2, 1e6),
-                    "droop_k": (1e2, 1e6), "t_hold": (5e-6, 30e-6),
                     "n_vt": (0.006, 0.29), "tau_m": (1.1e-9, 19e-6), "tau_env": (0.05e-6, 10e-6),
                     "tau_env_up": (1e-10, 1e-6), "v_in": (-1.0, 1.5), "c_in": (-0.5, 0.5), "slew_inv": (1e4, 1e9)})
     for k in range(16):
@@ -452,7 +433,6 @@ def read_params(path):
 
 MODEL_PARAMS = {"i_q", "c_core", "v_fol", "v_reg", "v_pg", "tau_ldo", "tau_rip", "tau_fup", "v_k", "v_sl", "g_lim",
                 "tau_att", "tau_rel", "v_d0", "r_d", "k_a", "r_s", "c_r", "tau_t", "v_env", "k_env", "f_m", "v_pd", "droop",
-                "droop_k", "t_hold",
                 "n_vt", "tau_m", "tau_env", "tau_env_up", "v_in", "c_in", "slew_inv", "n_in"} | {f"f{k}" for k in range(16)}
 
 

@@ -24,9 +24,8 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   inout GND;
   electrical EMF, VRECT, VREG, PGOOD, DATA, GND;
   electrical TAP0, TAP1, TAP2, TAP3, TAP4, TAP5, TAP6, TAP7, TAP8, TAP9, TAP10, TAP11, TAP12, TAP13, TAP14, TAP15;
-  // states: tank envelope, limiter sense, follower filter, LDO output stage, POR, ENV, VAVE, the hold
-  // timer (CT, 0 at reset, 1 when it fires), inverter OUT
-  electrical AOC, SLIM, FRIP, LDOT, PG, ENV, VAVE, CT, OUT;
+  // states: tank envelope, limiter sense, follower filter, LDO output stage, POR, ENV, VAVE, inverter OUT
+  electrical AOC, SLIM, FRIP, LDOT, PG, ENV, VAVE, OUT;
 
   // ---- coil and doubler: RF1's open-circuit peak AOC follows the EMF with the tank's time constant; the
   // doubler charges VRECT through r_s + r_d once AOC exceeds VRECT by its drop v_d0; RF1's peak is AOC less
@@ -60,10 +59,8 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   parameter real v_hys = 0.05;        // PGOOD hysteresis
   // ---- demodulator: ENV is a peak detector on RF1 (drop v_env) discharged by the string (tau_env); the
   // string puts L = f_code ENV on the inverter's source and M = f_m ENV on the peak detector, whose diode
-  // (drop v_pd at the full bleed, slope n_vt) charges CF. The bleed follows the diode: the full bleed (droop,
-  // as a rate on CF) while the diode carries more than r_th of it, the keeper alone (droop_k) in a dip; a
-  // hold timer brings the full bleed back after t_hold of a dip. The inverter pulls OUT towards L while
-  // L - VAVE exceeds v_in and towards 0 otherwise, at slew_inv at most; DATA is OUT through the buffer
+  // (drop v_pd at the bleed current i_bl, slope n_vt) charges CF; the starved inverter pulls OUT towards L
+  // while L - VAVE exceeds v_in and towards 0 otherwise, at slew_inv at most; DATA is OUT through the buffer
   parameter real v_env = 1.45;        // the detector's drop, RF1 - ENV: v_env + k_env ENV (the body effect)
   parameter real k_env = 0.0;
   parameter real tau_env = 0.8e-6;    // ENV's fall, R_string x CENV
@@ -73,10 +70,7 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   parameter real f6 = 0.3731, f7 = 0.3852, f8 = 0.3973, f9 = 0.4094, f10 = 0.4215, f11 = 0.4336;
   parameter real f12 = 0.4457, f13 = 0.4578, f14 = 0.4699, f15 = 0.4820;
   parameter real v_pd = 0.60;         // peak diode's drop at the bleed current: VAVE = M - v_pd, settled
-  parameter real droop = 23e3;        // the full bleed / CF (V/s): VAVE's fall once the hold timer fires
-  parameter real droop_k = 5e3;       // the keeper / CF (V/s): VAVE's fall in a dip (the hold)
-  parameter real r_th = 0.157;        // the bleed turns off when the diode carries less than r_th of it
-  parameter real t_hold = 20e-6;      // the hold timer: a dip longer than this brings the full bleed back
+  parameter real droop = 20e3;        // i_bl / CF (V/s): VAVE's fall with the diode off
   parameter real n_vt = 0.036;        // diode's subthreshold slope (V per e-fold)
   parameter real tau_m = 0.4e-6;      // CF charged through M's string resistance, far from settled
   parameter real v_in = 0.58;         // the inverter trips where L - VAVE = v_in + c_in L
@@ -87,7 +81,7 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   parameter real t_rst = 20e-9;       // VAVE's reset time constant while PGOOD is low
 
   real aoc, vr, irect, rf1, ilim, sl, tau_s, frip, vdh, vtgt, pg, vreg, ireg, env, m, l, vave, out;
-  real fsum, wsum, w, x, ichg, iout, vt, on, fire, ct;
+  real fsum, wsum, w, x, ichg, iout, vt;
 
   analog function real softplus;      // smooth max(x, 0), of width s
     input x, s; real x, s;
@@ -101,7 +95,6 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   analog begin
     aoc = V(AOC, GND); vr = V(VRECT, GND); sl = V(SLIM, GND); frip = V(FRIP, GND);
     pg = V(PG, GND); vreg = V(VREG, GND); env = V(ENV, GND); vave = V(VAVE, GND); out = V(OUT, GND);
-    ct = V(CT, GND);
 
     // coil and doubler
     I(AOC, GND) <+ (aoc - k_a * V(EMF, GND)) + tau_t * ddt(aoc);
@@ -154,16 +147,10 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
     w = sigm(V(TAP15, GND) - vt, 0.05); wsum = wsum + w; fsum = fsum + w * f15;
     // no tap on (the logic unpowered): L rests at M's fraction
     l = env * (fsum + f_m * 1e-3) / (wsum + 1e-3);
-    // peak detector: the diode's current is the full bleed's times exp(overdrive / n_vt), and, far below, it
-    // is limited by M's string resistance (tau_m = R_M CF). The bleed is on while the diode carries more
-    // than r_th of the full bleed (overdrive above n_vt ln r_th), or once the timer has fired; the timer
-    // runs while the bleed is off and resets in 50 ns while it is on. Reset while PGOOD is low.
+    // peak detector: the diode's current is the bleed's times exp(overdrive / n_vt); reset while PGOOD is low
+    // and, far below, through M's string resistance (tau_m = R_M CF)
     x = m - v_pd - vave;
-    on = sigm(x - n_vt * ln(r_th), 0.5 * n_vt);
-    I(CT, GND) <+ ddt(ct) - (1 - on) / t_hold + on * ct / 50e-9;
-    fire = sigm(ct - 1, 0.05);
-    ichg = 1 / (1 / (droop * limexp(x / n_vt)) + tau_m / (softplus(x, 0.005) + 1e-6))
-           - (droop_k + (droop - droop_k) * (on + fire - on * fire));
+    ichg = 1 / (1 / (droop * limexp(x / n_vt)) + tau_m / (softplus(x, 0.005) + 1e-6)) - droop;
     I(VAVE, GND) <+ ddt(vave) - pg * ichg + (1 - pg) * vave / t_rst;
     // starved inverter: OUT moves at slew_inv x (exp((L - VAVE - v_in - c_in L) / n_in) - 1), between 0 and L
     x = (l - vave - v_in - c_in * l) / n_in;
