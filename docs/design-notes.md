@@ -1007,3 +1007,97 @@ placed staircase's main.sp under `time` (06:06-06:11).
 - **The post died on its own return.** The first cut of dip.py returned analyse's figures before adding
   the untrimmed ones (ValueError in the tt run of 05:38-05:42). Fix: one dictionary, then the untrimmed
   figures; the post run again by hand on that run folder.
+
+## The demodulator's hold, headroom and trip: nine variants, the chain, and why the circuit stays (R4-2 to R4-7; 2026-12-24)
+
+What was run: block decks by hand in build/work/d13 (not committed), 05:17-06:37: the bench coil, rect,
+limiter and a demod_core variant (its schematic netlist, edited per variant), the search as in the chain
+(sar_evt behind the kit clock inverter, DATA to the search and one flip-flop D pin), VREG from a 1.75 V source
+through 10 ohm, IB 1 uA, VRECT loaded with iload plus the core's current (35 / 26.5 / 44 uA at tt / ss_cold
+/ ff_hot), the drives of the CI run of 38964b0 (chain at 1 mA and 0 mA, chain_strong), PGOOD at 8 us, READY
+at 46 us, the 16-bit m = 10% pattern at 50 us and the 28-bit runs pattern at 68 us; "st" is the strongest
+field with a 0 -> 1 mA step at 68 us and the pattern at 118 us, "fs" the strongest field at 1 mA falling to
+the nominal drive at 68 us with the pattern at 118 us. 4-6 minutes a run, up to eight at once. Bits are
+measure/chain.py's bit_wrong. "Delta" is the found code's margin: idle L - VAVE less L - VAVE where DATA
+first falls (averaged over a carrier period), the trip's depth below idle in mV. Figures of these decks
+are not sign-off figures.
+
+| # | change (each on the one before unless said) | 16-bit / runs errors, tt 1 mA; ss_cold 1 mA; ff_hot 1 mA | tt 0 mA; ss_cold 0 mA; ff_hot 0 mA |
+|---|---|---|---|
+| base | as drawn (123 nA linear bleed) | - ; 0 / 1; - | - ; 1 / 4 (droop 157 mV); - |
+| v1 | the bleed follows the diode (R4-2, the notes' 3b): copy MPDS against a 25 nA MNTH switches MNBL; keeper 12.5 nA; hold timer | 0 / 0; 0 / 0; 1 / 1 | 1 / 0; 1 / 0; 0 / 0 |
+| v2 | MPD and its copy 2/2, threshold 80 nA | - | 2 / 1 (latched: VAVE rose 67 mV with the bleed off); 1 / 2 |
+| v3 | MPD 4/1, CF 7 pF, keeper 36 nA (above the 25 nA threshold: no latch), MNBL 105 nA | 2 / 0 (Delta 80); -; - | 0 / 0; -; 1 / 1 |
+| v4 | MNBL 123 nA, unit segments 1.25x, inverter 2x (100 nA) | 0 / 0 (Delta 88); 0 / 0 (Delta 100); 0 / 1 | 1 / 1; 1 / 1; 4 / 3 |
+| v5 | from v4: the string at 2x current (W 1.41), unit 1x, inverter 4x (200 nA) | 2 / 1 (Delta 69); 2 / 1; 0 / 1 | 0 / 0; 0 / 0 (VAVE 0.15 V); 3 / 1 |
+| v6 | v5, CM and CL 1 pF; v6b MPD 8/1, M +2%; v6c unit 1.12x | v6 2 / 1; v6b 0 / 0 (Delta 105); v6c ss 4 / 1 (Delta 70) | v6b ss 1 / 0; v6b ff 0 / 1 |
+| v7 | the first string, unit 1.3x, M on N10 (so that the top tap stays at 0.427 ENV), MPD 8/1, inverter 4x | 0 / 0 (Delta 136); 2 / 0 (Delta 79); 0 / 1 | 4 / 3 (Delta 117 of a 135 mV dip); 0 / 0; 1 / 3 |
+| v8 | v7, CENV 2x and 3x | 0 / 0; 2 / 0 and 1 / 0 (Delta 81) | 4 / 3; 0 / 0 |
+| v9 | v7, DATA's fall delayed by MB1S (25 nA under MB1P) | 0 / 0 (Delta 137); 0 / 0 (Delta 80); 0 / 1 | no fall within a bit (Delta 117); 0 / 0; 4 / 2 |
+
+- **The hold (R4-2).** The bleed follows the peak diode: MPDS, a copy of MPD, carries the diode's current
+  into NS against MNTH; NS through two inverters on VREG (BON) switches the full bleed MNBL on through MNBS
+  while the diode conducts and off in a dip, where only the keeper MNBK bleeds. v2 showed the trap of a
+  threshold above the keeper: with the bleed off the diode need only carry the keeper, so a VAVE that has
+  floated up nVt ln(I_full / I_keep) is a second stable state (VAVE rose 67 mV at tt, 0 mA, and the bits
+  were lost). With the keeper (36 nA) above the threshold (25 nA) no such state exists: the bleed is off
+  only while the diode carries less than the keeper, that is while VAVE falls. The cost is the lag: the
+  bleed turns off once M has fallen nVt ln(159/25), about 65 mV, below its level, so a slow dip (0 mA) loses
+  10-15 mV of VAVE before the hold. The hold timer (MTS, MTD, MTC into CT, reset by MTR while BON is high)
+  brings the full bleed back through MNBT after about 20 us of diode-off, above a 12-bit run: droop over 12
+  low bits 43-78 mV (was 157-272 mV), and a lasting fall of M is followed at 23 mV/us after the timer
+  (v3-v9 "fs": the pattern 50 us after the field's fall decoded at tt).
+- **Headroom (R4-4).** MPD at 8/1 (20 nA/um at the full bleed) and M one step higher in a ladder whose top
+  tap stays at 0.427 ENV: VAVE at READY 0.235 V at ss_cold, 0 mA (block deck; 0.251 V in the chain at
+  ss_cold, 0 mA, on the schematic, 06:27), was 0.20 V.
+- **Why the margin decides, and why no step serves both loads at ss_cold.** The search leaves the trip one
+  code to the idle side of the boundary, so the found code's margin Delta lies anywhere in (s, 2s] for a
+  step s, by where idle falls between codes. At 1 mA the envelope comes back from a dip more slowly than it
+  falls (the doubler recharges Cs through the coil: L recovered from 250 to 52 mV below idle in 1 us at tt,
+  an effective 0.64 us), so a single 1 after 0s rises late; over v1-v8 it was read only with Delta above
+  about 85 mV (v4 88 and 100, v6b 105, v7 136 read; v3 80, v5 69, v6 70, v6c 70, v7 79, v8 81 lost bits 1 and
+  4), at every corner. At 0 mA the dip of L is only 0.47 of the 1 mA dip (RF1's peak follows the tank's
+  amplitude, not a sagging VRECT: 101-146 mV against 216-262 mV) and falls with the tank's time constant, so
+  a Delta above about 0.75 of it (75 mV at ss_cold, 100 at tt) leaves no fall within a bit (v7 and v9 at
+  tt, 0 mA). At ss_cold the window is therefore [85, 75] mV: empty, whatever s. And the locked trim_step
+  (at most 0.333 of the 10% dip) caps s at about 70 mV at ss_cold, 1 mA (dip 216 mV), so Delta as low as 70
+  mV cannot be excluded either: the 1 mA row alone needs more than the step allows.
+- **A delayed fall of DATA (v9).** The sampling instant of every bit is set by the latency
+  of the pattern's first fall. MB1S, 25 nA from the timer's mirror under the buffer's first PMOS, lets OB1
+  rise (DATA fall) about 110 ns after OUT falls, and DATA rises at once: the late rise of a single 1 after
+  0s at 1 mA then lands inside its bit. With it the 1 mA patterns decoded at all three corners in the
+  block decks, Delta 80 at ss_cold included (rise 0.90 us after the bit's start against a sampling instant
+  at 1.01 us). At 0 mA the delay does not help a Delta that is too deep. This costs the inverter-delay
+  budget (at most 100 ns at ss_cold): the trim bench's inv_delay_ns counts DATA's fall, about 280 ns with it.
+- **The specification's inverter (sources on H and L, gate VAVE) was run and does not serve.** A DC block
+  run (build/work/specinv, 06:12, tt): the string from an ideal ENV, VAVE from a peak diode at its bleed
+  current then held, and the flipping dip of ENV for the kept inverter (PMOS on the trimmed tap over a sink)
+  and for the specification's (the same PMOS, and a native NMOS from a low tap, 0.13 ENV, both gates on
+  VAVE), at ENV 4.0 to 6.0 V: the kept one flips at a dip of 3.53, 3.53, 3.52, 3.50, 3.49% (ratiometric),
+  the specification's at 20.9, 16.2, 23.1% and not at all at 5.5 V, and it reads 0 with no dip at 6.0 V:
+  the NMOS's threshold is not cancelled by the PMOS peak diode, so its trip moves with ENV by hundreds of
+  mV. The kept inverter's fall is driven harder instead (200 nA, four times the first cut's).
+- **The trim step (R4-3).** The issue asked for about half the step with the trip at 0.3-0.7 of the dip.
+  With the one-code rule the found trip lies in (s, 2s]: 0.3-0.7 for every boundary position needs s in
+  [0.30, 0.35] of the dip, and a halved step would put it at 0.15-0.30. The step is 1.3x the first cut's
+  instead (unit segment 7.8k, 1.25% of ENV; trim bench 0.3125 of the dip at tt and ss_cold on the
+  schematic, 06:23-06:27) and the found trip lies at 0.39 (ss_cold) and 0.59 (tt) of the dip.
+- **CENV** (v8): three times CENV slowed the 1 mA fall by 30 ns only; the fall is not ENV's decay.
+- **The whole chain (v9, attempt 3 of the hold).** v9 as the schematic (commits 77a17ed and 5e6c702; the
+  trim bench on it: step_of_dip 0.3125 at tt and ss_cold, found code 12 and 11, trip_of_dip 0.594 and
+  0.391, inv_delay_ns 169 and 190 before MB1S; 06:23-06:30), `signoff sim` of chain on the schematic at the
+  three corners, 06:38-06:48: bit_errors 0 / 1 / 1 at tt / ss_cold / ff_hot (the locked row, met in every
+  CI run so far), bit_errors_runs 1 / 0 / 1, decode_0ma 0 at ss_cold (was 1), vave_ready 0.848 / 0.403 /
+  1.102 V at 1 mA and 0.677 / 0.251 / 0.916 V at 0 mA. At ss_cold the whole chain's VRECT falls to 1.99 V in
+  the 10% pattern (the block decks' constant-current load does not pull it so far) and DATA rose 0.44 to
+  1.1 us late after every low bit (bits 1, 4, 7 lost); at ff_hot a single 0 after 11 lasted 0.64 us (two
+  crossings in its window). The linear bleed's droop, 35 mV/us on 3.5 pF, is what lets the drawn circuit
+  read the single 1s there: VAVE falls with the dips and the rise comes early.
+- **Kept: the circuit of 1cb5180 (commit d0b3d0d).** The locked bit_errors is met by it at every corner
+  (the CI run of 38964b0) and is not by any hold variant in the whole chain; the model, the fit deck and
+  the layout stay as they are. decode_0ma, decode_runs and decode_strong stay on the open list with these
+  three attempts of the hold (v1-v3 the bleed that follows the diode; v4-v8 its step, string, inverter and
+  capacitors; v9 the delayed fall and the whole chain) and the arithmetic above. The structure that would
+  meet both loads needs a trip that moves with the dip's depth, a valley detector beside the peak detector
+  (an adaptive slicer: the trip at the mean of the held peak and the held trough), which the
+  specification's one-tap trim does not describe; that is the next structural step, not taken here.
