@@ -27,7 +27,7 @@ import numpy as np
 
 Q = 1.602176634e-19
 F_LO, F_HI = 10e3, 5e6
-I_INV = 200e-9          # the inverter's current at its trip (MNIS, xschem/demod_core.sch)
+I_INV = 50e-9           # the inverter's current at its trip (MNIS, xschem/demod_core.sch)
 N_INV = 1.4             # its weak-inversion slope (design value)
 ENV_DIP_10 = 0.141      # ENV's dip at m = 10%, 1 mA, tt: the trim bench's env_dip_pct on the schematic, 2026-12-24
 

@@ -36,7 +36,7 @@ def test_inverter_density_falls_with_current():
     a = noise.inverter_density(i=200e-9, n=1.4, temp_c=27.0)
     b = noise.inverter_density(i=50e-9, n=1.4, temp_c=27.0)
     # 4 q (n Ut)^2 / I: 63.7 nV/rtHz at 200 nA, twice that at a quarter of the current
-    assert a == pytest.approx(63.7e-9, rel=0.02)
+    assert a == pytest.approx(63.7e-9, rel=0.02)   # at 200 nA: the formula, not the design value
     assert b == pytest.approx(2 * a, rel=1e-6)
 
 
