@@ -85,7 +85,7 @@ those of the row trip_of_dip's band: the dip of L at m = 10% (L x 14.1%, the ENV
 0.3 of it at 10% and 0.2 of it at 5% (a trip at 0.3 of the 10% dip; at half of it or deeper 5% is not decoded
 at all).
 
-| make noise on the tree of 0bbcdbc, 2026-12-24 06:46 UTC | tt | ss_cold | ff_hot |
+| make noise on the tree of 0bbcdbc, 2026-12-24 06:45 UTC | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | RMS at L - VAVE, 10 kHz-5 MHz (uV) | 301 | 236 | 358 |
 | of which the network / the inverter's input (uV) | 84 / 290 | 72 / 225 | 95 / 346 |
