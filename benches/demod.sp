@@ -352,5 +352,8 @@ while run le 7
   let run = run + 1
 end
 echo "sched done"
+* measure/dip.py reads code 8 over the 16-bit pattern from the trim bench (its untrimmed staircase, coil and
+* rect at the corner); this bench holds the core alone on a bench carrier and runs none
+echo "sched untrimmed skipped: the demod bench runs no pattern (the trim bench reads the untrimmed index)"
 .endc
 .end
