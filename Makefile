@@ -8,6 +8,8 @@
 #   make test                     pytest, then `signoff run` whole on each configuration in signoff/
 #   make crossings                each block's shortest bench at the crossings (sweeps/crossings.toml), outside
 #                                 CI, and docs/crossings.md from the runs
+#   make dr3                      design review DR3's power-up variants of the chain (sweeps/dr3.toml), outside CI,
+#                                 and docs/dr3.md from the runs
 #   make flow                     the search logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow
 #   make flow-png                 docs/sar_layout.png from that flow's routed block
 SHELL    := /bin/bash
@@ -22,7 +24,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout model extracted sim test clean crossings logic
+.PHONY: all netlists sar layout model extracted sim test clean crossings logic dr3
 all: netlists sar layout model extracted
 
 netlists: $(NETLISTS)
@@ -189,6 +191,20 @@ crossings: all
 	  --out build/crossings/chain > build/crossings-chain.log 2>&1
 	$(PYTHON) tools/crossings.py sweeps/crossings.toml "make crossings of $$(git describe --always --dirty), \
 	  $$(date -u '+%Y-%m-%d %H:%M')" build/crossings/blocks build/crossings/chain > docs/crossings.md
+
+# DR3's power-up variants of the chain (outside CI, whose time is spent): each variant (benches/dr3.sh) at
+# tt, ss_cold and ff_hot at 1 mA and at ss_cold at 0 mA, the weakest field; one ngspice per run, two runs at a
+# time. A variant that misses or fails is kept in the table, so the runs' exit codes don't stop it; tools/dr3.py
+# fails if a folder holds no run. docs/dr3.md names the commit and the runs' start and end.
+DR3_BENCHES := dr3_base dr3_late dr3_ramp100 dr3_late_ramp100
+dr3: all
+	@mkdir -p build; date -u '+%Y-%m-%d %H:%M' > build/dr3-start.txt
+	-signoff sim sweeps/dr3.toml $(DR3_BENCHES) --corner tt,ss_cold,ff_hot -j 2 --out build/dr3/1ma \
+	  > build/dr3-1ma.log 2>&1
+	-signoff sim sweeps/dr3.toml $(DR3_BENCHES) --corner ss_cold --at iload=0 -j 2 --out build/dr3/0ma \
+	  > build/dr3-0ma.log 2>&1
+	$(PYTHON) tools/dr3.py "make dr3 of $$(git describe --always --dirty), $$(cat build/dr3-start.txt) to \
+	  $$(date -u '+%H:%M') UTC" "1 mA=build/dr3/1ma" "0 mA=build/dr3/0ma" > docs/dr3.md.new && mv docs/dr3.md.new docs/dr3.md
 
 clean:
 	rm -rf build
