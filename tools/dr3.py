@@ -45,6 +45,9 @@ def read_run(path):
                 reason = line.strip()
     if reason is None and "bit_errors" not in figures:
         reason = "the log has no bit_errors"
+    head = os.path.join(path, "header.spice")
+    if os.path.isfile(head):  # the run's wall time: signoff writes header.spice first, the log ends last
+        figures["wall_s"] = os.path.getmtime(log) - os.path.getmtime(head)
     return figures, reason
 
 
@@ -68,7 +71,7 @@ def runs_of(folder):
 def fmt(v, key):
     if v is None:
         return "-"
-    if key in ("bit_errors", "trim_code"):
+    if key in ("bit_errors", "trim_code", "wall_s"):
         return f"{v:.0f}"
     return f"{v:.3g}" if key != "search_us" and key != "gap_us" else f"{v:.2f}"
 
@@ -77,8 +80,8 @@ def table(load, runs):
     corners = sorted({c for _, c in runs}, key=lambda c: (CORNER_ORDER.index(c) if c in CORNER_ORDER else 9, c))
     lines = [f"### {load}", "",
              "| variant | corner | bit errors | search (us) | trim code | READY to pattern (us) | VAVE drift (mV) "
-             "| VRECT off vdd (%) | against dr3_base |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| VRECT off vdd (%) | wall (s) | against dr3_base |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         base = runs.get(("dr3_base", corner))
         for bench in VARIANTS:
@@ -86,7 +89,7 @@ def table(load, runs):
                 continue
             fig, reason = runs[(bench, corner)]
             cells = [fmt(fig.get(k), k) for k in ("bit_errors", "search_us", "trim_code", "gap_us",
-                                                  "vave_drift_mv", "vrect_err_pct")]
+                                                  "vave_drift_mv", "vrect_err_pct", "wall_s")]
             if reason is not None:
                 against = f"failed: {reason}"
             elif bench == "dr3_base":
@@ -120,7 +123,8 @@ def main(argv):
     out += ["",
             "Bit errors, search time (VREG through 1.6 V to READY) and the trim code are measure/chain.py's, as "
             "for the chain; READY to pattern, VAVE's drift from READY to the pattern's start and VRECT's "
-            "settled error before the pattern are the deck's. Transistors (the schematics, demod_core from "
+            "settled error before the pattern are the deck's; wall is the run's wall time (header.spice to "
+            "the end of command.log), with two runs side by side. Transistors (the schematics, demod_core from "
             "its extracted layout), the search logic as event-driven gates behind its kit port cells, as in "
             "the chain.",
             ""]
