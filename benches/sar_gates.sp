@@ -1,17 +1,21 @@
 * sar_gates: the search's transistor gate netlist alone (build/sar/sar.spice from `make sar`, the kit's
-* sky130_fd_sc_hd cell SPICE) at a chosen largest time step, for pending item sar_gates: the gate netlist
-* miscounted at 2 ns steps. Clock and loads as in suwave_core and iq: a 1 MHz bench clock with 10 ns edges
-* through 1 kohm into the kit inverter (CLKI rises about 1.005 + k us), 20 fF on DATA and each TAP.
+* sky130_fd_sc_hd cell SPICE) at a chosen largest time step, for pending item sar_gates. Clock and loads as
+* in suwave_core and iq: a 1 MHz bench clock with 1 ns edges through 1 kohm into the kit inverter (CLKI
+* rises about 0.992 + k us, in 0.5 ns), 20 fF on DATA and each TAP. With the 10 ns edges that the benches
+* had, the gates miscounted at largest steps of 5, 2, 1 and 0.5 ns, with the kit inverter alone (CLKI in
+* 1.68 ns, past the Liberty's 1.5 ns max_transition) and with a clkbuf_4 after it (a sharp CLKI), and
+* counted right at 0.2 ns; with 1 ns edges they count right at 2 and 5 ns (docs/design-notes.md,
+* "sar_gates"). EDGE below is the bench clock's edge (1n; 10n gives the old clock).
 * rst_n (PGOOD) is released at 2.3 us; cmp (DATA) is a fixed pattern whose edges lie 0.3 us or more from
 * CLKI's rising edges. tb/sar_gates_tb.sv gives the RTL's sequence on the same stimulus.
-*   The rule (rtl/sar.sv): READY at the 38th rising edge after the release (40.005 us); the trials read
+*   The rule (rtl/sar.sv): READY at the 38th rising edge after the release (about 40 us); the trials read
 *   DATA one clock after each code change (29.0, 32.0, 35.0, 38.0 us): 1, 0, 1, 0, so codes 8, 4, 6, 5
 *   and final code 5 + 2 = 7.
 * Prints, at k + 0.5 us (k = 0..45, mid-way between CLKI's rising edges), "sample k trim C ready R".
-* Not a signoff bench: run by hand from the project's root after `make sar`, with $ROOT, $PDK_ROOT and the
-* largest step substituted, and a start-up file like signoff's (set ngbehavior=hsa, num_threads=1,
-* ng_nomodcheck, norefvalue, numdgt=10) in INIT/.spiceinit:
-*   sed "s|\$ROOT|$PWD|g; s|\$PDK_ROOT|$PDK_ROOT|g; s|TMAX|2n|" benches/sar_gates.sp > RUN/run.sp
+* Not a signoff bench: run by hand from the project's root after `make sar`, with $ROOT, $PDK_ROOT, the
+* largest step and the edge substituted, and a start-up file like signoff's (set ngbehavior=hsa,
+* num_threads=1, ng_nomodcheck, norefvalue, numdgt=10) in INIT/.spiceinit:
+*   sed "s|\$ROOT|$PWD|g; s|\$PDK_ROOT|$PDK_ROOT|g; s|TMAX|5n|; s|EDGE|1n|g" benches/sar_gates.sp > RUN/run.sp
 *   cd RUN && SPICE_USERINIT_DIR=INIT ngspice -b run.sp
 * then diff its "sample" lines with tb/sar_gates_tb.sv's. The last measure fails when READY never rises.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -20,8 +24,8 @@
 .csparam tmax=TMAX
 
 Vvreg VREG 0 1.8
-* 1 MHz bench clock, 10 ns edges, through 1 kohm, into the kit inverter as in suwave_core
-Vclk CLKS 0 PULSE(0 1.8 0.5u 10n 10n 490n 1u)
+* 1 MHz bench clock, EDGE edges, through 1 kohm, into the kit inverter as in suwave_core
+Vclk CLKS 0 PULSE(0 1.8 0.5u EDGE EDGE 490n 1u)
 Rclk CLKS CLK 1k
 xclkbuf CLK 0 0 VREG VREG CLKI sky130_fd_sc_hd__inv_1
 * PGOOD low, released at 2.3 us (1 ns edge)

@@ -1,6 +1,7 @@
 // sar_gates_tb: rtl/sar.sv on the stimulus of benches/sar_gates.sp (pending item sar_gates), printing the
 // same lines, "sample k trim C ready R" at k + 0.5 us, so that the two outputs can be compared with diff.
-// The deck's CLKI rises about 1.005 + k us (its bench clock's 10 ns falling edge through the kit inverter);
+// The deck's CLKI rises about 0.992 + k us (its bench clock's 1 ns falling edge through the kit inverter;
+// 1.005 + k us with the old 10 ns edge); the samples at k + 0.5 us lie mid-way either way;
 // rst_n rises at 2.3 us; DATA falls and rises at the deck's PWL edges. Run by hand:
 //   iverilog -g2012 -o RUN/sar_gates_tb.vvp -s sar_gates_tb rtl/sar.sv tb/sar_gates_tb.sv && vvp -n RUN/sar_gates_tb.vvp
 `timescale 1ns / 1ps
