@@ -676,6 +676,30 @@ unknown_outputs 0). No fault was found in rtl/sar.sv; these were the bench's own
   1 ns edges into the same inverter (CLKI 0.50 ns) or a 100 ps ideal CLKI it equals the RTL at 2 ns (277 s
   and 289 s) and, ideal clock, at 5 ns (148 s). Fix proposed, not made: sharp clock edges (1 ns) in the
   benches that run the transistor gates, or a stronger clock buffer in suwave_core.
+- **sar_gates: the miscount came from the time step at a clock edge that falls between breakpoints, not
+  from CLKI's slew.** Runs by hand of benches/sar_gates.sp at tt (signoff's start-up lines, one thread,
+  2026-12-24; build/work of the dr3 worktree), each diffed with tb/sar_gates_tb.sv:
+  10 ns edges into the kit inv_1 followed by a kit clkbuf_4, which makes CLKI sharp, still miscounted:
+  READY at 42.006 us with final code 9 (the RTL: 40.0 us, code 7) at a 2 ns largest step (05:31-05:36,
+  329 s), and at 5 ns the wait never ended (code 8 to the end; 05:31-05:35, 249 s). 1 ns edges into
+  inv_1 alone (CLKI 0.5 ns) equal the RTL at a 5 ns step (READY 39.992 us, 13 ns earlier with the
+  earlier edge; 05:37-05:40, 214 s), as they did at 2 ns. Cause: on a 10 ns ramp the inverter switches
+  mid-ramp, about 5 ns from the source's breakpoints, and the step control lets the flip-flops' clock
+  transitions and the first flops' new outputs fall into one coarse step; at 0.2 ns it counted right, so
+  no race in the netlist itself was shown. A 1 ns edge puts breakpoints on each clock edge. The 10 ns edge
+  is also outside what the kit characterises (the Liberty's max_transition is 1.5 ns: the inverter's
+  input had 10 ns and its output 1.68 ns). Fix: 1 ns edges in a bench that runs the transistor gates on a
+  running clock (sar_gates.sp takes the edge as EDGE; its header has the commands). Not run: the other
+  corners, and the chain decks' own clocks, which keep 10 ns edges into the event-driven logic.
+- **The transistor gates cost more than CI has, in iq and ldo_dc.** `signoff sim signoff/suwave.toml iq
+  --corner tt` with suwave_core (gates) and 1 ns clock edges (05:42-05:50): 446 s of wall time (426 s of
+  CPU) against 31 s with sar_evt (05:30); iq_ua 33.28 against 33.07 uA, READY 47.99 against 48.01 us, so
+  the gates counted there. About 1,200 s more for the three corners at this hour's pace, 2,200 s at the
+  slowest, against about 600 s that CI has left. ldo_dc with the gates (CLK held): one mismatch sample took
+  315 s (dynamic gmin stepping at each of its 32 points; 05:48-05:54, stopped there) against 4.4 s with
+  sar_evt (`--samples 0`, 05:54); ldo_dc runs 30 samples and the three corners. Both benches keep sar_evt
+  behind its transistor port cells; startup keeps the gates (its clock is held); the gates' count at the
+  benches' step is shown by sar_gates.sp.
 
 ## The envelope model and its fits (issue 7, 2026-12-23)
 
