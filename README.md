@@ -168,7 +168,8 @@ Other targets: `make` (xschem netlists, the search logic's netlists, demod_core'
 model and the logic for Icarus), `make logic` (the logic's bench and reset test), `make flow` and `make
 flow-png` (the stock OpenROAD flow and docs/sar_layout.png), `make sim
 BENCH=limit CORNER=ss_cold` (one bench at one corner), `make crossings` (each block's shortest bench at the
-crossings, and docs/crossings.md), `make layout-png`, `make test` (the tests and the sign-off, as CI runs
+crossings, and docs/crossings.md), `make dr3` (design review DR3's power-up variants of the chain: the
+pattern 150 us after READY, 1 us and 100 us field ramps, outside CI; docs/dr3.md), `make layout-png`, `make test` (the tests and the sign-off, as CI runs
 them). The project also needs Magic, Netgen and KLayout (the layout and its checks).
 
 ## Files
