@@ -182,4 +182,5 @@ datasheet, its plots and the CI's bench times · `benches/` one plain ngspice de
 `measure/` bit errors, search time, ripple, dip thresholds and the model's fits in Python · `tests/` pytest, with own cases in
 `tests/cases/`, planted faults in `tests/faults/` · `signoff/` the two configurations (suwave, demod_core),
 the locked limits' copies and the open list · `sweeps/` the crossings' corners (`make crossings`, outside
-CI) · `docs/` datasheet, review table, design notes, crossings, plots.
+CI) and DR3's variants (`make dr3`) · `docs/` datasheet, review table, design notes, crossings, DR3's
+variants, plots.
