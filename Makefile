@@ -203,8 +203,8 @@ dr3: all
 	  > build/dr3-1ma.log 2>&1
 	-signoff sim sweeps/dr3.toml $(DR3_BENCHES) --corner ss_cold --at iload=0 -j 2 --out build/dr3/0ma \
 	  > build/dr3-0ma.log 2>&1
-	$(PYTHON) tools/dr3.py "make dr3 of $$(git describe --always --dirty), $$(cat build/dr3-start.txt) to \
-	  $$(date -u '+%H:%M') UTC" "1 mA=build/dr3/1ma" "0 mA=build/dr3/0ma" > docs/dr3.md.new && mv docs/dr3.md.new docs/dr3.md
+	$(PYTHON) tools/dr3.py "make dr3 of $$(git describe --always --dirty), $$(cat build/dr3-start.txt) to $$(date -u '+%H:%M') UTC" \
+	  "1 mA=build/dr3/1ma" "0 mA=build/dr3/0ma" > docs/dr3.md.new && mv docs/dr3.md.new docs/dr3.md
 
 clean:
 	rm -rf build

@@ -10,8 +10,8 @@
 #   base          field on in 1 us, the pattern at 60 us: the chain's own 16-bit m = 10% pattern
 #   late          field on in 1 us, the pattern 150 us after READY
 #   late_ramp100  field on in 100 us, the pattern 150 us after READY
-#   ramp100       field on in 100 us, the pattern 20 us after READY (about the chain's own gap: 60 us less
-#                 READY at 38-40 us)
+#   ramp100       field on in 100 us, the pattern 20 us after READY (the chain's own gap, 60 us less READY,
+#                 was 7 to 14 us at 1 mA in the first make dr3)
 set -euo pipefail
 if [ $# -ne 1 ] || [ -z "${SIGNOFF_DIR:-}" ]; then
   echo "usage: SIGNOFF_DIR=FOLDER bash benches/dr3.sh base|late|late_ramp100|ramp100" >&2

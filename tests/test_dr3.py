@@ -59,6 +59,7 @@ def test_same_and_differing_in_both_orders(tmp_path):
     assert row(r.stdout, "dr3_late", "ff_hot")[-1].startswith("differs: 0 against 2 bits")   # fewer errors
     assert "code 10 against 9" in row(r.stdout, "dr3_late", "ff_hot")[-1]
     assert row(r.stdout, "dr3_base", "tt")[-1] == "(reference)"
+    assert "1 of 3 variants decode the same as dr3_base at 1 mA." in r.stdout
 
 
 def test_failed_and_missing_runs_are_listed_not_dropped(tmp_path):

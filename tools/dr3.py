@@ -104,6 +104,9 @@ def table(load, runs):
                                                f"{fmt(fig.get('trim_code'), 'trim_code')} against "
                                                f"{fmt(base[0].get('trim_code'), 'trim_code')}")
             lines.append(f"| {bench} | {corner} | " + " | ".join(cells) + f" | {against} |")
+    verdicts = [ln.rsplit("|", 2)[1].strip() for ln in lines[4:] if "(reference)" not in ln]
+    same = sum(v == "same" for v in verdicts)
+    lines += ["", f"{same} of {len(verdicts)} variants decode the same as dr3_base at {load}."]
     return lines
 
 

@@ -988,3 +988,21 @@ chain_strong 780 s, startup 338 s, limit 317 s, model 289 s.
   say that a row is a stretch one. Fix: tools/sim_rows.py reads the stretch rows from the configuration
   (--config); the same log, judged again, gives "every missed row is on the open list" (exit 0). The
   target was not run again after the fix.
+
+## DR3's power-up variants (make dr3, 2026-12-24)
+
+`make dr3` (sweeps/dr3.toml, benches/dr3.sh and chain_dr3.sp: the chain's steps 1 and 2, then its whole
+circuit with the field ramp and the 16-bit m = 10% pattern at 60 us or a set gap after READY, read by
+measure/chain.py) ran once on branch dr3 at 33335d0's circuit and benches (2026-12-24 05:54-06:48, two runs
+at a time beside other sessions' runs): 54 min of wall time, 92 min of CPU (user), 16 runs of 136-563 s
+(docs/dr3.md). Every variant decoded as dr3_base, the chain's own first pattern: at 1 mA 0 bit errors and
+code 9 at tt, ss_cold and ff_hot with the pattern 150 us after READY and with 100 us ramps; at 0 mA at
+ss_cold 1 bit in every variant, as dr3_base and the chain's decode_0ma there. VAVE moved -1 to -12 mV
+from READY to the pattern's start, 150 us after READY included. Kept for what it tells:
+- The chain's own gap from READY to its pattern is 7 us at ss_cold (READY at 53 us), 11 at tt and 14 at
+  ff_hot, shorter than the 20 us that benches/dr3.sh first said of it.
+- The pattern's start follows READY through a bench timer (a 1 pF capacitor charged at 1 uA while READY
+  is low) and a behavioural P10 of 50 ns ramps; ngspice's `stop when v(TAU) > 18` ends each run 18 us into
+  the pattern, whatever READY's time, so a 100 us ramp costs only the time it adds.
+- docs/dr3.md was written again by tools/dr3.py from the same run folders after the Makefile's line was
+  mended (it put spaces in the run's name) and a summary line was added; no run was repeated.
