@@ -689,8 +689,10 @@ unknown_outputs 0). No fault was found in rtl/sar.sv; these were the bench's own
   no race in the netlist itself was shown. A 1 ns edge puts breakpoints on each clock edge. The 10 ns edge
   is also outside what the kit characterises (the Liberty's max_transition is 1.5 ns: the inverter's
   input had 10 ns and its output 1.68 ns). Fix: 1 ns edges in a bench that runs the transistor gates on a
-  running clock (sar_gates.sp takes the edge as EDGE; its header has the commands). Not run: the other
-  corners, and the chain decks' own clocks, which keep 10 ns edges into the event-driven logic.
+  running clock (sar_gates.sp takes the edge as EDGE; its header has the commands). The same at ss, -40 C
+  and ff, 85 C (the deck's .lib and .temp changed, VREG 1.8 V; 06:51-06:54, 159 s and 139 s): equal to the
+  RTL, READY 39.992 us. Not changed: the chain decks' own clocks, which keep 10 ns edges into the
+  event-driven logic, where XSPICE's bridges read CLKI.
 - **The transistor gates cost more than CI has, in iq and ldo_dc.** `signoff sim signoff/suwave.toml iq
   --corner tt` with suwave_core (gates) and 1 ns clock edges (05:42-05:50): 446 s of wall time (426 s of
   CPU) against 31 s with sar_evt (05:30); iq_ua 33.28 against 33.07 uA, READY 47.99 against 48.01 us, so
