@@ -11,6 +11,8 @@
 #   make index-range              the chain over a rising index staircase at each corner, 1 mA and 0 mA, outside CI,
 #                                 and docs/index-range.md from the runs (design review R4-7)
 #   make noise                    the noise estimate at L - VAVE (benches/noise.sp, measure/noise.py), outside CI
+#   make dr3                      design review DR3's power-up variants of the chain (sweeps/dr3.toml), outside CI,
+#                                 and docs/dr3.md from the runs
 #   make flow                     the search logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow
 #   make flow-png                 docs/sar_layout.png from that flow's routed block
 SHELL    := /bin/bash
@@ -25,7 +27,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range noise
+.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range noise dr3
 all: netlists sar layout model extracted
 
 netlists: $(NETLISTS)
@@ -213,6 +215,19 @@ index-range: all
 noise: all
 	signoff sim sweeps/noise.toml noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise \
 	  > build/noise.log 2>&1; grep -h "= " build/noise/spec/noise/*/post.log
+# DR3's power-up variants of the chain (outside CI, whose time is spent): each variant (benches/dr3.sh) at
+# tt, ss_cold and ff_hot at 1 mA and at ss_cold at 0 mA, the weakest field; one ngspice per run, two runs at a
+# time. A variant that misses or fails is kept in the table, so the runs' exit codes don't stop it; tools/dr3.py
+# fails if a folder holds no run. docs/dr3.md names the commit and the runs' start and end.
+DR3_BENCHES := dr3_base dr3_late dr3_ramp100 dr3_late_ramp100
+dr3: all
+	@mkdir -p build; date -u '+%Y-%m-%d %H:%M' > build/dr3-start.txt
+	-signoff sim sweeps/dr3.toml $(DR3_BENCHES) --corner tt,ss_cold,ff_hot -j 2 --out build/dr3/1ma \
+	  > build/dr3-1ma.log 2>&1
+	-signoff sim sweeps/dr3.toml $(DR3_BENCHES) --corner ss_cold --at iload=0 -j 2 --out build/dr3/0ma \
+	  > build/dr3-0ma.log 2>&1
+	$(PYTHON) tools/dr3.py "make dr3 of $$(git describe --always --dirty), $$(cat build/dr3-start.txt) to $$(date -u '+%H:%M') UTC" \
+	  "1 mA=build/dr3/1ma" "0 mA=build/dr3/0ma" > docs/dr3.md.new && mv docs/dr3.md.new docs/dr3.md
 
 clean:
 	rm -rf build
