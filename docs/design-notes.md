@@ -1144,3 +1144,11 @@ from READY to the pattern's start, 150 us after READY included. Kept for what it
   the pattern, whatever READY's time, so a 100 us ramp costs only the time it adds.
 - docs/dr3.md was written again by tools/dr3.py from the same run folders after the Makefile's line was
   mended (it put spaces in the run's name) and a summary line was added; no run was repeated.
+- **The hold variant drawn (not merged).** A helper redrew demod_core for v7 (branch layout13, 06:10-06:57,
+  not merged with the circuit's return): DRC (KLayout and Magic) and LVS clean, 18,885 um2 (0.0154 mm2
+  without CF), the hold's nets NS 9.0 fF and CT 34.6 fF of wiring. Its demod bench (`signoff run
+  signoff/demod_core.toml`, 06:38-06:54, dip.py by hand on the run folders) read step_of_dip 0.391 / 0.438
+  / 0.391 at tt / ss_cold / ff_hot drawn and 0.359 / 0.406 at tt / ss_cold on the schematic: the 1.3x unit
+  segment also misses the locked core_step (at most 0.333) on the bench carrier, a further reason the step
+  could not grow. The same run found that measure/dip.py (the untrimmed staircase of R4-6) stopped the
+  demod bench, which runs no pattern: benches/demod.sp now says so ("sched untrimmed skipped").
