@@ -27,8 +27,11 @@ with the search logic in Icarus through ngspice's d_cosim and agrees with the tr
 minimum error-free index at typical (bench `model`); it also carries the records too long for the
 transistors (bench `model_records`). The search logic has a self-checking bench and a reset test in
 Icarus (bench `logic`) and goes through the kit's stock OpenROAD flow on sky130hd (bench `flow`, `flow/`).
-What is not met yet (decoding at no load, through long runs and at the strongest field) stands in
-`signoff/pending` with its figures and reasons.
+What is not met yet (decoding at no load, through long runs, at the strongest field and after a fall of
+the field at ss_cold, the 14% index at ss_cold, the minimum index at tt, the inverter's delay) stands in
+`signoff/pending` with its figures, reasons and attempts; the peak detector's hold was built and run (nine
+block variants and the whole chain) and not kept, because it lost the locked 10% pattern at 1 mA
+(docs/design-notes.md, "The demodulator's hold, headroom and trip").
 
 ```
             coil (bench): EMF, L = 0.3 uH, Q = 10, shunt C
@@ -169,7 +172,10 @@ model and the logic for Icarus), `make logic` (the logic's bench and reset test)
 flow-png` (the stock OpenROAD flow and docs/sar_layout.png), `make sim
 BENCH=limit CORNER=ss_cold` (one bench at one corner), `make crossings` (each block's shortest bench at the
 crossings, and docs/crossings.md), `make dr3` (design review DR3's power-up variants of the chain: the
-pattern 150 us after READY, 1 us and 100 us field ramps, outside CI; docs/dr3.md), `make layout-png`, `make test` (the tests and the sign-off, as CI runs
+pattern 150 us after READY, 1 us and 100 us field ramps, outside CI; docs/dr3.md), `make index-range` (the
+chain over a rising index staircase at each corner at 1 mA and 0 mA, outside CI; docs/index-range.md),
+`make noise` (the `.noise` estimate at the inverter's input, outside CI; the datasheet's noise section),
+`make layout-png`, `make test` (the tests and the sign-off, as CI runs
 them). The project also needs Magic, Netgen and KLayout (the layout and its checks).
 
 ## Files
@@ -181,6 +187,7 @@ the search logic and its synthesis scripts · `tb/` the logic's Icarus benches �
 datasheet, its plots and the CI's bench times · `benches/` one plain ngspice deck per bench ·
 `measure/` bit errors, search time, ripple, dip thresholds and the model's fits in Python · `tests/` pytest, with own cases in
 `tests/cases/`, planted faults in `tests/faults/` · `signoff/` the two configurations (suwave, demod_core),
-the locked limits' copies and the open list · `sweeps/` the crossings' corners (`make crossings`, outside
-CI) and DR3's variants (`make dr3`) · `docs/` datasheet, review table, design notes, crossings, DR3's
-variants, plots.
+the locked limits' copies and the open list · `sweeps/` the configurations of the runs outside CI: the
+crossings' corners (`make crossings`), DR3's variants (`make dr3`), the index range (`make index-range`)
+and the noise estimate (`make noise`) · `docs/` datasheet, review table, design notes, crossings, DR3's
+variants, the index range, plots.
