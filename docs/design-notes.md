@@ -25,6 +25,11 @@ build/work (not committed).
   (ports of rect and limiter), not across RF1-RF2, so that no n-well of it sits on RF1.
 - The peak detector's bleed is 123 nA (plan: the same bias in search and data, as it is; 70 nA before):
   the stacked doubler's slower envelope recovery at ss_cold (same section).
+- The peak detector has no hold (plan, R4-2: a bleed that follows the diode and a hold timer), its
+  inverter no H rail (plan: sources on H and L) and the trim step is the first cut's (plan: about 0.13 of
+  the dip): each was built and run, and none kept (section "The demodulator's hold, headroom and trip":
+  the hold lost the locked 10% pattern at 1 mA in the whole chain; the inverter on two taps does not cancel
+  its NMOS's threshold; with the one-code rule a halved step puts the trip at 0.15-0.30 of the dip).
 
 ## Search logic and benches (top level)
 
