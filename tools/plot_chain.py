@@ -36,8 +36,8 @@ def main(argv):
     # the pattern starts that the deck wrote beside the waves (chain_params.txt)
     params = read_params(os.path.join(os.path.dirname(argv[1]), "chain_params.txt"))
     starts = "; ".join(f"{label} at {params[key] * 1e6:.0f} us" for key, label in
-                       (("t_pat10", "m = 10%"), ("t_pat5", "m = 5%"), ("t_runs", "runs")) if key in params)
-    ax[2].set_xlabel(f"time (us): field on at 0; patterns: {starts}")
+                       (("t_pat10", "m = 10%"), ("t_pat5", "m = 5%"), ("t_runs", "runs"), ("t_pat14", "m = 14%")) if key in params)
+    ax[2].set_xlabel(f"time (us): field on at 0\npatterns: {starts}")
     run = argv[3] if len(argv) == 4 else "make chain-tt"
     fig.suptitle(f"Suwave chain, schematic, tt corner ({run})", fontsize=9)
     fig.tight_layout()

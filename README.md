@@ -65,7 +65,7 @@ bench does not exist is a part not built yet; it and every missed row stand in `
 their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the row names fewer.
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/suwave.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `search_time` | at most 60 | 36.517 | us | ff_hot | transistors | met on the schematic |
 | `trim_step` | at most 0.333 | 0.29688 | of the dip | tt | transistors | met on the schematic |
 | `trim_step_mc` | at most 0.333 | 0.29688 | of the dip | tt sample 6 | transistors | met on the schematic |
-| `untrimmed_index` | no limit | 1.5625 | % | tt | transistors | measured on the schematic (stretch) |
+| `untrimmed_index` | no limit | 3.5 | % | tt | transistors | measured on the schematic (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
 | `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
@@ -117,30 +117,44 @@ their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the 
 | `ref_off_peak` | at most 5.5 | 5.0686 | V | ss_cold | transistors | met on the schematic |
 | `limiter_part2` | at most 1 | 0.37641 | uA | ff_hot | transistors | met on the schematic |
 | `denv_reverse` | at most 11 | 9.595 | V | ss_cold | transistors | met on the schematic |
+| `index_min_tt` | at most 8 | 9 | % | tt | model vs transistors | missed on the schematic |
+| `decode_14pct` | at most 0 | 2 | bits | ss_cold | transistors | missed on the schematic |
+| `vreg_14pct` | at least 1.6 | 1.3495 | V | ss_cold | transistors | missed on the schematic |
+| `pgood_14pct` | at least 1.4 | -0.0185 | V | ss_cold | transistors | missed on the schematic |
+| `decode_field_step` | at most 0 | 1 | bits | ss_cold | transistors | missed on the schematic |
+| `vave_headroom` | at least 0.2 | 0.37139 | V | ss_cold | transistors | met on the schematic |
+| `vave_headroom_0ma` | at least 0.2 | 0.22517 | V | ss_cold iload=0 | transistors | met on the schematic |
+| `trip_of_dip` | at least 0.3, at most 0.7 | 0.39062 |  | ff_hot | transistors | met on the schematic |
+| `trip_of_dip_mc` | at least 0.3, at most 0.7 | 0.32812 |  | tt sample 3 | transistors | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/demod_core.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | `core_step` | at most 0.333 | 0.32812 | of the dip | tt | transistors | met |
 <!-- results: end -->
 
-Every row with a bench has a figure in the CI run above (`bash .ci/run` on a clean clone of 38964b0 with an
-empty HOME, nothing else running: make test 991 s of wall time on 8 cores, 5,561 s of CPU (user), 85 s
-(sys); CI's whole wall time 993 s). CPU time at the slowest pace this machine has shown, an estimate: the
+Every row with a bench has a figure in the CI run above (`bash .ci/run` on a clean clone of 9075e35 with an
+empty HOME, nothing else running: make test 1,159 s of wall time on 8 cores, 6,126 s of CPU (user), 79 s
+(sys); CI's whole wall time 1,161 s). CPU time at the slowest pace this machine has shown, an estimate: the
 CI run of 42a55f5 ran the same chain decks as that of 322ab91 in 2,398 s against 1,050 s, 2.28 times as
-slow; this run's flow bench (rtl/sar.sv and flow/ unchanged since 322ab91) took 92.2 s against 74 s there,
-so this hour ran 1.25 times as slow as 322ab91's, and at 42a55f5's pace the run would take
-5,561 x 2.28 / 1.25 = about 10,200 s, under the 10,800 s that a two-core machine allows (by 6 %). Per
-corner, tt / ss_cold / ff_hot, from the same run's `spec/values.csv`: stress 4.93 / 5.04 / 4.82 V (the
-limiter's shunt MSH, gate to drain, at field-on; was 6.42 / 6.64 / 6.13 V with one device per branch),
-stress_step the same, denv_reverse 9.19 / 9.59 / 8.84 V (of 11), bit_errors 0 / 0 / 0, ripple 15.6 / 45.1 /
-18.1 mV, search_time 35.3 / 35.8 / 36.5 us, limit_settle 0.85 / 0.90 / 0.85 us, decode_load_step 0 / 0 / 0,
-decode_0ma 2 / 1 / 4 bits, decode_runs 4 / 1 / 8, decode_strong 3 / 2 / 6, bit_errors_5pct 7 / 5 / 8
-(stretch). The envelope model's minimum error-free index at tt is 9.0% against the transistors' 9.5% (bench
-model). Other runs named in the docs:
+slow; this run's flow bench (rtl/sar.sv and flow/ unchanged since 322ab91) took 83.8 s against 74 s there,
+so this hour ran 1.13 times as slow as 322ab91's, and at 42a55f5's pace the run would take
+6,126 x 2.28 / 1.13 = about 12,400 s, over the 10,800 s that a two-core machine allows by 14 % (open list,
+ci_cpu_time: the new rows' runs added about 800 s here). Per corner, tt / ss_cold / ff_hot, from the same
+run's `spec/values.csv`: stress 4.93 / 5.04 / 4.82 V, stress_step the same, denv_reverse 9.19 / 9.59 /
+8.84 V (of 11), bit_errors 0 / 0 / 0, ripple 15.6 / 45.1 / 18.1 mV, search_time 35.3 / 35.8 / 36.5 us,
+limit_settle 0.85 / 0.90 / 0.85 us, decode_load_step 0 / 0 / 0, vave_headroom 0.80 / 0.37 / 1.05 V at 1 mA
+and 0.64 / 0.23 / 0.87 V at 0 mA, trip_of_dip 0.45 / 0.52 / 0.39 (0.33-0.58 over the ten samples),
+decode_14pct 0 / 2 / 0 bits (VREG 1.73 / 1.35 / 1.76 V over it), decode_field_step 0 / 1 / 0, decode_0ma
+2 / 1 / 4, decode_runs 4 / 1 / 8, decode_strong 3 / 2 / 6, bit_errors_5pct 7 / 5 / 8 (stretch),
+untrimmed_index 3.5 / 4.5 / 2.0% (stretch: code 8 over the pattern). The transistors' minimum error-free
+index at tt is 9% (8.5% fails), the envelope model's 8.5% (8% fails): model_index 0.5 pp, index_min_tt
+missed (limit 8%). Other runs named in the docs:
 - demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
   LVS match, core_step above, area 17,063 um2 with CF).
+- The power-up variants (DR3): docs/dr3.md (make dr3, 05:54-06:48); the index range: docs/index-range.md
+  (make index-range of 673fe8b, 06:02-06:22); the noise estimate: the datasheet (make noise, 06:45).
 - The crossings: docs/crossings.md (make crossings of 58d177e, 2026-12-24 03:56-04:05; two LDO misses at
   ff, 85 C, resistors and capacitors high, and VREG's ripple at ff, 85 C, VRECT 3.0 V, listed in
   signoff/pending).
@@ -148,8 +162,8 @@ model). Other runs named in the docs:
   bleed (block decks and by-hand runs, not sign-off figures): docs/design-notes.md.
 
 The main curves (VRECT, VREG and DATA through power-up, search and both patterns at tt) are in
-`docs/chain_tt.png`, from the chain's tt run in the CI run of commit 38964b0 (`make chain-tt` makes it
-anew); the full datasheet is `docs/datasheet.md`.
+`docs/chain_tt.png`, from the chain's tt run in the CI run of 9075e35 (`make chain-tt` makes it anew); the
+full datasheet is `docs/datasheet.md`.
 
 ## Use on a fresh machine
 

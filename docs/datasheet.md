@@ -105,7 +105,7 @@ not by noise.
 ## Results
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/suwave.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ not by noise.
 | `search_time` | at most 60 | 36.517 | us | ff_hot | transistors | met on the schematic |
 | `trim_step` | at most 0.333 | 0.29688 | of the dip | tt | transistors | met on the schematic |
 | `trim_step_mc` | at most 0.333 | 0.29688 | of the dip | tt sample 6 | transistors | met on the schematic |
-| `untrimmed_index` | no limit | 1.5625 | % | tt | transistors | measured on the schematic (stretch) |
+| `untrimmed_index` | no limit | 3.5 | % | tt | transistors | measured on the schematic (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
 | `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
@@ -157,8 +157,17 @@ not by noise.
 | `ref_off_peak` | at most 5.5 | 5.0686 | V | ss_cold | transistors | met on the schematic |
 | `limiter_part2` | at most 1 | 0.37641 | uA | ff_hot | transistors | met on the schematic |
 | `denv_reverse` | at most 11 | 9.595 | V | ss_cold | transistors | met on the schematic |
+| `index_min_tt` | at most 8 | 9 | % | tt | model vs transistors | missed on the schematic |
+| `decode_14pct` | at most 0 | 2 | bits | ss_cold | transistors | missed on the schematic |
+| `vreg_14pct` | at least 1.6 | 1.3495 | V | ss_cold | transistors | missed on the schematic |
+| `pgood_14pct` | at least 1.4 | -0.0185 | V | ss_cold | transistors | missed on the schematic |
+| `decode_field_step` | at most 0 | 1 | bits | ss_cold | transistors | missed on the schematic |
+| `vave_headroom` | at least 0.2 | 0.37139 | V | ss_cold | transistors | met on the schematic |
+| `vave_headroom_0ma` | at least 0.2 | 0.22517 | V | ss_cold iload=0 | transistors | met on the schematic |
+| `trip_of_dip` | at least 0.3, at most 0.7 | 0.39062 |  | ff_hot | transistors | met on the schematic |
+| `trip_of_dip_mc` | at least 0.3, at most 0.7 | 0.32812 |  | tt sample 3 | transistors | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of commit 38964b0 (clean clone, empty HOME, 2026-12-24 04:09-04:26) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/demod_core.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
