@@ -54,8 +54,8 @@ named; three figures are tt / ss_cold / ff_hot; demod_core is simulated from its
 |---|---|---|
 | R4-1 one diode-connected device per doubler branch cannot meet the 5.5 V rating | rect: two diode-connected NMOS in series per branch, each in an isolated p-well switched to the lower of its terminals, 3 pF well caps and two balance trims (the split is capacitive at 13.56 MHz); demod_core's envelope diode DENV a p+/n-well junction rated 11 V; the limiter's part 2 from the stacks' middle nodes; limit bench: locked `stress`, project rows `stress_step`, `denv_reverse`, `limit_settle`, `limit_ring`, `ref_off_peak`; the bench prints each stack's largest device (stack_top_v, stack_bot_v, stress_stack_v, stack_split) and rf1_min_v | closed: stress 4.93 / 5.04 / 4.82 V (the limiter's shunt MSH, gate to drain, at field-on; the stacks' larger device at most 4.07 / 4.23 / 3.92 V, split 0.506-0.510), stress_step equal, denv_reverse 9.19 / 9.59 / 8.84 V; limiter 4.72 / 4.86 / 4.61 V, vrect_peak 5.34 / 5.46 / 5.24 V, the loop settled in 0.85 / 0.90 / 0.85 us with no ringing; every row met in the CI run of 78870a7 still met (docs/design-notes.md, "Ratings with the stacked doubler") |
 | R4-2 no single linear bleed meets hold, acquisition, one-bit attack and follow | a bleed that follows the peak diode (copy MPDS against a threshold below a keeper, so no latched state) and a hold timer (about 20 us), built and run: block decks v1-v9 and the whole chain with v9 (design notes, "The demodulator's hold, headroom and trip"); rows decode_0ma, decode_runs, decode_strong, decode_load_step, decode_field_step | open, three attempts recorded: the hold decoded the runs, 0 mA at ss_cold and the field step in block decks, but in the whole chain lost the locked bit_errors at ss_cold and ff_hot (1 bit each: a single 1 after 0s at 1 mA rises late without the droop); the drawn linear bleed stays. The found trip's margin lies anywhere in (s, 2s] of the step, and 0 mA's dip is 0.47 of 1 mA's: no step serves both loads at ss_cold; a valley detector (an adaptive slicer) is the next structural step |
-| R4-3 the trip lands 1-2 steps from idle; the starved inverter's slow fall | project row trip_of_dip (trim bench, the found code's static trip as a share of the 10% dip, every corner and the ten samples) and index_min_tt (the staircase at tt); the specification's inverter run at DC and the halved step worked out (design notes) | trip_of_dip met: 0.45 / 0.52 / 0.39 at tt / ss_cold / ff_hot, 0.34-0.58 over the samples (signoff sim, the rows' branch, 05:56 and the run folders of 03:17); a halved step would put the found trip at 0.15-0.30 of the dip (the one-code rule leaves it in (s, 2s]), so the step stays; the specification's inverter (sources on the trimmed and a low tap, gate VAVE) flips at 16-23% of ENV and not at all as ENV goes 4-6 V (its NMOS threshold is not cancelled), the kept one at 3.5% at every ENV; inverter delay 249 / 307 / 207 ns (budget 100 at ss_cold): open; index_min_tt 9% (limit 8): open |
-| R4-4 no headroom for the peak diode at ss_cold's weakest field | the p+/n-well envelope diode (0.6-0.7 V less drop than MDENV) on the stacked doubler's higher RF1 peak; RT1..RT7 keep M's level; project rows vave_headroom and vave_headroom_0ma (VAVE at READY, at least 0.2 V) | met: VAVE at READY 0.805 / 0.371 / 1.052 V at 1 mA and 0.639 / 0.225 / 0.871 V at 0 mA (the CI run of 38964b0's folders, read by the rows' measure) |
-| R4-5 the model's agreement row cannot resolve two points | both staircases bracket their edge 0.5 points apart with a failing copy below (model 12% to 2% in 0.5-point steps; the transistors' copies placed on the model's edge); the bench fails when an edge is not bracketed (measure/stair.py, measure/model_index.py) | closed: transistors 9% (8.5% fails), model 8.5% (8% fails), model_index 0.5 pp (signoff sim model at tt, 05:56-06:03) |
-| R4-6 the untrimmed index is a flip at 0.16 % | the trim bench holds code 8 over six copies of the 16-bit pattern (10%, then 0.5 points apart around twice its flipping dip): the smallest error-free index with a failing copy 0.5 below, or no figure with its reason | closed: 3.5 / 4.5 / 2.0% at tt / ss_cold / ff_hot (failing at 3 / 4 / 1.5%; code 8 also loses a bit at 10%: it decodes only inside a window of index); signoff sim trim, 05:56-06:13 |
+| R4-3 the trip lands 1-2 steps from idle; the starved inverter's slow fall | project row trip_of_dip (trim bench, the found code's static trip as a share of the 10% dip, every corner and the ten samples) and index_min_tt (the staircase at tt); the specification's inverter run at DC and the halved step worked out (design notes) | trip_of_dip met: 0.45 / 0.52 / 0.39 at tt / ss_cold / ff_hot, 0.33-0.58 over the samples (the CI run of 9075e35); a halved step would put the found trip at 0.15-0.30 of the dip (the one-code rule leaves it in (s, 2s]), so the step stays; the specification's inverter (sources on the trimmed and a low tap, gate VAVE) flips at 16-23% of ENV and not at all as ENV goes 4-6 V (its NMOS threshold is not cancelled), the kept one at 3.5% at every ENV; inverter delay 249 / 307 / 207 ns (budget 100 at ss_cold): open; index_min_tt 9% (limit 8): open |
+| R4-4 no headroom for the peak diode at ss_cold's weakest field | the p+/n-well envelope diode (0.6-0.7 V less drop than MDENV) on the stacked doubler's higher RF1 peak; RT1..RT7 keep M's level; project rows vave_headroom and vave_headroom_0ma (VAVE at READY, at least 0.2 V) | met: VAVE at READY 0.805 / 0.371 / 1.052 V at 1 mA and 0.639 / 0.225 / 0.871 V at 0 mA (the CI run of 9075e35) |
+| R4-5 the model's agreement row cannot resolve two points | both staircases bracket their edge 0.5 points apart with a failing copy below (model 12% to 2% in 0.5-point steps; the transistors' copies placed on the model's edge); the bench fails when an edge is not bracketed (measure/stair.py, measure/model_index.py) | closed: transistors 9% (8.5% fails), model 8.5% (8% fails), model_index 0.5 pp (the CI run of 9075e35) |
+| R4-6 the untrimmed index is a flip at 0.16 % | the trim bench holds code 8 over six copies of the 16-bit pattern (10%, then 0.5 points apart around twice its flipping dip): the smallest error-free index with a failing copy 0.5 below, or no figure with its reason | closed: 3.5 / 4.5 / 2.0% at tt / ss_cold / ff_hot (the CI run of 9075e35; failing at 3 / 4 / 1.5% in the helper's runs, 05:56-06:13; code 8 also loses a bit at 10%: it decodes only inside a window of index) |
 | R4-7 the deepest index is not known | project rows decode_14pct, vreg_14pct, pgood_14pct (the chain's 1 mA run: the 16-bit pattern at 14% after the runs); make index-range (docs/index-range.md) | open at ss_cold: 14% takes VRECT to 1.76 V, VREG to 1.35 V and PGOOD down (2 bits lost); met at tt; the range at 1 mA is 14% at tt, 10% at ss_cold, 16% at ff_hot (make index-range of 673fe8b) |
