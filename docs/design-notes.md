@@ -1157,3 +1157,16 @@ from READY to the pattern's start, 150 us after READY included. Kept for what it
   segment also misses the locked core_step (at most 0.333) on the bench carrier, a further reason the step
   could not grow. The same run found that measure/dip.py (the untrimmed staircase of R4-6) stopped the
   demod bench, which runs no pattern: benches/demod.sp now says so ("sched untrimmed skipped").
+
+### Bench faults met in this issue (2026-12-24)
+- **`.noise` refused under KLU.** benches/noise.sp first included xspice_options.inc: ngspice stopped
+  with "Noise simulation is not (yet) supported with 'option KLU'" (`signoff sim` of the noise bench at tt
+  on the schematic, 06:42). Fix: the noise deck keeps ngspice's default sparse solver (comment in the deck).
+- **A current in pA read as a missing unit.** `signoff sim` of chain at ss_cold (06:27) printed limiter_part2
+  as "not measured": part2_ua is 8e-6 uA there (the backstop is off), which signoff takes for a figure
+  printed without its unit prefix. Fix: the chain bench declares `as_printed = ["part2_ua"]`; the row's
+  limit (at most 1 uA) is unchanged.
+- **Two measures read the same copies two ways.** measure/index_range.py's copy_figures and
+  measure/stair.py's copy_errors both read a staircase's copies; they differ on purpose in the latency a
+  copy without a fall borrows (the shallowest copy with one, against the highest index) and index_range
+  adds VREG and PGOOD, so they stay apart (read in the review of this change; not merged).
