@@ -11,6 +11,8 @@
 #   make index-range              the chain over a rising index staircase at each corner, 1 mA and 0 mA, outside CI,
 #                                 and docs/index-range.md from the runs (design review R4-7)
 #   make noise                    the noise estimate at L - VAVE (benches/noise.sp, measure/noise.py), outside CI
+#   make chain-mc                 the chain's 16-bit m = 10% pattern at 1 mA on six mismatch samples at each
+#                                 corner (sweeps/chain_mc.toml), outside CI, and docs/chain-mc.md from the runs
 #   make dr3                      design review DR3's power-up variants of the chain (sweeps/dr3.toml), outside CI,
 #                                 and docs/dr3.md from the runs
 #   make flow                     the search logic through the kit's stock OpenROAD flow (flow/run.sh) in build/flow
@@ -27,7 +29,7 @@ SAR_PORTS := CLK=clk RST_N=rst_n CMP=cmp TRIM3=trim[3] TRIM2=trim[2] TRIM1=trim[
 BENCH    ?= chain
 CORNER   ?= tt
 
-.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range noise dr3
+.PHONY: all netlists sar layout model extracted sim test clean crossings logic index-range noise dr3 chain-mc
 all: netlists sar layout model extracted
 
 netlists: $(NETLISTS)
@@ -209,6 +211,22 @@ index-range: all
 	  title="make index-range of $$(git describe --always --dirty), $$when UTC, $$wall s of wall time for the six runs"; \
 	  $(PYTHON) tools/index_range.py "$$title" build/index_range > docs/index-range.md.new \
 	    && mv docs/index-range.md.new docs/index-range.md
+
+# The chain over device mismatch (outside CI; the issue of decoding under mismatch): the chain's three steps,
+# stopped after the 16-bit m = 10% pattern, on six fixed-seed mismatch samples at tt, ss_cold and ff_hot at
+# 1 mA (sweeps/chain_mc.toml, row bit_errors_mc), one ngspice per run, as many runs at a time as there are
+# cores; a sample that misses or fails stays in the table, so signoff sim's exit code does not stop it, and
+# tools/chain_mc.py writes docs/chain-mc.md (generated, with this command, its time and wall time)
+MC_SAMPLES ?= 6
+chain-mc: all
+	@mkdir -p build; start=$$(date -u +%s); \
+	  signoff sim sweeps/chain_mc.toml chain_mc --corner tt,ss_cold,ff_hot --samples $(MC_SAMPLES) \
+	    -j $$(nproc) --out build/chain_mc > build/chain-mc.log 2>&1; status=$$?; \
+	  wall=$$(( $$(date -u +%s) - start )); echo "chain-mc: signoff sim exited $$status after $$wall s"; \
+	  when=$$(date -u -d @$$start '+%Y-%m-%d %H:%M'); \
+	  title="make chain-mc of $$(git describe --always --dirty), $$when UTC, $$wall s of wall time on $$(nproc) cores"; \
+	  $(PYTHON) tools/chain_mc.py "$$title" build/chain_mc > docs/chain-mc.md.new \
+	    && mv docs/chain-mc.md.new docs/chain-mc.md
 
 # The noise estimate (outside CI): benches/noise.sp's .noise of L - VAVE at each corner, integrated by
 # measure/noise.py (the datasheet's noise section quotes build/noise.log)

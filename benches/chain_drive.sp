@@ -45,7 +45,16 @@ meas tran vrb avg v(VRECTS) from=7u to=8u
 setplot const
 let fb = tran.vrb - vdd
 echo "drive bracket: emf $&xa V to $&xb V"
+* no bracket (VRECT on one side of vdd at both ends, e.g. a limiter that clamps below vdd, or a rectifier
+* that does not start): the search would extrapolate beyond 0.15-0.65 V (4.19 V in a mismatch sample at
+* ff_hot, sweeps/chain_mc.toml, 2026-12-24), so the step fails here instead
+if fa * fb > 0
+  echo "error: drive: VRECT - vdd is $&fa V at $&xa V and $&fb V at $&xb V of EMF, the same sign: no drive in the bracket gives VRECT = vdd"
+end
 let k = 0
+if fa * fb > 0
+  let k = 99
+end
 let side = 0
 let bisect = 0
 let fold = fb

@@ -6,12 +6,16 @@
 * (1 Mbps NRZ-L, {iload} on VREG). Simulated length: 143 us (the last pattern ends at 142 us, and its last
 * bit is read up to one bit of latency later; 127 us before the 14% pattern); at iload = 0 (row decode_0ma,
 * which reads the 16-bit m = 10% pattern only) it stops at 78 us, after that pattern, and writes
-* only_pat10 = 1, so measure/chain.py prints the 5%, runs and 14% figures as not measured. The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt,
+* only_pat10 = 1, so measure/chain.py prints the 5%, runs and 14% figures as not measured; so does a run
+* with pat10_only = 1 at any load (the mismatch sweep, sweeps/chain_mc.toml, which reads that pattern alone).
+* The search logic runs as event-driven XSPICE gates behind its kit port cells (suwave_evt,
 * sar_evt): as transistor gates it costs several times the analog circuit's time at the carrier rate.
 * the tag logic's load on VREG: 1 mA for the locked rows; the row decode_0ma runs the bench at 0 (second
 * review, case 1: a weak field at light load, where VRECT alone could not follow a dip). Set before
 * header.spice, whose .param iload (a row's at = {iload = ...}) then wins: ngspice takes the last one
 .param iload=1m
+* 1: stop after the 16-bit m = 10% pattern at any load (set as iload is, by a row's at = {pat10_only = 1})
+.param pat10_only=0
 .include header.spice
 .include cells.spice
 .include chain_emf.inc
@@ -21,6 +25,7 @@
 .include $ROOT/benches/xspice_options.inc
 .param force=0 lon=1
 .csparam iload = {iload}
+.csparam pat10_only = {pat10_only}
 .csparam vdd = {vdd}
 .include $ROOT/benches/chain_patterns.inc
 .include $ROOT/benches/chain_whole.inc
@@ -43,12 +48,15 @@ save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGO
 * the 16-bit pattern alone at iload = 0 (decode_0ma), all four patterns otherwise; tlast bounds the
 * figures of the first three (the locked rows'), measure/chain.py reads the 14% pattern's own
 * (control variables: each tran's vectors go with its plot; iload, a .csparam, is in every plot)
+set tend = 78u
+set tlast = 76u
+set allpat = 0
 if iload > 0
-  set tend = 143u
-  set tlast = 125u
-else
-  set tend = 78u
-  set tlast = 76u
+  if pat10_only = 0
+    set tend = 143u
+    set tlast = 125u
+    set allpat = 1
+  end
 end
 tran 2n $tend 0 2n
 meas tran vrect_v avg v(VRECT) from=57u to=59.5u
@@ -73,7 +81,7 @@ let vave_drift_mv = (vave_start_v - vave_ready_v) * 1000
 echo "vave_drift_mv = $&vave_drift_mv"
 wrdata chain_waves.txt v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
 echo "t_pat10 = $&t10" > chain_params.txt
-if iload > 0
+if $allpat = 1
   echo "t_pat5 = $&t5" >> chain_params.txt
   echo "t_runs = $&truns" >> chain_params.txt
   echo "t_pat14 = $&t14" >> chain_params.txt

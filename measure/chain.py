@@ -52,6 +52,8 @@ FIELD_DELAY = 50e-6  # the field-step row reads the pattern that starts this lon
 BIT_TIME = 1e-6
 VREG_GOOD = 1.6
 GUARD = 1 / 8  # of a bit, at each end of its window, left to the bit's own edges
+# the comment line that names the 16-bit m = 10% pattern's wrong bits (tools/chain_mc.py reads it)
+BITS_WRONG = "bits in error in the 16-bit m = 10% pattern, first bit 0"
 
 
 def latency(t, data, vreg, t0, pattern=PATTERN, bit_time=BIT_TIME):
@@ -218,9 +220,10 @@ def main(argv):
         code = trim_code(t, [w[f"v(trim{i})"] for i in (3, 2, 1, 0)], vreg, t10)
         print(f"trim_code = {code}")
         print(f"ripple_mv = {ripple(t, vreg, t10, t10 + n) * 1e3:.2f}")
-        errs, lat = bit_errors(t, data, vreg, t10)
-        print(f"bit_errors = {errs}")
+        wrong, lat = bit_wrong(t, data, vreg, t10)
+        print(f"bit_errors = {sum(wrong)}")
         print(f"latency_ns = {lat * 1e9:.1f}")
+        print(f"# {BITS_WRONG}: {', '.join(str(i) for i, x in enumerate(wrong) if x) or 'none'}")
         if only10:
             print("# bit_errors_runs, bit_errors_5pct and the 14% figures not measured: the deck ran only the "
                   "16-bit m = 10% pattern (only_pat10 = 1)")

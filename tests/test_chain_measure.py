@@ -478,3 +478,18 @@ def test_field_step_bad_schedule_fails(tmp_path, capsys, change):
 def test_field_step_record_cut_short_fails(tmp_path, capsys):
     assert chain.main(strong_record(tmp_path, t_end=222.5e-6)) == 1
     assert "bit_errors_field" not in capsys.readouterr().out
+
+
+def test_the_wrong_bits_are_named_by_number(tmp_path, capsys):
+    # bits 6 (a single 0 after 11) and 11 (the last of four 0s) read as 1: named in the comment line that
+    # tools/chain_mc.py reads, and counted; the clean record names none
+    bits = list(chain.PATTERN)
+    bits[6], bits[11] = "1", "1"
+    t, d, _ = bits_wave("".join(bits), 70e-6, t_end=140e-6)
+    t = np.concatenate([np.arange(0, t[0], 10e-9), t])
+    d = np.concatenate([np.full(len(t) - len(d), 1.8), d])
+    assert chain.main(chain_record(tmp_path, t, d, "t_pat10 = 70e-6\nonly_pat10 = 1\n", trim_bit=3)) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 2" in out and f"# {chain.BITS_WRONG}: 6, 11\n" in out
+    assert chain.main(main_record(tmp_path, "t_pat10 = 70e-6\nonly_pat10 = 1\n")) == 0
+    assert f"# {chain.BITS_WRONG}: none\n" in capsys.readouterr().out

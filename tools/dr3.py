@@ -27,8 +27,11 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAIL = re.compile(r"measurement failed|failed!|\berror\b|exited with|no deck", re.I)
 
 
-def read_run(path):
-    """Figures of one run's command.log, and the reason it failed (None if it did not)."""
+def read_run(path, wanted=None, comments=()):
+    """Figures of one run's command.log (those named in wanted, FIGURES by default), the text after each
+    comment line that starts with one of comments ("# TEXT: value"), and the reason the run failed (None
+    if it did not)."""
+    wanted = FIGURES if wanted is None else wanted
     log = os.path.join(path, "command.log")
     if not os.path.isfile(log):
         return {}, f"no command.log in {path}"
@@ -36,7 +39,10 @@ def read_run(path):
     with open(log, errors="replace") as f:
         for line in f:
             m = LINE.match(line)
-            if m and m.group(1) in FIGURES:
+            note = next((c for c in comments if line.startswith(f"# {c}:")), None)
+            if note is not None:
+                figures[note] = line.split(":", 1)[1].strip()
+            elif m and m.group(1) in wanted:
                 try:
                     figures[m.group(1)] = float(m.group(2))
                 except ValueError:
