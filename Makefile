@@ -107,8 +107,8 @@ caption.fmt = sys.argv[4]
 caption.style = lay.Annotation.StyleLine
 caption.outline = lay.Annotation.OutlineDiag
 view.insert_annotation(caption)
-view.zoom_box(db.DBox(-2, -8, 140, 122))
-view.save_image(sys.argv[3], 900, 800)
+view.zoom_box(db.DBox(-2, -8, 190, 152))
+view.save_image(sys.argv[3], 1000, 800)
 endef
 export LAYOUT_PNG
 .PHONY: layout-png

@@ -77,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 echo "the m = 5% pattern is skipped in this bench (it stays on the chain bench)"
 save v(VREG) v(DATA) v(READY) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(VRECT) v(PGOOD)
-+ v(xdut.xcore.xafe.xdem.VAVE) v(xdut.xcore.xafe.xdem.N8) v(xdut.xcore.xafe.xdem.ENV)
++ v(xdut.xcore.xafe.xdem.VAVE) v(xdut.xcore.xafe.xdem.M) v(xdut.xcore.xafe.xdem.ENV)
 tran 2n 212u 0 2n
 * VRECT settled on the clamp before the pattern, its lowest after the step, and 50 us after the step
 meas tran vrect_strong_v avg v(VRECT) from=56u to=59.5u
@@ -89,8 +89,8 @@ meas tran pgood_min_v min v(PGOOD) from=56u to=146u
 * fall if both fall alike
 meas tran vave_before_v avg v(xdut.xcore.xafe.xdem.VAVE) from=76u to=77.5u
 meas tran vave_after_v avg v(xdut.xcore.xafe.xdem.VAVE) from=126.5u to=128u
-meas tran m_before_v avg v(xdut.xcore.xafe.xdem.N8) from=76u to=77.5u
-meas tran m_after_v avg v(xdut.xcore.xafe.xdem.N8) from=126.5u to=128u
+meas tran m_before_v avg v(xdut.xcore.xafe.xdem.M) from=76u to=77.5u
+meas tran m_after_v avg v(xdut.xcore.xafe.xdem.M) from=126.5u to=128u
 * after the field's move to the nominal drive: VRECT settled before the pattern, the lowest VREG and PGOOD
 meas tran vrect_field_v avg v(VRECT) from=191u to=194.5u
 meas tran vreg_field_min_v min v(VREG) from=145u to=212u

@@ -47,7 +47,10 @@ Ibot VDB 0 10m
 Bsrc RFS 0 V = v(EMFV)*(({vdd} + v(VDT) + v(VDB))/2 + ({vdd} + v(VDT) - v(VDB))/2*sin(2*3.141592653589793*fc*time))
 Rsrc RFS RF1 {rsrc}
 Bvr VRECT 0 V = v(EMFV)*({vdd} + v(VDT)) - v(VDT)
-Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 DATA 0 demod_core
+Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 DATA 0 READY demod_core
+* READY low: the search's mode (M on N7) throughout; the data mode's trip is that of the code four
+* up (measure/dip.py, data_code)
+Vrdy READY 0 0
 * DATA's load: one kit flip-flop's D pin (clock low, reset held)
 Xff FCK DATA FRB 0 0 VREG VREG FQ sky130_fd_sc_hd__dfrtp_1
 Vfck FCK 0 0
@@ -311,7 +314,7 @@ while run le 7
   let tstop = 14.0u + nw*3.6u
   tran 4n $&tstop
   set tp = $curplot
-  wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.N8) v(pgood)
+  wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.M) v(pgood)
   setplot $sp
   * read each window and move the brackets
   let w = 0

@@ -12,7 +12,7 @@
 + droop={m_droop} n_vt={m_n_vt} tau_m={m_tau_m} v_in={m_v_in} c_in={m_c_in} n_in={m_n_in}
 + slew_inv={m_slew_inv}
 Nenv ENV VRECT VREG PGOOD DATA TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
-+ TAP14 TAP15 0 suwave_m
++ TAP14 TAP15 0 READY suwave_m
 * the tag logic's load on VREG, with 0.1 V of compliance (as benches/chain_whole.inc)
 Bload VREG 0 I = {iload} * tanh(max(v(VREG), 0) / 0.1)
 * 1 MHz clock, 10 ns edges, as the chain's

@@ -45,7 +45,9 @@ BT13 TAP13 0 V = {vreg} * 0.5 * (1 + tanh(20 * (0.5 - abs(v(CODE) - 13))))
 BT14 TAP14 0 V = {vreg} * 0.5 * (1 + tanh(20 * (0.5 - abs(v(CODE) - 14))))
 BT15 TAP15 0 V = {vreg} * 0.5 * (1 + tanh(20 * (0.5 - abs(v(CODE) - 15))))
 Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14
-+ TAP15 DATA 0 demod_core
++ TAP15 DATA 0 READY demod_core
+* READY low: the search's mode (M on N7), whose fractions the model takes; in data M is on N3, f3's tap
+Vrdy READY 0 0
 * DATA's load: one kit flip-flop's D pin (clock low, reset held)
 Xff FCK DATA FRB 0 0 VREG VREG FQ sky130_fd_sc_hd__dfrtp_1
 Vfck FCK 0 0
@@ -59,8 +61,8 @@ Rpg PGS PGOOD 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.N8) v(xdem.VAVE)
+save v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.M) v(xdem.VAVE)
 tran 2n 56u 0 2n
-wrdata model_demod.txt v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.N8) v(xdem.VAVE)
+wrdata model_demod.txt v(RF1) v(DATA) v(PGOOD) v(VREG) v(CODE) v(SHAPE) v(xdem.ENV) v(xdem.L) v(xdem.M) v(xdem.VAVE)
 .endc
 .end

@@ -21,6 +21,8 @@ VT12 TAP12 0 {vreg*(code==12)}
 VT13 TAP13 0 {vreg*(code==13)}
 VT14 TAP14 0 {vreg*(code==14)}
 VT15 TAP15 0 {vreg*(code==15)}
+* the search done: the data mode's M (READY high) from the start
+VRDY READY 0 {vreg}
 .control
 pre_osdi suwave_env.osdi
 set wr_singlescale

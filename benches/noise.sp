@@ -13,7 +13,9 @@
 .param code=9 rf1_dc={vdd + 1.9}
 Vrf RF1S 0 DC {rf1_dc} AC 1
 Rrf RF1S RF1 1k
-Xdem RF1 VREG IB PGOOD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 DATA 0 demod_core
+Xdem RF1 VREG IB PGOOD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 DATA 0 READY demod_core
+* READY high: the data mode (M on N3), in which DATA is read
+Vrdy READY 0 {vreg}
 * DATA's load: one kit flip-flop's D pin (clock low, reset held)
 Xff FCK DATA FRB 0 0 VREG VREG FQ sky130_fd_sc_hd__dfrtp_1
 Vfck FCK 0 0

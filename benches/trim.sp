@@ -33,7 +33,10 @@ Xcoil RF1 RF2 EMFV coil
 Xrect RF1 RF2 VRECT 0 RFT RFB rect
 * the load: a constant current from VRECT, switched on after the field
 Iload VRECT 0 PWL(0 0 1u 0 2u {ilo})
-Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 DATA 0 demod_core
+Xdem RF1 VREG IB PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 DATA 0 READY demod_core
+* READY low: the search's mode (M on N7) throughout; the data mode's trip is that of the code four
+* up (measure/dip.py, data_code)
+Vrdy READY 0 0
 * DATA's load: one kit flip-flop's D pin (clock low, reset held)
 Xff FCK DATA FRB 0 0 VREG VREG FQ sky130_fd_sc_hd__dfrtp_1
 Vfck FCK 0 0
@@ -329,7 +332,7 @@ while run le 7
   let tstop = 14.0u + nw*3.6u
   tran 2n $&tstop
   set tp = $curplot
-  wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.N8) v(pgood)
+  wrdata trim_run_$runs v(data) v(xdem.L) v(xdem.ENV) v(vrect) v(xdem.VAVE) v(xdem.M) v(pgood)
   setplot $sp
   * read each window and move the brackets
   let w = 0

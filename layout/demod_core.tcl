@@ -6,12 +6,18 @@
 # Floorplan (x right, y up):
 #   left    RB3..RB1 (one generator, 3 segments), the unit row (dummy, RU1..RU16 in tap order, dummy; one
 #           generator, all the same way up: N(k-1) at the bottom of RUk, Nk at its top), RT7..RT1.
-#   bottom  the analog row (bias, bleed, reset, the peak diode MPD beside the input MPIN, the inverter's
-#           sink and first buffer beside them, then the thin-oxide devices), its nets on metal 3 tracks.
+#   bottom  the analog row (bias, reset, the peak diode MPD beside the input MPIN, the inverter's sink and
+#           first buffer beside them, then the thin-oxide devices), its nets on metal 3 tracks.
 #   middle  the 16 tap switches in tap order, one column each (MSWk, MSNk, MINk, MIPk from the bottom),
-#           fed by the taps' metal 3 fan-out from the unit row.
+#           fed by the taps' metal 3 fan-out from the unit row; then columns 16 and 17, the same four
+#           devices, which put N3 (data) or N7 (the search) on M.
 #   top     the envelope diode DENV (p+/n-well, the kit's generator); the MIM capacitors CENV (over the
 #           resistors), CM, CF, CL.
+#   right   the flat bleed and its reference (x from 136.5): the mirror MBP2, MBP1 stacked at the bottom; the
+#           block's row MBD MBF MBSD, its nets (GND VREG BX BPD BSU BG1 BB) on metal 3 tracks over it; the
+#           string RBL1..RBL11, RBP1..RBP5 (one generator, 16 segments, standing) with CBA over it; beside
+#           it MBSU and the column of 13 native units 0.42/24 (MNBL in the middle, MBN1a..h and MBSKa..d
+#           about it, all the same way round). GND, VREG and VAVE join the analog row's tracks.
 # Layers: metal 1 at the devices, metal 2 vertical, metal 3 horizontal, metal 4 to the MIM plates.
 # To change the circuit: a resized device is its line in `row`, or its `mos`/`res`/`cap` line (W, L, nf as
 # in the schematic); a new one is a line in `row` with its four nets, and a track in `tracks` for a new net.
@@ -153,14 +159,15 @@ proc cap {name x y w l} {
 }
 
 # ---- the resistor string --------------------------------------------------------------------------------
-# RB3 RB2 RB1 (segments 0 1 2): 55.3k each, L = 111; GND at the top of 0, N0 at the bottom of 2.
-res RB 3.2 60 111 3
-# dummy, RU1..RU16, dummy (segments 0..17): 6.68k units, L = 12
-res RU 17.6 10 12 18
-# RT7..RT1 (segments 0..6): 52.0k each, L = 104; N16 at the bottom of 0, ENV at the top of 6 (an odd
-# count, so ENV ends at the top, by DENV and CENV); the left side where RT5..RT1's was, the right side
-# 0.77 um short of the analog row's first ring (MNIB).
-res RT 34.27 60 104 7
+# RB3 RB2 RB1 (segments 0 1 2): 69.9k each, L = 140.4; GND at the top of 0, N0 at the bottom of 2 (the
+# bottom where L = 111's was).
+res RB 3.2 74.7 140.4 3
+# dummy, RU1..RU16, dummy (segments 0..17): 2.39k units, L = 3.3
+res RU 17.6 10 3.3 18
+# RT7..RT1 (segments 0..6): 55.6k each, L = 111.2; N16 at the bottom of 0, ENV at the top of 6 (an odd
+# count, so ENV ends at the top, by DENV and CENV); the bottom where L = 104's was; the left side where
+# RT5..RT1's was, the right side 0.77 um short of the analog row's first ring (MNIB).
+res RT 34.27 63.6 111.2 7
 
 rlink RB 0 [rbot RB]; rlink RB 1 [rtop RB]
 for {set i 0} {$i < 6} {incr i} {rlink RT $i [expr {$i % 2 == 0 ? [rtop RT] : [rbot RT]}]}
@@ -194,7 +201,8 @@ foreach r {RB RU RT} {
 m2 [rseg RB 0] 0.5 38.5 0.5
 
 # ---- the tap switches -----------------------------------------------------------------------------------
-# Column k at X = 46 + 4k. Tracks (metal 2) at X-1.6 Nk, X-0.8 TAPk, X+0.8 TBk, X+1.6 L.
+# Column k at X = 46 + 4k. Tracks (metal 2) at X-1.6 Nk, X-0.8 TAPk, X+0.8 TBk, X+1.6 L. Columns 16 and 17
+# are the peak detector's input switches, the same four devices: below.
 set y1 39; set y2 47; set y3 52; set y4 56; set yLbus 43.5; set yTop 59
 proc X {k} {return [expr {46.0 + 4.0 * $k}]}
 for {set k 0} {$k < 16} {incr k} {
@@ -229,8 +237,45 @@ for {set k 0} {$k < 16} {incr k} {
     # the fan-out: the tap's line from the unit row turns onto metal 3 at its own height
     v2 [xr $k] [yf $k]; m3 [xr $k] [yf $k] $xN [yf $k]
 }
+# M's switches, as a tap's column: 16 passes N3 to M in data (input READY, its inverter's output RDB),
+# 17 passes N7 to M in the search (input RDB, output RD). The tap's line comes on along its fan-out height
+# (metal 3) past the columns; the two M tracks join on metal 3 at yM and go down to the analog row's M
+# track; RDB crosses from 16's output to 17's input on metal 3 at yR.
+set yM 45.2; set yR 57.6
+foreach {k tap in out tb} {16 3 READY RDB MSMD 17 7 RDB RD MSMS} {
+    set x [X $k]
+    set sw [expr {$k == 16 ? "MSMD" : "MSMS"}]; set nat [expr {$k == 16 ? "MSND" : "MSNS"}]
+    set ni [expr {$k == 16 ? "MINR" : "MIND"}]; set pi [expr {$k == 16 ? "MIPR" : "MIPD"}]
+    mos $sw sky130_fd_pr__pfet_g5v0d10v5 $x $y1 4 0.5     ;# as MSWk
+    mos $nat sky130_fd_pr__nfet_05v0_nvt $x $y2 1 1       ;# as MSNk
+    mos $ni sky130_fd_pr__nfet_01v8 $x $y3 0.42 0.15
+    mos $pi sky130_fd_pr__pfet_01v8 $x $y4 0.42 0.15
+    set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
+    m1 [xs $sw 0] $y1 $xN $y1; v1 $xN $y1
+    m1 [xs $sw 1] $y1 $xL $y1; v1 $xL $y1
+    m1 $x [yg $sw] $xB [yg $sw]; v1 $xB [yg $sw]
+    m1 [xs $nat 0] $y2 $xN $y2; v1 $xN $y2
+    m1 [xs $nat 1] $y2 $xL $y2; v1 $xL $y2
+    m1 $x [yg $nat] $xA [yg $nat]; v1 $xA [yg $nat]
+    m1 [xs $ni 0] $y3 $xN $y3; m1 $xN $y3 $xN [expr {$y3 - [get $ni ry]}]
+    m1 [xs $ni 1] $y3 $xB $y3; v1 $xB $y3
+    m1 $x [yg $ni] $xA [yg $ni]; v1 $xA [yg $ni]
+    m1 [xs $pi 0] $y4 $xN $y4; m1 $xN $y4 $xN [expr {$y4 - [get $pi ry]}]
+    m1 [xs $pi 1] $y4 $xB $y4; v1 $xB $y4
+    m1 $x [yg $pi] $xA [yg $pi]; v1 $xA [yg $pi]
+    # the tap: its fan-out line carried on to this column
+    m3 [expr {[X $tap] - 1.6}] [yf $tap] $xN [yf $tap]; v2 $xN [yf $tap]
+    m2 $xN [yf $tap] $xN $y2
+    m2 $xA $yTop $xA [yg $nat]
+    m2 $xB $yR $xB [yg $sw]
+    m2 $xL $y1 $xL $y2; v2 $xL $yM
+}
+lab READY metal2 [expr {[X 16] - 0.8}] $yTop
+v2 [expr {[X 16] + 0.8}] $yR; v2 [expr {[X 17] - 0.8}] $yR
+m3 [expr {[X 16] + 0.8}] $yR [expr {[X 17] - 0.8}] $yR
+m3 [expr {[X 16] + 1.6}] $yM [expr {[X 17] + 1.6}] $yM
 # the switches' bodies: one metal 1 rail per row along the rings' bottom sides; wells filled across
-set xa [expr {[X 0] - 2.6}]; set xz [expr {[X 15] + 2.0}]
+set xa [expr {[X 0] - 2.6}]; set xz [expr {[X 17] + 2.0}]
 rect nwell [expr {[X 0] - 2.0}] [expr {$y1 - 3.49}] $xz [expr {$y1 + 3.49}]
 rect nwell [expr {[X 0] - 2.0}] [expr {$y4 - 1.31}] $xz [expr {$y4 + 1.31}]
 set yRW [expr {$y1 - [get MSW0 ry]}]; set yRN [expr {$y2 - [get MSN0 ry]}]
@@ -243,9 +288,8 @@ m1 $xa $yRW $xz $yRW
 # name generator W L nf  S G D B  (reason in the schematic)
 set row {
     MNIB  sky130_fd_pr__nfet_g5v0d10v5 20   2   4  GND  IB    IB   GND
-    MNBL  sky130_fd_pr__nfet_g5v0d10v5 4.9  4   4  GND  IB    VAVE GND
     MNRS  sky130_fd_pr__nfet_g5v0d10v5 0.42 0.5 1  GND  PGB   VAVE GND
-    MPD   sky130_fd_pr__pfet_g5v0d10v5 1    1   1  N8   VAVE  VAVE N8
+    MPD   sky130_fd_pr__pfet_g5v0d10v5 1    1   1  M    VAVE  VAVE M
     MPIN  sky130_fd_pr__pfet_g5v0d10v5 1.3  1   1  L    VAVE  OUT  L
     MNIS  sky130_fd_pr__nfet_g5v0d10v5 0.5  1   1  GND  IB    OUT  GND
     MB1N  sky130_fd_pr__nfet_g5v0d10v5 0.42 1   1  GND  OUT   OB1  GND
@@ -259,7 +303,7 @@ set row {
 # capacitance sets a delay: its devices sit together (MPIN MNIS MB1N MB1P), and its track runs just over
 # them (metal 3 crosses the other nets' metal 2 risers), its risers 1-2 um, away from OB1 (MB1's output,
 # whose coupling to OUT counts Miller-fold) and from VAVE.
-set tracks {N8 21.0 L 20.3 VAVE 19.6 IB 18.9 PGOOD 18.2 PGB 17.5 DATA 16.8 OB1 16.1 VREG 15.4 GND 14.7 OUT 9.0}
+set tracks {M 21.0 L 20.3 VAVE 19.6 IB 18.9 PGOOD 18.2 PGB 17.5 DATA 16.8 OB1 16.1 VREG 15.4 GND 14.7 OUT 9.0}
 array set T $tracks
 array set TX {}
 proc to_track {net x y} {
@@ -282,19 +326,145 @@ foreach {name gen w l nf S G Dn B} $row {
     set cur [expr {$x + [get $name rx] + 1.2 + 0.7}]
     set prev $kind
 }
-# the nets from above: L from its bus, VREG and GND from the switches' rails, N8 from tap 8's line,
-# VAVE up to CF; ground also from the resistors' line
-set xL [expr {max($cur, [X 15] + 2.6) + 0.5}]
+# the nets from above: L from its bus, VREG and GND from the switches' rails, M from its switches (column
+# 16's output line carried down) and up to CM (left of the switches), VAVE up to CF; ground also from the
+# resistors' line
+set xL [expr {max($cur, [X 17] + 2.6) + 0.5}]
 set xV [expr {$xL + 0.7}]; set xG [expr {$xL + 1.4}]; set xF [expr {$xL + 2.1}]
 m3 [expr {[X 0] + 1.6}] $yLbus $xL $yLbus; v2 $xL $yLbus; to_track L $xL $yLbus
 m1 $xa $yRP $xV $yRP; v1 $xV $yRP; to_track VREG $xV $yRP
 m1 $xa $yRN $xG $yRN; v1 $xG $yRN; m1 $xa $yRI $xG $yRI; v1 $xG $yRI
 m2 $xG $yRN $xG $yRI; to_track GND $xG $yRN
 to_track GND 38.5 0.5
-set xN8 [expr {[X 8] - 1.6}]
-to_track N8 $xN8 [yf 8]
+to_track M [expr {[X 16] + 1.6}] $y1
+set xM 41.0
+to_track M $xM 60
 to_track VAVE $xF 62
+
+# ---- the flat bleed's reference -------------------------------------------------------------------------
+# Right of the rest, from xb (the left edge of CL and its ground line's end, plus a margin). From the bottom:
+# MBP2 and MBP1, the mirror, one above the other the same way round (their centroids 9 um apart); the
+# block's row (MBD MBF MBSD) with its nets on metal 3 tracks over it, as the analog row's; above those, on
+# the left the string RBL1..RBL11, RBP1..RBP5 (one generator standing, CBA over it) and on the right MBSU
+# and the native column.
+set xb 136.5
+set btracks {GND 30.0 VREG 30.7 BX 31.4 BPD 32.1 BSU 32.8 BG1 33.5 BB 34.2}
+array set BT $btracks
+array set BTX {}
+proc to_btrack {net x y} {
+    m2 $x $y $x $::BT($net); v2 $x $::BT($net)
+    if {![info exists ::BTX($net)]} {set ::BTX($net) [list $x $x]}
+    set ::BTX($net) [list [expr {min($x, [lindex $::BTX($net) 0])}] [expr {max($x, [lindex $::BTX($net) 1])}]]
+}
+# the block's ground: down to GND's track at its left edge
+to_track GND $xb $BT(GND); to_btrack GND $xb $T(GND)
+
+# MBP1, MBP2: the 1:1 mirror, 128/1 in 32 fingers each (Vsg 0.98 V at ss_cold, leaving MBF its headroom at
+# VREG 1.6 V). Sources and bodies VREG; the gates tied on metal 1 left of the sources' line; MBP1's drain on
+# its gates.
+set xp [expr {$xb + 23.2}]; set yp2 7.0; set yp1 16.0
+mos MBP2 sky130_fd_pr__pfet_01v8 $xp $yp2 128 1 32
+mos MBP1 sky130_fd_pr__pfet_01v8 $xp $yp1 128 1 32
+rect nwell [expr {$xp - [get MBP1 rx] - 1.5}] $yp2 [expr {$xp + [get MBP1 rx] + 1.5}] $yp1
+lassign [mos_pins MBP2] s2 g2 d2 b2
+lassign [mos_pins MBP1] s1 g1 d1 b1
+set xPG [expr {[lindex $s1 0] - 0.74}]
+foreach m {MBP2 MBP1} {m1 [xs $m 0.5] [yg $m] $xPG [yg $m]}
+m1 $xPG [yg MBP2] $xPG [yg MBP1]
+m1 [xs MBP1 31.5] [yg MBP1] {*}$d1
+# VREG: the sources' line to VREG's track (and the block's), the bodies' line to the block's
+to_track VREG {*}$s1; to_btrack VREG {*}$s2
+to_btrack VREG {*}$b2
+# BPD from MBP1's drain to its track; BX from MBP2's drain to the native column's BX line (below)
+set xBPD [expr {[lindex $d1 0] + 1.85}]
+m1 {*}$d1 $xBPD [lindex $d1 1]; v1 $xBPD [lindex $d1 1]; to_btrack BPD $xBPD [lindex $d1 1]
+
+# the block's row: name generator W L nf  S G D B (reason in the schematic): MBD the native diode under the
+# string (BB follows the native threshold), MBF the follower from BX onto BG1 (wide and short), MBSD feeds
+# BX while BSU is high
+set brow {
+    MBD   sky130_fd_pr__nfet_05v0_nvt  4   2   1  GND  BB    BB   GND
+    MBF   sky130_fd_pr__nfet_05v0_nvt  10  2   2  BG1  BX    BPD  GND
+    MBSD  sky130_fd_pr__nfet_05v0_nvt  1   4   1  BX   BSU   VREG GND
+}
+set yb 25.5
+set cur [expr {$xb + 2.2}]
+foreach {name gen w l nf S G Dn B} $brow {
+    set x [expr {$cur + 0.45 + [mos_rx $gen $l $nf] + 0.3}]
+    mos $name $gen $x $yb $w $l $nf
+    set P($name) [mos_pins $name]
+    foreach pin $P($name) net [list $S $G $Dn $B] {to_btrack $net {*}$pin}
+    set cur [expr {$x + [get $name rx] + 1.9}]
+}
+
+# RBL1..RBL11, RBP1..RBP5: 16 segments of L = 100, right to left (RBL1 is segment 15): BG1 at the top of 15,
+# BB at the bottom between 5 and 4, GND at the top of 0. The ring to the column's ground line.
+res RBL [expr {$xb + 11.2}] 88.5 100 16
+for {set i 0} {$i < 15} {incr i} {rlink RBL $i [expr {$i % 2 == 0 ? [rbot RBL] : [rtop RBL]}]}
+# BB: from the link straight down to its track, on the line of MBD's drain
+set xBB [lindex $P(MBD) 2 0]
+v1 $xBB [rbot RBL]; to_btrack BB $xBB [rbot RBL]
+
+# The native column: MBSU, then the 13 native units 0.42/24 (gates vertical, L along x) one above another
+# at a pitch of 3.5, all the same way round: MNBL in the middle, MBN1a..h and MBSKa..d about it (each set's
+# centroid on MNBL's). Gates on one metal 2 line at the centre (BG1), sources and rings on one left of them
+# (GND), drains on three right of them (BX, BSU, VAVE).
+set xn [expr {$xb + 36.2}]
+set xNG [expr {$xn - 12.815 - 0.45}]
+array set XD [list BX [expr {$xn + 13.265}] BSU [expr {$xn + 13.965}] VAVE [expr {$xn + 14.665}]]
+set natives {MBN1a BX MBN1b BX MBSKa BSU MBN1c BX MBN1d BX MBSKb BSU MNBL VAVE
+             MBSKc BSU MBN1e BX MBN1f BX MBSKd BSU MBN1g BX MBN1h BX}
+set yN0 136.0
+set i 0
+foreach {name dn} $natives {
+    set y [expr {$yN0 - 3.5 * $i}]
+    mos $name sky130_fd_pr__nfet_05v0_nvt $xn $y 0.42 24   ;# MNBL's unit; L = 24: the native model's longest bin 25
+    m1 [xs $name 0] $y $xNG $y; v1 $xNG $y
+    set yr [expr {$y - [get $name ry]}]
+    m1 [expr {$xn - [get $name rx] + 0.2}] $yr $xNG $yr; v1 $xNG $yr
+    v1 $xn [expr {[yg $name] + 0.05}]
+    m1 [xs $name 1] $y $XD($dn) $y; v1 $XD($dn) $y
+    set yND($dn) $y
+    if {![info exists yND0($dn)]} {set yND0($dn) $y}
+    incr i
+}
+# MBSU: the start-up pull-up below them, its gate on the same line
+set ysu 37.5
+mos MBSU sky130_fd_pr__pfet_g5v0d10v5 $xn $ysu 0.42 20   ;# start-up pull-up, long: 4 nA to 0.2 uA once BG1 is up
+lassign [mos_pins MBSU] sS sG sD sB
+to_btrack VREG {*}$sS; to_btrack VREG {*}$sB
+m1 {*}$sD $XD(BSU) $ysu; v1 $XD(BSU) $ysu
+# BG1: the string's top (segment 15) on metal 3 to the gate line, which goes down to BG1's track
+set yRT [rtop RBL]
+v12 [rseg RBL 15] $yRT; m3 [rseg RBL 15] $yRT $xn $yRT; v2 $xn $yRT
+m2 $xn $yRT $xn $BT(BG1); to_btrack BG1 $xn $BT(BG1)
+# GND: the string's end (the top of segment 0) over the top on metal 3 to the column's ground line, which goes
+# down to GND's track; the string's ring to it
+set yGT [expr {$yRT + 3.0}]
+v1 [rseg RBL 0] $yRT; m2 [rseg RBL 0] $yRT [rseg RBL 0] $yGT; v2 [rseg RBL 0] $yGT
+m3 [rseg RBL 0] $yGT $xNG $yGT; v2 $xNG $yGT
+to_btrack GND $xNG $yGT
+set xRr [expr {[get RBL x] + [lindex [get RBL fb] 2]}]
+m1 [expr {$xRr - 0.2}] [rring RBL] $xNG [rring RBL]; v1 $xNG [rring RBL]
+# the drains' lines: BX down past the tracks to MBP2's drain, BSU to its track, VAVE to VAVE's track
+m2 $XD(BX) $yND0(BX) $XD(BX) [lindex $d2 1]
+m1 {*}$d2 $XD(BX) [lindex $d2 1]; v1 $XD(BX) [lindex $d2 1]
+to_btrack BX $XD(BX) [lindex $d2 1]
+to_btrack BSU $XD(BSU) $yND0(BSU)
+to_track VAVE $XD(VAVE) $yND(VAVE)
+
+# CBA (BX to GND, 20 x 20: the MBN1-MBF loop's dominant pole) over the string, no metal 3 under it: its top
+# plate from the BX line on metal 4 below it, its bottom plate to the ground line above it (clear of its via 3
+# strip)
+lassign [cap CBA [expr {$xb + 11.93}] 105 20 20] aT aB
+set yA 91.5
+v23 $XD(BX) $yA; m4 $XD(BX) $yA [lindex $aT 0] $yA; m4 [lindex $aT 0] $yA {*}$aT
+set yAB [expr {[lindex $aB 1] + 3.0}]
+m4 {*}$aB [lindex $aB 0] $yAB; m4 [lindex $aB 0] $yAB $xNG $yAB; v23 $xNG $yAB
+
+# the tracks: the analog row's and the block's
 foreach {net y} $tracks {m3 {*}[lindex [list [lindex $TX($net) 0]] 0] $y [lindex $TX($net) 1] $y}
+foreach {net y} $btracks {m3 [lindex $BTX($net) 0] $y [lindex $BTX($net) 1] $y}
 foreach net {IB PGOOD DATA VREG GND} {lab $net metal3 [lindex $TX($net) 0] $T($net)}
 
 # ---- the envelope detector and the capacitors --------------------------------------------------------------
@@ -312,9 +482,9 @@ set xDk [expr {$xD + 2.0}]; set yDk [expr {$yD + 3.015}]
 v12 $xe $ye; m2 $xe $ye $xDk $ye; m2 $xDk $ye $xDk $yDk; v1 $xDk $yDk
 lassign [cap CENV 19 93.5 27 27] cT cB
 v23 $xe $ye; m4 $xe $ye [lindex $cT 0] $ye; m4 [lindex $cT 0] $ye {*}$cT
-# CM on N8: tap 8's line carried on up past the switches
+# CM on M: M's riser left of the switches
 lassign [cap CM 40 72 10 10] mT mB
-m2 $xN8 $y2 $xN8 60; v23 $xN8 60; m4 $xN8 60 [lindex $mT 0] 60; m4 [lindex $mT 0] 60 {*}$mT
+v23 $xM 60; m4 $xM 60 [lindex $mT 0] 60; m4 [lindex $mT 0] 60 {*}$mT
 # CF on VAVE
 lassign [cap CF 70 87 42 42] fT fB
 v23 $xF 62; m4 $xF 62 [lindex $fT 0] 62; m4 [lindex $fT 0] 62 {*}$fT
@@ -333,7 +503,7 @@ m2 $xG $yRI $xG $yg4; v23 $xG $yg4
 # ---- labels on the inner nets that benches probe; save ------------------------------------------------------
 lab ENV metal2 $xe $ye
 lab L metal3 $xL $yLbus
-lab N8 metal2 $xN8 60
+lab M metal2 $xM 60
 lab VAVE metal2 $xF 62
 select top cell
 puts "demod_core bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"

@@ -22,20 +22,25 @@ Figures (name = number):
                        DATA = 0 with no dip (it decodes at no index), in a mismatch sample (the run is left
                        out there), or where no copy decodes or the lowest one does (not bracketed)
   found_code           one above the lowest code reading idle (the search's rule), at most 15
-  inv_delay_ns         at the found code and m = 10%: DATA's fall through VREG/2 after L falls through
+  data_code            the found code plus DATA_OFFSET: the code whose trip the demodulator has once the
+                       search is done. The bench runs the search's mode (READY low: the peak detector's
+                       input M on tap N7); in the data mode (READY high) M sits on N3, four unit
+                       resistors lower, which moves VAVE down as far as four codes move L up. A found
+                       code above 15 - DATA_OFFSET has no code here to read its data trip from: a failure
+  inv_delay_ns         at the data code and m = 10%: DATA's fall through VREG/2 after L falls through
                        the level at which that code flips (from its bracketing windows)
   hl_move_share        how far L moves between DATA = 1 and DATA = 0 (a fit of L/ENV at idle over
                        the codes: one slope, a step between the codes reading 0 and 1), as a share
-                       of L's dip at the found code and m = 10%
-  env_dip_pct          ENV's dip at the found code and m = 10%, in % of its idle level
+                       of L's dip at the data code and m = 10%
+  env_dip_pct          ENV's dip at the data code and m = 10%, in % of its idle level
   vave_tau_us          VAVE's acquisition time constant after PGOOD: dV/dt against V over its approach
                        (from 80% of its level at the first window) is a line of slope -1/tau
   tap_settle_ns        latest DATA crossing after a code change, over all windows (the search reads
                        DATA through two flip-flops, so it must settle within 1 us)
   monotonic            1 if the threshold never falls as the code rises, else 0
   thr_res_pct          widest bracket (smallest flip less largest non-flip) of a code that flips
-  trip_of_dip          the found code's smallest flipping index as a share of m = 10% (design review R4-3:
-                       the trip near half the dip); a found code that reads 0 with no dip fails
+  trip_of_dip          the data code's smallest flipping index as a share of m = 10% (design review R4-3:
+                       the trip near half the dip); a data code that reads 0 with no dip fails
 """
 import math
 import os
@@ -60,6 +65,7 @@ FLIP_END = 2.5e-6                   # DATA may fall this late and still count fo
 SETTLED = (1.80e-6, 2.0e-6)         # end of the dip: L and ENV settled in the low bit
 CARRIER = 1 / 13.56e6
 RESET_CODE = 8                      # the search's reset code: the untrimmed demodulator
+DATA_OFFSET = 4                     # the data mode's trip is the search mode's of this many codes up
 UNTRIMMED_STEP = 0.005              # the untrimmed staircase's spacing, and the widest bracket of its edge
 
 UNTRIMMED_COPY = re.compile(r"^sched untrimmed copy=(\d+) m=(\S+) t=(\S+)\s*$")
@@ -161,13 +167,20 @@ def crossings(wave, level, t0, t1):
     return t[i + 1]
 
 
-def trip_of_dip(thr, found):
-    """The found code's threshold (its smallest flipping index) as a share of the M_REF dip."""
-    if found not in thr:
-        raise DipError(f"no threshold for the found code {found}")
-    if not thr[found] > 0:
-        raise DipError(f"the found code {found} reads DATA = 0 with no dip: it has no trip within the dip")
-    return thr[found] / M_REF
+def data_code(found, offset=DATA_OFFSET):
+    """The code whose search-mode trip the data mode has: found + offset, within the ladder."""
+    if found + offset > 15:
+        raise DipError(f"found code {found}: its data trip is that of code {found + offset}, past the ladder")
+    return found + offset
+
+
+def trip_of_dip(thr, code):
+    """The code's threshold (its smallest flipping index) as a share of the M_REF dip."""
+    if code not in thr:
+        raise DipError(f"no threshold for the data code {code}")
+    if not thr[code] > 0:
+        raise DipError(f"the data code {code} reads DATA = 0 with no dip: it has no trip within the dip")
+    return thr[code] / M_REF
 
 
 def analyse(folder):
@@ -226,30 +239,31 @@ def analyse(folder):
     mono = int(all(thr[k + 1] >= thr[k] for k in range(15)))
     idle_codes = [k for k in range(16) if idle[k]]
     found = min(min(idle_codes) + 1, 15) if idle_codes else 15
+    dcode = data_code(found)
 
-    # the found code's window at m = 10%
-    at10 = [(r, w) for (r, w) in wins.items() if r[1] == found and abs(w[0] - M_REF) < 1e-9]
+    # the data code's window at m = 10%
+    at10 = [(r, w) for (r, w) in wins.items() if r[1] == dcode and abs(w[0] - M_REF) < 1e-9]
     if not at10:
-        raise DipError(f"no window tried the found code {found} at m = 10%")
+        raise DipError(f"no window tried the data code {dcode} at m = 10%")
     (r10, _), (m10, tw10, fl10, id10) = at10[0]
     if not id10 or not fl10:
-        raise DipError(f"found code {found} does not read idle and flip at m = 10%")
+        raise DipError(f"data code {dcode} does not read idle and flip at m = 10%")
     wv = runs[r10]
-    # L at the flip: the mean of its settled levels at the bracketing indices of the found code
+    # L at the flip: the mean of its settled levels at the bracketing indices of the data code
     def settled_l(m):
         for (r, k), (mm, tw, _, _) in wins.items():
-            if k == found and mm == m:
+            if k == dcode and mm == m:
                 return mean_over(runs[r]["L"], tw + SETTLED[0], tw + SETTLED[1])
-        raise DipError(f"no window of code {found} at m = {m}")
-    lo_m = max(nonflips[found]) if nonflips[found] else None
-    hi_m = min(flips[found])
+        raise DipError(f"no window of code {dcode} at m = {m}")
+    lo_m = max(nonflips[dcode]) if nonflips[dcode] else None
+    hi_m = min(flips[dcode])
     l_hi = settled_l(hi_m)
     l_trip = (settled_l(lo_m) + l_hi) / 2 if lo_m is not None else \
         mean_over(wv["L"], tw10 + IDLE[0], tw10 + IDLE[1])
     t_l = first_below(wv["L"], l_trip, tw10 + DIP[0], tw10 + FLIP_END, smooth=CARRIER)
     t_d = first_below(wv["DATA"], half, tw10 + DIP[0], tw10 + FLIP_END)
     if t_l is None or t_d is None:
-        raise DipError("L or DATA does not cross at the found code and m = 10%")
+        raise DipError("L or DATA does not cross at the data code and m = 10%")
     delay = t_d - t_l
 
     l_idle = mean_over(wv["L"], tw10 + IDLE[0], tw10 + IDLE[1])
@@ -257,7 +271,7 @@ def analyse(folder):
     l_dip = mean_over(wv["L"], tw10 + SETTLED[0], tw10 + SETTLED[1])
     e_dip = mean_over(wv["ENV"], tw10 + SETTLED[0], tw10 + SETTLED[1])
     if not (l_idle > l_dip > 0 and e_idle > e_dip > 0):
-        raise DipError("L or ENV does not dip at the found code and m = 10%")
+        raise DipError("L or ENV does not dip at the data code and m = 10%")
     # L's move between DATA states: at idle, L/ENV rises one unit per code; the codes reading 1 load L
     # with the inverter's current and the codes reading 0 do not. A least-squares fit of L/ENV over the
     # codes, with one slope and a step between the two sets (the lowest idle code itself left out,
@@ -307,6 +321,7 @@ def analyse(folder):
     figs = {
         "step_of_dip": step,
         "found_code": found,
+        "data_code": dcode,
         "inv_delay_ns": delay * 1e9,
         "hl_move_share": hl_move,
         "env_dip_pct": env_dip,
@@ -397,7 +412,7 @@ def main(argv):
         return 2
     try:
         figs, thr, bracket, notes = analyse(folder)
-        figs["trip_of_dip"] = trip_of_dip(thr, figs["found_code"])
+        figs["trip_of_dip"] = trip_of_dip(thr, figs["data_code"])
     except DipError as e:
         print(f"dip.py: {e}", file=sys.stderr)
         return 1

@@ -311,12 +311,12 @@ def inverter_fall(t, l, vave, v_in, c_in, slew, n_in):
 
 def fit_demod(run_dir, temp_c):
     names = ["v(rf1)", "v(data)", "v(pgood)", "v(vreg)", "v(code)", "v(shape)", "v(xdem.env)", "v(xdem.l)",
-             "v(xdem.n8)", "v(xdem.vave)"]
+             "v(xdem.m)", "v(xdem.vave)"]
     w = read_wrdata(os.path.join(run_dir, "model_demod.txt"), names)
     t = w["time"]
     tg, env = period_mean(t, w["v(xdem.env)"])
     _, lm = period_mean(t, w["v(xdem.l)"])
-    _, mm = period_mean(t, w["v(xdem.n8)"])
+    _, mm = period_mean(t, w["v(xdem.m)"])
     vave = np.interp(tg, t, w["v(xdem.vave)"])
     data = np.interp(tg, t, w["v(data)"])
     vreg = float(np.mean(w["v(vreg)"]))

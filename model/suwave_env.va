@@ -13,16 +13,17 @@
 //         DATA   downlink bits, 1 (VREG) on full carrier
 //         TAP0..TAP15  the one-hot trim word from the logic (a tap is on above half of VREG)
 //         GND
+//         READY  the search is done (input, 0 or VREG): the peak detector's input M moves from tap N7 to N3
 `include "constants.vams"
 `include "disciplines.vams"
 
 module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
                   TAP0, TAP1, TAP2, TAP3, TAP4, TAP5, TAP6, TAP7,
-                  TAP8, TAP9, TAP10, TAP11, TAP12, TAP13, TAP14, TAP15, GND);
-  input EMF; inout VRECT, VREG; output PGOOD, DATA;
+                  TAP8, TAP9, TAP10, TAP11, TAP12, TAP13, TAP14, TAP15, GND, READY);
+  input EMF, READY; inout VRECT, VREG; output PGOOD, DATA;
   input TAP0, TAP1, TAP2, TAP3, TAP4, TAP5, TAP6, TAP7, TAP8, TAP9, TAP10, TAP11, TAP12, TAP13, TAP14, TAP15;
   inout GND;
-  electrical EMF, VRECT, VREG, PGOOD, DATA, GND;
+  electrical EMF, VRECT, VREG, PGOOD, DATA, GND, READY;
   electrical TAP0, TAP1, TAP2, TAP3, TAP4, TAP5, TAP6, TAP7, TAP8, TAP9, TAP10, TAP11, TAP12, TAP13, TAP14, TAP15;
   // states: tank envelope, limiter sense, follower filter, LDO output stage, POR, ENV, VAVE, inverter OUT
   electrical AOC, SLIM, FRIP, LDOT, PG, ENV, VAVE, OUT;
@@ -65,10 +66,10 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   parameter real k_env = 0.0;
   parameter real tau_env = 0.8e-6;    // ENV's fall, R_string x CENV
   parameter real tau_env_up = 20e-9;  // ENV's rise through the diode
-  parameter real f_m = 0.397;         // M / ENV
-  parameter real f0 = 0.3005, f1 = 0.3126, f2 = 0.3247, f3 = 0.3368, f4 = 0.3489, f5 = 0.3610;
-  parameter real f6 = 0.3731, f7 = 0.3852, f8 = 0.3973, f9 = 0.4094, f10 = 0.4215, f11 = 0.4336;
-  parameter real f12 = 0.4457, f13 = 0.4578, f14 = 0.4699, f15 = 0.4820;
+  parameter real f_m = 0.356;         // M / ENV in the search (M on N7); in data M is on N3: f_m - (f7 - f3)
+  parameter real f0 = 0.3294, f1 = 0.3331, f2 = 0.3369, f3 = 0.3406, f4 = 0.3444, f5 = 0.3481;
+  parameter real f6 = 0.3519, f7 = 0.3556, f8 = 0.3594, f9 = 0.3631, f10 = 0.3669, f11 = 0.3706;
+  parameter real f12 = 0.3744, f13 = 0.3781, f14 = 0.3819, f15 = 0.3856;
   parameter real v_pd = 0.60;         // peak diode's drop at the bleed current: VAVE = M - v_pd, settled
   parameter real droop = 20e3;        // i_bl / CF (V/s): VAVE's fall with the diode off
   parameter real n_vt = 0.036;        // diode's subthreshold slope (V per e-fold)
@@ -127,7 +128,7 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
     // that much is taken off the drop, so that ENV settles at RF1 - v_env - k_env ENV, as the fit measured)
     I(ENV, GND) <+ (env - (tau_env / tau_env_up) * softplus(rf1 - v_env - k_env * env - env * (1 - tau_env_up / tau_env), 0.005))
                    + tau_env * ddt(env);
-    m = f_m * env;
+    m = (f_m - (f7 - f3) * sigm(V(READY, GND) - 0.5 * (vreg + 0.01), 0.05)) * env;
     wsum = 0; fsum = 0; vt = 0.5 * (vreg + 0.01);
     w = sigm(V(TAP0, GND) - vt, 0.05);  wsum = wsum + w; fsum = fsum + w * f0;
     w = sigm(V(TAP1, GND) - vt, 0.05);  wsum = wsum + w; fsum = fsum + w * f1;

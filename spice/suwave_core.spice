@@ -10,7 +10,7 @@
 
 * The analog front end: ripple follower, reference, LDO, power-on reset and demodulator.
 .subckt suwave_afe VRECT RF1 VREG PGOOD DATA TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11
-+ TAP12 TAP13 TAP14 TAP15 GND
++ TAP12 TAP13 TAP14 TAP15 READY GND
 * ripple follower: VDH is VRECT less the follower's drop, without the carrier ripple and data dips
 xrip VRECT VDH GND ripple
 * supply-independent reference: VREF and three bias currents sourced from VDH
@@ -19,18 +19,20 @@ xref VDH VREF IB_LDO IB_POR IB_DEM GND ref
 xldo VDH VREF IB_LDO VREG GND ldo
 * power-on reset: PGOOD high once VREG is in range; releases the search
 xpor VREG VREF IB_POR PGOOD GND por
-* envelope amplifier demodulator, trimmed by the one-hot TAP word
+* envelope amplifier demodulator, trimmed by the one-hot TAP word; READY moves its peak detector's tap
+* from the search's to the data's
 xdem RF1 VREG IB_DEM PGOOD TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
-+ TAP14 TAP15 DATA GND demod_core
++ TAP14 TAP15 DATA GND READY demod_core
 * estimated wire loads of the nets between blocks (about 0.15 fF/um of metal; no layout yet): the bias
 * and reference lines run across the core (about 200 um), the trim word and DATA between the logic and the
-* demodulator (about 130 um), PGOOD to the demodulator and the logic (about 200 um)
+* demodulator (about 130 um), READY and PGOOD to the demodulator and the logic (about 200 um)
 Cw_VDH VDH GND 40f
 Cw_VREF VREF GND 30f
 Cw_IB_LDO IB_LDO GND 30f
 Cw_IB_POR IB_POR GND 30f
 Cw_IB_DEM IB_DEM GND 30f
 Cw_PGOOD PGOOD GND 30f
+Cw_READY READY GND 30f
 Cw_DATA DATA GND 20f
 Cw_TAP0 TAP0 GND 20f
 Cw_TAP1 TAP1 GND 20f
@@ -52,7 +54,7 @@ Cw_TAP15 TAP15 GND 20f
 
 .subckt suwave_core VRECT RF1 CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 GND
 xafe VRECT RF1 VREG PGOOD DATA TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
-+ TAP14 TAP15 GND suwave_afe
++ TAP14 TAP15 READY GND suwave_afe
 * clock input buffer on VREG (a kit inverter): the search clocks on CLKI
 xclkbuf CLK GND GND VREG VREG CLKI sky130_fd_sc_hd__inv_1
 * search logic: resets while PGOOD is low, CMP is DATA
@@ -62,7 +64,7 @@ xsar CLKI PGOOD DATA TRIM3 TRIM2 TRIM1 TRIM0 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 
 
 .subckt suwave_core_evt VRECT RF1 CLK VREG PGOOD DATA READY TRIM3 TRIM2 TRIM1 TRIM0 GND
 xafe VRECT RF1 VREG PGOOD DATA TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
-+ TAP14 TAP15 GND suwave_afe
++ TAP14 TAP15 READY GND suwave_afe
 xclkbuf CLK GND GND VREG VREG CLKI sky130_fd_sc_hd__inv_1
 xsar CLKI PGOOD DATA TRIM3 TRIM2 TRIM1 TRIM0 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10
 + TAP11 TAP12 TAP13 TAP14 TAP15 READY VREG GND sar_evt

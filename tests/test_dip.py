@@ -40,8 +40,10 @@ def test_known_answer(tmp_path):
     assert figs["inv_delay_ns"] == pytest.approx(150, abs=6)
     assert figs["vave_tau_us"] == pytest.approx(1.5, rel=0.02)
     assert figs["env_dip_pct"] == pytest.approx(trim_case.G * 10, rel=0.02)
-    # L's move: delta x E0, over L's dip at the found code and m = 10%
-    k = 7
+    # the data code: the found code plus four (the data mode's M four taps down)
+    assert figs["data_code"] == 11
+    # L's move: delta x E0, over L's dip at the data code and m = 10%
+    k = 11
     l_idle = trim_case.E0 * (trim_case.R0 + trim_case.UNIT * k - 0.002)
     l_dip = trim_case.E0 * (1 - trim_case.G * 0.1) * (trim_case.R0 + trim_case.UNIT * k)
     assert figs["hl_move_share"] == pytest.approx(0.002 * trim_case.E0 / (l_idle - l_dip), rel=0.05)
@@ -50,8 +52,9 @@ def test_known_answer(tmp_path):
 
 
 def test_factor_two(tmp_path):
-    """A twice longer delay and time constant, and twice the steps, read twice as large."""
-    thr = ramp_thr(6, 0.02, 0.03)
+    """A twice longer delay and time constant, and a step twice the interior one (0.15), read twice as
+    large (the step above the data code 11, whose trip must stay within the 10% dip)."""
+    thr = ramp_thr(6, 0.02, 0.015, bump_at=12, bump=0.015)
     figs, _ = run(tmp_path, thr=thr, idle_from=6, delay=300e-9, tau=3.0e-6)
     assert figs["step_of_dip"] == pytest.approx(0.3, abs=1e-6)
     assert figs["inv_delay_ns"] == pytest.approx(300, abs=6)

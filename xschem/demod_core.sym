@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 420 {}
+B 4 -100 -20 100 440 {}
 T {@symname} -95 -50 0 0 0.3 0.3 {}
 T {@name} 95 -50 0 1 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=RF1 dir=inout}
@@ -76,3 +76,6 @@ T {DATA} 95 -6 0 1 0.2 0.2 {}
 B 5 -122.5 397.5 -117.5 402.5 {name=GND dir=inout}
 L 7 -120 400 -100 400 {}
 T {GND} -95 394 0 0 0.2 0.2 {}
+B 5 -122.5 417.5 -117.5 422.5 {name=READY dir=in}
+L 7 -120 420 -100 420 {}
+T {READY} -95 414 0 0 0.2 0.2 {}
