@@ -3,14 +3,14 @@
 * ngspice has no periodic noise analysis and its devices are silent in a transient, so this is an estimate:
 * a small-signal .noise about the DC operating point that the carrier's envelope sets. RF1 is held at a DC
 * level {rf1_dc} through 1 kohm (the envelope diode then conducts the string's current, as at a carrier peak),
-* VAVE sits where its diode carries the full bleed (the bleed follows the diode), and the tap of the code
-* {code} (the search's found code at tt) is on L. The output is L - VAVE: every device's noise reaches
+* VAVE sits where its diode carries the bleed, M is on its data tap (READY high), and the tap of the code
+* {code} (the trim bench's found code at tt) is on L. The output is L - VAVE: every device's noise reaches
 * it, the string's res_high_po (through the tap and the switches), the envelope diode, the peak detector
-* (MPD, its copy, the bleed, the keeper, CF) and the tap switches; the inverter's own input (MPIN and its
+* (MPD, the bleed and its reference, CF) and the tap switches; the inverter's own input (MPIN and its
 * sink) is added by measure/noise.py from its current. measure/noise.py integrates the spectrum over the
 * demodulator's band and compares it with the trip's margin at 10% and 5% (the post of sweeps/noise.toml).
 * (no KLU: ngspice runs .noise with its default sparse solver only)
-.param code=9 rf1_dc={vdd + 1.9}
+.param code=8 rf1_dc={vdd + 1.9}
 Vrf RF1S 0 DC {rf1_dc} AC 1
 Rrf RF1S RF1 1k
 Xdem RF1 VREG IB PGOOD T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 DATA 0 READY demod_core

@@ -6,8 +6,10 @@ bit stream (DATA) at a 10 % modulation index, at every corner from -40 to 85 C. 
 envelope amplifier with no comparator, after the RF front end for power and data telemetry of M. Lotfi
 Navaii et al. (Microelectronics Journal 43, 2012, 848-856; section 3.3), made to trim itself at power-up:
 a search (rtl/sar.sv) moves the envelope inverter's L rail by 16 matched taps until the inverter's trip sits
-just above the peak-detected average, with the peak diode's drop cancelled by a matched device and the
-peak-detector capacitor held empty until power is good.
+just above the peak-detected average; once it is done (READY) the peak detector's input moves four taps
+down, which puts the trip four steps into the dip. The peak diode's drop is cancelled by a matched device,
+the peak detector is bled by a current of its own that hardly moves over the corners, and its capacitor is
+held empty until power is good.
 
 The rectifier is a Delon doubler whose branches are each two diode-connected 5 V NMOS in series, in
 isolated p-wells switched to the lower of their terminals, so that every 5 V device stays inside its

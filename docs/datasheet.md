@@ -5,6 +5,8 @@ Power and downlink front end of a passive 13.56 MHz tag, SKY130: coil to a regul
 demod_core is simulated from its drawn and extracted layout (capacitance only) in every bench, every other
 block from its schematic (xschem netlists with junction areas and estimated wire loads). Rows that are not
 met stand in `signoff/pending` with their figures and recorded attempts.
+Runs named with a commit before e5188a1 (make index-range, make dr3, make crossings) are of the demodulator
+before its mismatch change (a 6.68k step, M on N8, the bleed from IB) and were not run again on it.
 
 ## Pins
 
@@ -33,10 +35,11 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 
 | | signed off | not yet (signoff/pending) |
 |---|---|---|
-| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`limiter`, `vrect_peak`, `limit_release`, `limit_dip`, `limit_settle`, `limit_ring`), and every 5 V device stays inside its 5.5 V rating from field-on through a 1.5x step (`stress`, `stress_step`; the envelope diode's 11 V, `denv_reverse`); power-up with 1 us and 100 us field ramps and a pattern 150 us after READY decodes as the chain does (`make dr3`, docs/dr3.md) | decode at the strongest field (`decode_strong`); decode 50 us after the field falls from the strongest to the nominal drive at ss_cold (`decode_field_step`, met at tt and ff_hot); VREG's ripple at ff, 85 C, VRECT 3.0 V (57.7 mV, a crossing) |
+| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`limiter`, `vrect_peak`, `limit_release`, `limit_dip`, `limit_settle`, `limit_ring`), and every 5 V device stays inside its 5.5 V rating from field-on through a 1.5x step (`stress`, `stress_step`; the envelope diode's 11 V, `denv_reverse`); decode 50 us after the field falls from the strongest to the nominal drive (`decode_field_step`); power-up with 1 us and 100 us field ramps and a pattern 150 us after READY decodes as the chain does (`make dr3`, docs/dr3.md) | decode at the strongest field (`decode_strong`); VREG's ripple at ff, 85 C, VRECT 3.0 V (57.7 mV, a crossing) |
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`); the peak diode's headroom at both loads (`vave_headroom`, `vave_headroom_0ma`) | decode at 0 mA (`decode_0ma`) |
 | index | 10% decodes with no error; the found code's trip lies at 0.39-0.52 of the 10% dip over the corners and 0.33-0.58 over the samples (`trip_of_dip`, the CI run of 9075e35); 14% decodes at tt and ff_hot with VREG and PGOOD held; the index range at 1 mA is 14% at tt, 10% at ss_cold and 16% at ff_hot (make index-range, docs/index-range.md) | 14% at ss_cold (`decode_14pct`, `vreg_14pct`, `pgood_14pct`: VRECT falls to 1.76 V); the transistors' minimum index at tt is 9% (8.5% fails; `index_min_tt`, limit 8%); 5% (`bit_errors_5pct`, a stretch row) |
 | runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`) |
+| device mismatch | the 16-bit m = 10% pattern at 1 mA decodes in six of six fixed-seed samples at tt (make chain-mc of e5188a1, docs/chain-mc.md) | decoding fails under mismatch at ss_cold and ff_hot: at ss_cold one sample of six loses a single 1 after a 0; at ff_hot three of six do not run at VRECT 4.5 V, the limiter clamping there (`bit_errors_mc`, `limiter_knee_mc`) |
 
 The untrimmed demodulator (code 8, the search's reset code) reads the 16-bit pattern with no error from
 3.5 / 4.5 / 2.0% of index at tt / ss_cold / ff_hot, and loses bits again above a window (at 10% too): it

@@ -1170,3 +1170,76 @@ from READY to the pattern's start, 150 us after READY included. Kept for what it
   measure/stair.py's copy_errors both read a staircase's copies; they differ on purpose in the latency a
   copy without a fall borrows (the shallowest copy with one, against the highest index) and index_range
   adds VREG and PGOOD, so they stay apart (read in the review of this change; not merged).
+
+## Decoding over device mismatch (issue 19; 2026-12-24/25)
+
+**The fault.** The chain's 16-bit m = 10% pattern at 1 mA, read from the found code, over six fixed-seed
+mismatch samples at tt, ss_cold and ff_hot (`make chain-mc`, sweeps/chain_mc.toml, row bit_errors_mc; not
+in CI). On the circuit of 7df1e30 (by hand, 2026-12-24 18:20-18:55, build/chain_mc_base, not committed):
+5 / 5 / 1 of 6 samples decoded at tt / ss_cold / ff_hot. tt sample 2 lost bit 6 (a single 0) and ff_hot
+samples 2 and 4 bits 6 and 11 (the fourth 0), all with a deep trip; ss_cold sample 6 lost bit 1 (a single 1
+after a 0) with a shallow one. Three ff_hot samples are the limiter's, not the demodulator's (below).
+
+**Why no step could do it (the arithmetic, at each corner).** With Delta the found trip's depth below idle
+(L - VAVE less its value at DATA's fall) and s the step, the search leaves Delta anywhere in (s, 2s]. A
+behavioural model of the envelope, inverter and peak detector, checked against chain runs with an ideal
+offset on MPIN's gate, put the Delta that decodes the pattern at about [55, 105] mV at ss_cold, [40, 95] at tt
+and [20-35, 80] at ff_hot, against s = 45 / 55 / 59 mV. At ss_cold the window (about 50 mV wide) is no wider
+than s: (s, 2s] fits only if s >= 55 and 2s <= 105, which no s does. Worse, the windows' centres fall (80,
+67, 55 mV) as s rises with ENV, and the bleed from IB (62 / 105 / 139 nA, 16 / 30 / 44 mV/us on CF) is
+slowest at ss_cold, where a single 1 after 0s needs VAVE to have drooped, and fastest at ff_hot, where it
+runs VAVE down through the four 0s. So the structure had to change: a bleed that does not follow IB, and a
+trip placed in the window by more than the found code's one-step rule.
+
+**Attempts** (by-hand chain runs over seeds 1-6: attempts 1 and 2 in the evening session of 2026-12-24,
+after the baseline, their folders lost with that machine; attempt 3 in build/x, 23:09-23:58, not committed:
+chain_mc's run folders, made by `signoff sim`, with demod_core's netlist swapped per variant. A mismatch sample is a seed of the netlist it runs, so
+samples of different netlists are different draws):
+1. A flat bleed alone (an ideal 78 / 71 / 62 nA source for MNBL, about 20 mV/us at every corner), the old
+   step: 6 / 4 / 5 of 6 decoded (tt / ss_cold / ff_hot). The ss_cold window is still no wider than s.
+2. A finer step (unit L 12 -> 3.3 um: 2.39k, 0.36 of the old) with an ideal offset of about 1.1 old steps
+   (50 / 60 / 65 mV) on MPIN's gate once the search is done, and the flat bleed: the eight samples that
+   finished (ss_cold 1-3, tt 1-2, ff_hot 1-3) all decoded; the other ten were lost when the machine
+   stopped. The finer step puts Delta in a window s' = 16-21 mV wide, which the offset moves into the middle
+   of the decoding one.
+3. The same as a circuit: the peak detector's input M switched by READY between two taps (two switch
+   columns like the taps', M on N6 in the search and N3 in data, three units down), the unit L = 3.3 um, RT
+   111.2 and RB 140.4 um (the string's current unchanged). (a) With MNBL still from IB, schematic: 6 / 4 /
+   0 decoded (of 6, 6 and the three ff_hot samples off the clamp; ss_cold: bit 1; ff_hot: bit 11); drawn:
+   6 / 3 / 2 (ss_cold bits 1 and 4, ff_hot bit 11). (b) With the flat bleed as a circuit (below) and three units,
+   drawn: 6 / 0 / 3: every ss_cold sample lost bit 1, the trip still too shallow there. (c) Four units (N2
+   in data): 6 / 6 / 3, every sample off the clamp. (d) The same four units drawn, with M on N7 in the
+   search and N3 in data (one unit higher than (c), so that VAVE in data sits at 0.341 of ENV, near the
+   old M's 0.344: R4-4's headroom; the found codes rise by one), `make chain-mc` of e5188a1 (docs/chain-mc.md):
+   6 / 5 / 3: ss_cold sample 3 (found code 5) lost bit 1. (e) Five units (N2 in data, by hand on (d)'s
+   netlist): ss_cold sample 3 decoded, but ss_cold sample 2 and tt sample 6 lost bit 6, a single 0: the trip
+   too deep. So at ss_cold the window that decodes, in units of the data tap's offset, is narrower than
+   the samples' spread plus the found code's one step: four units leave one sample shallow, five one deep.
+   The kept design is (d); the row stays open with its figure (signoff/pending bit_errors_mc).
+
+**The flat bleed.** MNBL is now a native unit (0.42/24) on BG1, the gate of a Vgs/R reference of its own on
+VREG (a helper's first cut, its notes taken here): the string RBL (11 x 47.7k) from BG1 to BB carries
+(BG1 - BB)/RBL, BG1 being the Vgs of eight MNBL units MBN1a..h at that current (the follower MBF and the
+1:1 mirror MBP1, MBP2 close the loop), so MNBL carries an eighth. A plain Vgs/R gave 77 / 71 / 62 nA: the
+natives' Vgs falls 1.58 times from ss_cold to ff_hot and the resistors only 1.25 times. BB sits on a native
+diode MBD, which follows the native threshold, shunted by RBP (5 x 47.7k), which sets how much of it
+reaches the string: 72 / 72 / 74 nA (block deck, nominal; 69-75 nA over six mismatch seeds), flat to 2.5%
+over VAVE 0.3-1.4 V, 1.2-1.4 uA from VREG, started within 2.7 us of a 1 us VREG ramp. Its own failures on
+the way: a thin-oxide kill of the start-up (gated from BG1, 0.45 V at ss_cold) never turned off, so the
+start-up kept pouring current into BX (155 / 210 / 224 nA); the mirror at W = 8 um needed 1.16 V of Vsg at
+ss_cold and starved the loop (W = 128 um, L = 1: 0.98 V); the native model has no bin above L = 25 um.
+
+**What the data tap costs and keeps.** The trim bench runs in the search's mode: its found code and step
+are the search's; trip_of_dip and the figures at the found code are read at the data code, four codes up
+(measure/dip.py, data_code), since M four units down moves VAVE as far as four codes move L up. The trim
+range is now 16 x 0.375% of ENV (was 16 x 1.05%): the found codes in `make chain-mc` of e5188a1 lay at 7-11
+/ 5-9 / 9-13 (tt / ss_cold / ff_hot), inside the ladder but with less room to its ends than before, and
+the trim bench reads a found code above 11 as a failure (its data trip would be past code 15). VAVE at
+READY (rows vave_headroom*) is read with M on N7, 0.356 of ENV against the old 0.344; in data M sits at
+0.341 of ENV, 1% below the old M.
+
+**The limiter's samples at ff_hot.** In three of the six ff_hot samples the limiter's knee lies at or
+below VRECT = 4.5 V, so the drive that gives the corner's VRECT is on the clamp: the bench's secant ends at
+its bracket (0.65 V of EMF, two samples) or reaches 4.56 V on the clamp, where the shunt takes the 10% dip
+and DATA never falls (8 bits). That is the limiter (architecture: knee at 10 uA at or above 4.55 V at ff_hot)
+over mismatch, not the demodulator; it stays on the open list.
