@@ -29,8 +29,8 @@ with the search logic in Icarus through ngspice's d_cosim and agrees with the tr
 minimum error-free index at typical (bench `model`); it also carries the records too long for the
 transistors (bench `model_records`). The search logic has a self-checking bench and a reset test in
 Icarus (bench `logic`) and goes through the kit's stock OpenROAD flow on sky130hd (bench `flow`, `flow/`).
-What is not met yet (decoding at no load, through long runs, at the strongest field and after a fall of
-the field at ss_cold, the 14% index at ss_cold, the minimum index at tt, the inverter's delay) stands in
+What is not met yet (decoding at no load, through long runs, at the strongest field, over device mismatch
+at ss_cold and ff_hot, the 14% index at ss_cold, the minimum index at tt, the inverter's delay) stands in
 `signoff/pending` with its figures, reasons and attempts; the peak detector's hold was built and run (nine
 block variants and the whole chain) and not kept, because it lost the locked 10% pattern at 1 mA
 (docs/design-notes.md, "The demodulator's hold, headroom and trip").
@@ -67,94 +67,97 @@ bench does not exist is a part not built yet; it and every missed row stand in `
 their reasons. Worst is over the three corners (tt, ss_cold, ff_hot) unless the row names fewer.
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/suwave.toml`: figures from the CI run of c3037df (clean clone, empty HOME, 2026-12-25 01:01-01:30) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | `decode_tt` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
 | `bit_errors` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `bit_errors_5pct` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic (stretch) |
-| `search_time` | at most 60 | 36.517 | us | ff_hot | transistors | met on the schematic |
-| `trim_step` | at most 0.333 | 0.29688 | of the dip | tt | transistors | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.29688 | of the dip | tt sample 6 | transistors | met on the schematic |
-| `untrimmed_index` | no limit | 3.5 | % | tt | transistors | measured on the schematic (stretch) |
+| `bit_errors_5pct` | at most 0 | 8 | bits | tt | transistors | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.513 | us | ff_hot | transistors | met on the schematic |
+| `trim_step` | at most 0.333 | 0.125 | of the dip | ss_cold | transistors | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.125 | of the dip | tt sample 1 | transistors | met on the schematic |
+| `untrimmed_index` | no limit | - | % | - | transistors | not measured (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
-| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
+| `vreg_high` | at most 1.95 | 1.8066 | V | ff_hot | transistors | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
 | `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | transistors | met on the schematic |
 | `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | transistors | met on the schematic |
 | `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | transistors | met on the schematic |
-| `ripple` | at most 50 | 45.07 | mV | ss_cold | transistors | met on the schematic |
+| `ripple` | at most 50 | 44.96 | mV | ss_cold | transistors | met on the schematic |
 | `limiter` | at most 5 | 4.8555 | V | ss_cold | transistors | met on the schematic |
-| `stress` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
-| `iq` | at most 80 | 33.067 | uA | tt | transistors | met on the schematic |
-| `startup` | at most 100 | 81.431 | us | ss_cold | transistors | met on the schematic |
-| `model_index` | at most 2 | 0.5 | pp | tt | model vs transistors | met on the schematic |
+| `stress` | at most 5.5 | 5.0422 | V | ss_cold | transistors | met on the schematic |
+| `iq` | at most 80 | 34.277 | uA | tt | transistors | met on the schematic |
+| `startup` | at most 100 | 81.528 | us | ss_cold | transistors | met on the schematic |
+| `model_index` | at most 2 | 0 | pp | tt | model vs transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `logic_reset` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `flow_slack_slow` | at least 0 | 0.2318 | ns | tt | routed logic (ORFS) | met |
 | `flow_slack_fast` | at least 0 | 0.0858 | ns | tt | routed logic (ORFS) | met |
 | `flow_violations` | at most 0 | 0 |  | tt | routed logic (ORFS) | met |
-| `drive_vrect` | at most 2 | 0.31829 | % | ff_hot | transistors | met on the schematic |
-| `found_code` | at least 1, at most 14 | 9 |  | tt | transistors | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.6423 | V | ss_cold | transistors | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4613 | V | ss_cold | transistors | met on the schematic |
-| `stress_step` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
-| `trim_found_code` | at least 2, at most 13 | 9 |  | tt | transistors | met on the schematic |
+| `drive_vrect` | at most 2 | 0.32211 | % | ff_hot | transistors | met on the schematic |
+| `found_code` | at least 1, at most 14 | 11 |  | ff_hot | transistors | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.6424 | V | ss_cold | transistors | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4556 | V | ss_cold | transistors | met on the schematic |
+| `stress_step` | at most 5.5 | 5.0422 | V | ss_cold | transistors | met on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 9 |  | ff_hot | transistors | met on the schematic |
 | `load_step_low` | at least 1.6 | 1.6567 | V | tt | transistors | met on the schematic |
 | `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | transistors | met on the schematic |
 | `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | transistors | met on the schematic |
 | `nwell_forward` | at most 0.4 | 0.18827 | V | ff_hot | transistors | met on the schematic |
-| `decode_0ma` | at most 0 | 4 | bits | ff_hot iload=0 | transistors | missed on the schematic |
+| `decode_0ma` | at most 0 | 2 | bits | tt iload=0 | transistors | missed on the schematic |
 | `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | transistors | met on the schematic |
 | `limit_release` | at most 10 | 0.85192 | us | tt | transistors | met on the schematic |
 | `limit_dip` | at least 5 | 11.321 | % | ff_hot | transistors | met on the schematic |
-| `decode_runs` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic |
-| `decode_strong` | at most 0 | 6 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_runs` | at most 0 | 1 | bits | tt | transistors | missed on the schematic |
+| `decode_strong` | at most 0 | 5 | bits | ss_cold | transistors | missed on the schematic |
 | `decode_load_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 9 | transistors | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 5 |  | tt sample 5 | transistors | met on the schematic |
 | `model_decode` | at most 0 | 0 |  | tt | model | met on the schematic |
-| `limit_settle` | at most 5 | 0.9025 | us | ss_cold | transistors | met on the schematic |
+| `limit_settle` | at most 5 | 0.9071 | us | ss_cold | transistors | met on the schematic |
 | `limit_ring` | at most 1 | 0 |  | tt | transistors | met on the schematic |
 | `ref_off_peak` | at most 5.5 | 5.0686 | V | ss_cold | transistors | met on the schematic |
-| `limiter_part2` | at most 1 | 0.37641 | uA | ff_hot | transistors | met on the schematic |
-| `denv_reverse` | at most 11 | 9.595 | V | ss_cold | transistors | met on the schematic |
-| `index_min_tt` | at most 8 | 9 | % | tt | model vs transistors | missed on the schematic |
+| `limiter_part2` | at most 1 | 0.37679 | uA | ff_hot | transistors | met on the schematic |
+| `denv_reverse` | at most 11 | 9.5994 | V | ss_cold | transistors | met on the schematic |
+| `index_min_tt` | at most 8 | 10 | % | tt | model vs transistors | missed on the schematic |
 | `decode_14pct` | at most 0 | 2 | bits | ss_cold | transistors | missed on the schematic |
-| `vreg_14pct` | at least 1.6 | 1.3495 | V | ss_cold | transistors | missed on the schematic |
-| `pgood_14pct` | at least 1.4 | -0.0185 | V | ss_cold | transistors | missed on the schematic |
-| `decode_field_step` | at most 0 | 1 | bits | ss_cold | transistors | missed on the schematic |
-| `vave_headroom` | at least 0.2 | 0.37139 | V | ss_cold | transistors | met on the schematic |
-| `vave_headroom_0ma` | at least 0.2 | 0.22517 | V | ss_cold iload=0 | transistors | met on the schematic |
-| `trip_of_dip` | at least 0.3, at most 0.7 | 0.39062 |  | ff_hot | transistors | met on the schematic |
-| `trip_of_dip_mc` | at least 0.3, at most 0.7 | 0.32812 |  | tt sample 3 | transistors | met on the schematic |
+| `vreg_14pct` | at least 1.6 | 1.3497 | V | ss_cold | transistors | missed on the schematic |
+| `pgood_14pct` | at least 1.4 | -0.0545 | V | ss_cold | transistors | missed on the schematic |
+| `decode_field_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `vave_headroom` | at least 0.2 | 0.41653 | V | ss_cold | transistors | met on the schematic |
+| `vave_headroom_0ma` | at least 0.2 | 0.26525 | V | ss_cold iload=0 | transistors | met on the schematic |
+| `trip_of_dip` | at least 0.3, at most 0.7 | 0.51562 |  | tt | transistors | met on the schematic |
+| `trip_of_dip_mc` | at least 0.3, at most 0.7 | 0.54688 |  | tt sample 1 | transistors | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/demod_core.toml`: figures from the CI run of c3037df (clean clone, empty HOME, 2026-12-25 01:01-01:30) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| `core_step` | at most 0.333 | 0.32812 | of the dip | tt | transistors | met |
+| `core_step` | at most 0.333 | 0.14062 | of the dip | ss_cold | transistors | met |
 <!-- results: end -->
 
-Every row with a bench has a figure in the CI run above (`bash .ci/run` on a clean clone of 9075e35 with an
-empty HOME, nothing else running: make test 1,159 s of wall time on 8 cores, 6,126 s of CPU (user), 79 s
-(sys); CI's whole wall time 1,161 s). CPU time at the slowest pace this machine has shown, an estimate: the
+Every row with a bench has a figure in the CI run above (`bash .ci/run` on a clean clone of c3037df with an
+empty HOME, nothing else running: make test 1,731 s of wall time on 8 cores, 9,383 s of CPU (user), 101 s
+(sys); CI's whole wall time 1,734 s). CPU time at the slowest pace this machine has shown, an estimate: the
 CI run of 42a55f5 ran the same chain decks as that of 322ab91 in 2,398 s against 1,050 s, 2.28 times as
-slow; this run's flow bench (rtl/sar.sv and flow/ unchanged since 322ab91) took 83.8 s against 74 s there,
-so this hour ran 1.13 times as slow as 322ab91's, and at 42a55f5's pace the run would take
-6,126 x 2.28 / 1.13 = about 12,400 s, over the 10,800 s that a two-core machine allows by 14 % (open list,
-ci_cpu_time: the new rows' runs added about 800 s here). Per corner, tt / ss_cold / ff_hot, from the same
-run's `spec/values.csv`: stress 4.93 / 5.04 / 4.82 V, stress_step the same, denv_reverse 9.19 / 9.59 /
-8.84 V (of 11), bit_errors 0 / 0 / 0, ripple 15.6 / 45.1 / 18.1 mV, search_time 35.3 / 35.8 / 36.5 us,
-limit_settle 0.85 / 0.90 / 0.85 us, decode_load_step 0 / 0 / 0, vave_headroom 0.80 / 0.37 / 1.05 V at 1 mA
-and 0.64 / 0.23 / 0.87 V at 0 mA, trip_of_dip 0.45 / 0.52 / 0.39 (0.33-0.58 over the ten samples),
-decode_14pct 0 / 2 / 0 bits (VREG 1.73 / 1.35 / 1.76 V over it), decode_field_step 0 / 1 / 0, decode_0ma
-2 / 1 / 4, decode_runs 4 / 1 / 8, decode_strong 3 / 2 / 6, bit_errors_5pct 7 / 5 / 8 (stretch),
-untrimmed_index 3.5 / 4.5 / 2.0% (stretch: code 8 over the pattern). The transistors' minimum error-free
-index at tt is 9% (8.5% fails), the envelope model's 8.5% (8% fails): model_index 0.5 pp, index_min_tt
-missed (limit 8%). Other runs named in the docs:
+slow; this run's flow bench (rtl/sar.sv and flow/ unchanged since 322ab91) took 89.7 s against 74 s there,
+so this hour ran 1.21 times as slow as 322ab91's, and at 42a55f5's pace the run would take
+9,383 x 2.28 / 1.21 = about 17,700 s, over the 10,800 s that a two-core machine allows (open list,
+ci_cpu_time: the flat bleed's reference added 36 devices to demod_core, and its mirror extracts as 64
+fingers; trim took 3,532 s of wall time against 2,164 before). Per corner, tt / ss_cold / ff_hot, from the
+same run's `spec/values.csv`: stress 4.93 / 5.04 / 4.82 V, stress_step the same, denv_reverse 9.19 / 9.60 /
+8.85 V (of 11), bit_errors 0 / 0 / 0, ripple 15.6 / 45.0 / 17.9 mV, search_time 35.3 / 35.8 / 36.5 us,
+limit_settle 0.86 / 0.91 / 0.85 us, decode_load_step 0 / 0 / 0, decode_field_step 0 / 0 / 0, vave_headroom
+0.90 / 0.42 / 1.19 V at 1 mA and 0.73 / 0.27 / 1.00 V at 0 mA, trim_step 0.11 / 0.125 / 0.11 of the dip,
+trip_of_dip (at the data code) 0.52 / 0.52 / 0.52 (0.45-0.55 over the ten samples), decode_14pct 0 / 2 / 0
+bits (VREG 1.73 / 1.35 / 1.76 V over it), decode_0ma 2 / 1 / 1, decode_runs 1 / 1 / 1, decode_strong
+2 / 5 / 5, bit_errors_5pct 8 / 8 / 8 (stretch), untrimmed_index 2.5% at tt and ff_hot (stretch: code 8 over
+the pattern; not bracketed at ss_cold). The transistors' minimum error-free index at tt is 10% (9.5% fails),
+the envelope model's 10% (9.5% fails): model_index 0 pp, index_min_tt missed (limit 8%). Over device
+mismatch (make chain-mc of e5188a1, outside CI, docs/chain-mc.md) the 16-bit 10% pattern decodes in 6 / 5 /
+3 of six samples: bit_errors_mc missed. Other runs named in the docs:
 - demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
-  LVS match, core_step above, area 17,063 um2 with CF).
+  LVS match, core_step above, area 27,518 um2 with CF and the flat bleed's reference).
 - The power-up variants (DR3): docs/dr3.md (make dr3, 05:54-06:48); the index range: docs/index-range.md
   (make index-range of 673fe8b, 06:02-06:22); the noise estimate: the datasheet (make noise, 06:45).
 - The crossings: docs/crossings.md (make crossings of 58d177e, 2026-12-24 03:56-04:05; two LDO misses at

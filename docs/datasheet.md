@@ -37,13 +37,14 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 |---|---|---|
 | field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`limiter`, `vrect_peak`, `limit_release`, `limit_dip`, `limit_settle`, `limit_ring`), and every 5 V device stays inside its 5.5 V rating from field-on through a 1.5x step (`stress`, `stress_step`; the envelope diode's 11 V, `denv_reverse`); decode 50 us after the field falls from the strongest to the nominal drive (`decode_field_step`); power-up with 1 us and 100 us field ramps and a pattern 150 us after READY decodes as the chain does (`make dr3`, docs/dr3.md) | decode at the strongest field (`decode_strong`); VREG's ripple at ff, 85 C, VRECT 3.0 V (57.7 mV, a crossing) |
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`); the peak diode's headroom at both loads (`vave_headroom`, `vave_headroom_0ma`) | decode at 0 mA (`decode_0ma`) |
-| index | 10% decodes with no error; the found code's trip lies at 0.39-0.52 of the 10% dip over the corners and 0.33-0.58 over the samples (`trip_of_dip`, the CI run of 9075e35); 14% decodes at tt and ff_hot with VREG and PGOOD held; the index range at 1 mA is 14% at tt, 10% at ss_cold and 16% at ff_hot (make index-range, docs/index-range.md) | 14% at ss_cold (`decode_14pct`, `vreg_14pct`, `pgood_14pct`: VRECT falls to 1.76 V); the transistors' minimum index at tt is 9% (8.5% fails; `index_min_tt`, limit 8%); 5% (`bit_errors_5pct`, a stretch row) |
+| index | 10% decodes with no error; the data trip (four steps deeper than the found code's, once READY is high) lies at 0.52 of the 10% dip at every corner and 0.45-0.55 over the ten samples (`trip_of_dip`, the CI run of c3037df); 14% decodes at tt and ff_hot with VREG and PGOOD held; the index range at 1 mA is 14% at tt, 10% at ss_cold and 16% at ff_hot (make index-range, docs/index-range.md) | 14% at ss_cold (`decode_14pct`, `vreg_14pct`, `pgood_14pct`: VRECT falls to 1.76 V); the transistors' minimum index at tt is 10% (9.5% fails; `index_min_tt`, limit 8%); 5% (`bit_errors_5pct`, a stretch row) |
 | runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`) |
-| device mismatch | the 16-bit m = 10% pattern at 1 mA decodes in six of six fixed-seed samples at tt (make chain-mc of e5188a1, docs/chain-mc.md) | decoding fails under mismatch at ss_cold and ff_hot: at ss_cold one sample of six loses a single 1 after a 0; at ff_hot three of six do not run at VRECT 4.5 V, the limiter clamping there (`bit_errors_mc`, `limiter_knee_mc`) |
+| device mismatch | the 16-bit m = 10% pattern at 1 mA decodes in six of six fixed-seed samples at tt (make chain-mc of e5188a1, docs/chain-mc.md) | decoding fails under mismatch at ss_cold and ff_hot: at ss_cold one sample of six loses a single 1 after a 0; at ff_hot three of six do not run at VRECT 4.5 V (two on the limiter's clamp, one with VRECT at 0 V; `bit_errors_mc`, `limiter_knee_mc`) |
 
-The untrimmed demodulator (code 8, the search's reset code) reads the 16-bit pattern with no error from
-3.5 / 4.5 / 2.0% of index at tt / ss_cold / ff_hot, and loses bits again above a window (at 10% too): it
-needs the search (the trim bench's code-8 staircase, row `untrimmed_index`).
+The untrimmed demodulator (code 8, the search's reset code, in the search's mode) reads the 16-bit
+pattern with no error from 2.5% of index at tt and ff_hot (2% fails); at ss_cold the staircase's lowest copy,
+4.5%, already decodes, so no edge is bracketed there (the trim bench's code-8 staircase, row
+`untrimmed_index`, CI run of c3037df).
 
 ## Ratings (the limit bench, no load, the drive that gives 7.0 V with the limiter left out)
 
@@ -108,73 +109,73 @@ not by noise.
 ## Results
 
 <!-- results: begin -->
-`signoff/suwave.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/suwave.toml`: figures from the CI run of c3037df (clean clone, empty HOME, 2026-12-25 01:01-01:30) (signoff 1.6c, verdict OPEN). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | `decode_tt` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
 | `bit_errors` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `bit_errors_5pct` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic (stretch) |
-| `search_time` | at most 60 | 36.517 | us | ff_hot | transistors | met on the schematic |
-| `trim_step` | at most 0.333 | 0.29688 | of the dip | tt | transistors | met on the schematic |
-| `trim_step_mc` | at most 0.333 | 0.29688 | of the dip | tt sample 6 | transistors | met on the schematic |
-| `untrimmed_index` | no limit | 3.5 | % | tt | transistors | measured on the schematic (stretch) |
+| `bit_errors_5pct` | at most 0 | 8 | bits | tt | transistors | missed on the schematic (stretch) |
+| `search_time` | at most 60 | 36.513 | us | ff_hot | transistors | met on the schematic |
+| `trim_step` | at most 0.333 | 0.125 | of the dip | ss_cold | transistors | met on the schematic |
+| `trim_step_mc` | at most 0.333 | 0.125 | of the dip | tt sample 1 | transistors | met on the schematic |
+| `untrimmed_index` | no limit | - | % | - | transistors | not measured (stretch) |
 | `vreg_low` | at least 1.6 | 1.7439 | V | tt | transistors | met on the schematic |
-| `vreg_high` | at most 1.95 | 1.8068 | V | ff_hot | transistors | met on the schematic |
+| `vreg_high` | at most 1.95 | 1.8066 | V | ff_hot | transistors | met on the schematic |
 | `vreg_low_mc` | at least 1.6 | 1.6922 | V | tt sample 11 | transistors | met on the schematic |
 | `vreg_high_mc` | at most 1.95 | 1.8548 | V | tt sample 7 | transistors | met on the schematic |
 | `ldo_pm_0ma` | at least 45 | 80.362 | deg | ff_hot | transistors | met on the schematic |
 | `ldo_pm_1ma` | at least 45 | 72.018 | deg | tt | transistors | met on the schematic |
-| `ripple` | at most 50 | 45.07 | mV | ss_cold | transistors | met on the schematic |
+| `ripple` | at most 50 | 44.96 | mV | ss_cold | transistors | met on the schematic |
 | `limiter` | at most 5 | 4.8555 | V | ss_cold | transistors | met on the schematic |
-| `stress` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
-| `iq` | at most 80 | 33.067 | uA | tt | transistors | met on the schematic |
-| `startup` | at most 100 | 81.431 | us | ss_cold | transistors | met on the schematic |
-| `model_index` | at most 2 | 0.5 | pp | tt | model vs transistors | met on the schematic |
+| `stress` | at most 5.5 | 5.0422 | V | ss_cold | transistors | met on the schematic |
+| `iq` | at most 80 | 34.277 | uA | tt | transistors | met on the schematic |
+| `startup` | at most 100 | 81.528 | us | ss_cold | transistors | met on the schematic |
+| `model_index` | at most 2 | 0 | pp | tt | model vs transistors | met on the schematic |
 | `logic_bench` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `logic_reset` | at most 0 | 0 |  | tt | RTL (Icarus) | met |
 | `flow_slack_slow` | at least 0 | 0.2318 | ns | tt | routed logic (ORFS) | met |
 | `flow_slack_fast` | at least 0 | 0.0858 | ns | tt | routed logic (ORFS) | met |
 | `flow_violations` | at most 0 | 0 |  | tt | routed logic (ORFS) | met |
-| `drive_vrect` | at most 2 | 0.31829 | % | ff_hot | transistors | met on the schematic |
-| `found_code` | at least 1, at most 14 | 9 |  | tt | transistors | met on the schematic |
-| `pgood_held` | at least 1.4 | 1.6423 | V | ss_cold | transistors | met on the schematic |
-| `vrect_peak` | at most 5.5 | 5.4613 | V | ss_cold | transistors | met on the schematic |
-| `stress_step` | at most 5.5 | 5.0437 | V | ss_cold | transistors | met on the schematic |
-| `trim_found_code` | at least 2, at most 13 | 9 |  | tt | transistors | met on the schematic |
+| `drive_vrect` | at most 2 | 0.32211 | % | ff_hot | transistors | met on the schematic |
+| `found_code` | at least 1, at most 14 | 11 |  | ff_hot | transistors | met on the schematic |
+| `pgood_held` | at least 1.4 | 1.6424 | V | ss_cold | transistors | met on the schematic |
+| `vrect_peak` | at most 5.5 | 5.4556 | V | ss_cold | transistors | met on the schematic |
+| `stress_step` | at most 5.5 | 5.0422 | V | ss_cold | transistors | met on the schematic |
+| `trim_found_code` | at least 2, at most 13 | 9 |  | ff_hot | transistors | met on the schematic |
 | `load_step_low` | at least 1.6 | 1.6567 | V | tt | transistors | met on the schematic |
 | `load_step_high` | at most 1.95 | 1.9181 | V | ff_hot | transistors | met on the schematic |
 | `load_step_pgood` | at least 1.4 | 1.6567 | V | tt | transistors | met on the schematic |
 | `nwell_forward` | at most 0.4 | 0.18827 | V | ff_hot | transistors | met on the schematic |
-| `decode_0ma` | at most 0 | 4 | bits | ff_hot iload=0 | transistors | missed on the schematic |
+| `decode_0ma` | at most 0 | 2 | bits | tt iload=0 | transistors | missed on the schematic |
 | `pgood_vreg` | at least 1.5 | 1.5212 | V | tt | transistors | met on the schematic |
 | `limit_release` | at most 10 | 0.85192 | us | tt | transistors | met on the schematic |
 | `limit_dip` | at least 5 | 11.321 | % | ff_hot | transistors | met on the schematic |
-| `decode_runs` | at most 0 | 8 | bits | ff_hot | transistors | missed on the schematic |
-| `decode_strong` | at most 0 | 6 | bits | ff_hot | transistors | missed on the schematic |
+| `decode_runs` | at most 0 | 1 | bits | tt | transistors | missed on the schematic |
+| `decode_strong` | at most 0 | 5 | bits | ss_cold | transistors | missed on the schematic |
 | `decode_load_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
-| `trim_found_code_mc` | at least 2, at most 13 | 10 |  | tt sample 9 | transistors | met on the schematic |
+| `trim_found_code_mc` | at least 2, at most 13 | 5 |  | tt sample 5 | transistors | met on the schematic |
 | `model_decode` | at most 0 | 0 |  | tt | model | met on the schematic |
-| `limit_settle` | at most 5 | 0.9025 | us | ss_cold | transistors | met on the schematic |
+| `limit_settle` | at most 5 | 0.9071 | us | ss_cold | transistors | met on the schematic |
 | `limit_ring` | at most 1 | 0 |  | tt | transistors | met on the schematic |
 | `ref_off_peak` | at most 5.5 | 5.0686 | V | ss_cold | transistors | met on the schematic |
-| `limiter_part2` | at most 1 | 0.37641 | uA | ff_hot | transistors | met on the schematic |
-| `denv_reverse` | at most 11 | 9.595 | V | ss_cold | transistors | met on the schematic |
-| `index_min_tt` | at most 8 | 9 | % | tt | model vs transistors | missed on the schematic |
+| `limiter_part2` | at most 1 | 0.37679 | uA | ff_hot | transistors | met on the schematic |
+| `denv_reverse` | at most 11 | 9.5994 | V | ss_cold | transistors | met on the schematic |
+| `index_min_tt` | at most 8 | 10 | % | tt | model vs transistors | missed on the schematic |
 | `decode_14pct` | at most 0 | 2 | bits | ss_cold | transistors | missed on the schematic |
-| `vreg_14pct` | at least 1.6 | 1.3495 | V | ss_cold | transistors | missed on the schematic |
-| `pgood_14pct` | at least 1.4 | -0.0185 | V | ss_cold | transistors | missed on the schematic |
-| `decode_field_step` | at most 0 | 1 | bits | ss_cold | transistors | missed on the schematic |
-| `vave_headroom` | at least 0.2 | 0.37139 | V | ss_cold | transistors | met on the schematic |
-| `vave_headroom_0ma` | at least 0.2 | 0.22517 | V | ss_cold iload=0 | transistors | met on the schematic |
-| `trip_of_dip` | at least 0.3, at most 0.7 | 0.39062 |  | ff_hot | transistors | met on the schematic |
-| `trip_of_dip_mc` | at least 0.3, at most 0.7 | 0.32812 |  | tt sample 3 | transistors | met on the schematic |
+| `vreg_14pct` | at least 1.6 | 1.3497 | V | ss_cold | transistors | missed on the schematic |
+| `pgood_14pct` | at least 1.4 | -0.0545 | V | ss_cold | transistors | missed on the schematic |
+| `decode_field_step` | at most 0 | 0 | bits | tt | transistors | met on the schematic |
+| `vave_headroom` | at least 0.2 | 0.41653 | V | ss_cold | transistors | met on the schematic |
+| `vave_headroom_0ma` | at least 0.2 | 0.26525 | V | ss_cold iload=0 | transistors | met on the schematic |
+| `trip_of_dip` | at least 0.3, at most 0.7 | 0.51562 |  | tt | transistors | met on the schematic |
+| `trip_of_dip_mc` | at least 0.3, at most 0.7 | 0.54688 |  | tt sample 1 | transistors | met on the schematic |
 
-`signoff/demod_core.toml`: figures from the CI run of 9075e35 (clean clone, empty HOME, 2026-12-24 06:59-07:19) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
+`signoff/demod_core.toml`: figures from the CI run of c3037df (clean clone, empty HOME, 2026-12-25 01:01-01:30) (signoff 1.6c, verdict PASS). The status says whether a figure comes from the schematic or from the extracted layout (demod_core is simulated from its extracted layout in every bench; every other block from its schematic); 'from' says whether from the transistors, the envelope model, the RTL or the routed logic.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| `core_step` | at most 0.333 | 0.32812 | of the dip | tt | transistors | met |
+| `core_step` | at most 0.333 | 0.14062 | of the dip | ss_cold | transistors | met |
 <!-- results: end -->
 
 ## Plots

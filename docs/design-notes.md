@@ -7,7 +7,7 @@ build/work (not committed).
 ## Where the design departs from the plan (architecture.md), and why
 
 - demod_core takes its envelope from its own detector on RF1, not from VRECT (second review, case 1):
-  ports RF1 VREG IB PGOOD TAP0..TAP15 DATA GND.
+  ports RF1 VREG IB PGOOD TAP0..TAP15 DATA GND READY (READY from the search moves M, below).
 - The peak diode and the inverter's input are 5 V PMOS with wells on their sources, so VAVE - trip = M - L;
   L, the trimmed tap, is the inverter's upper rail and its lower rail is a 50 nA sink. There is no H tap.
 - The search's final code is one above the lowest code reading idle (second review, case 4), 2 where no
@@ -23,13 +23,18 @@ build/work (not committed).
   a PMOS stack's switched n-wells lagged through the switches' dead band (section "Ratings with the
   stacked doubler"). The limiter's part 2 clamps the coil through the stacks' middle nodes RFT and RFB
   (ports of rect and limiter), not across RF1-RF2, so that no n-well of it sits on RF1.
-- The peak detector's bleed is 123 nA (plan: the same bias in search and data, as it is; 70 nA before):
-  the stacked doubler's slower envelope recovery at ss_cold (same section).
+- The peak detector's bleed MNBL is biased from a Vgs/R reference of its own, not from IB (plan: from IB),
+  72 / 72 / 74 nA at ss_cold / tt / ff_hot, the same in search and data: from IB it was 62 / 105 / 139 nA,
+  slowest where a single 1 after 0s needs the droop and fastest where four 0s need the hold (section
+  "Decoding over device mismatch").
+- The trim step is about 0.11 of the 10% dip (plan: about 0.13; the first cut's 0.25-0.30), and once the
+  search is done M moves from N7 to N3, so the trip in data sits four steps deeper than the found code's
+  (the plan has no such move): the one-code rule alone leaves the trip anywhere in (s, 2s], and at
+  ss_cold no step puts that span inside the window that decodes (same section).
 - The peak detector has no hold (plan, R4-2: a bleed that follows the diode and a hold timer), its
-  inverter no H rail (plan: sources on H and L) and the trim step is the first cut's (plan: about 0.13 of
-  the dip): each was built and run, and none kept (section "The demodulator's hold, headroom and trip":
-  the hold lost the locked 10% pattern at 1 mA in the whole chain; the inverter on two taps does not cancel
-  its NMOS's threshold; with the one-code rule a halved step puts the trip at 0.15-0.30 of the dip).
+  inverter no H rail (plan: sources on H and L): each was built and run, and neither kept (section "The
+  demodulator's hold, headroom and trip": the hold lost the locked 10% pattern at 1 mA in the whole chain;
+  the inverter on two taps does not cancel its NMOS's threshold).
 
 ## Search logic and benches (top level)
 
@@ -1178,7 +1183,8 @@ mismatch samples at tt, ss_cold and ff_hot (`make chain-mc`, sweeps/chain_mc.tom
 in CI). On the circuit of 7df1e30 (by hand, 2026-12-24 18:20-18:55, build/chain_mc_base, not committed):
 5 / 5 / 1 of 6 samples decoded at tt / ss_cold / ff_hot. tt sample 2 lost bit 6 (a single 0) and ff_hot
 samples 2 and 4 bits 6 and 11 (the fourth 0), all with a deep trip; ss_cold sample 6 lost bit 1 (a single 1
-after a 0) with a shallow one. Three ff_hot samples are the limiter's, not the demodulator's (below).
+after a 0) with a shallow one. The other three ff_hot samples are the limiter's, not the demodulator's
+(below).
 
 **Why no step could do it (the arithmetic, at each corner).** With Delta the found trip's depth below idle
 (L - VAVE less its value at DATA's fall) and s the step, the search leaves Delta anywhere in (s, 2s]. A
@@ -1192,9 +1198,9 @@ runs VAVE down through the four 0s. So the structure had to change: a bleed that
 trip placed in the window by more than the found code's one-step rule.
 
 **Attempts** (by-hand chain runs over seeds 1-6: attempts 1 and 2 in the evening session of 2026-12-24,
-after the baseline, their folders lost with that machine; attempt 3 in build/x, 23:09-23:58, not committed:
-chain_mc's run folders, made by `signoff sim`, with demod_core's netlist swapped per variant. A mismatch sample is a seed of the netlist it runs, so
-samples of different netlists are different draws):
+after the baseline, their folders lost with that machine; attempt 3 in build/x, 23:09 to 00:30, not committed:
+chain_mc's run folders, made by `signoff sim`, with demod_core's netlist swapped per variant. A mismatch
+sample is a seed of the netlist it runs, so samples of different netlists are different draws):
 1. A flat bleed alone (an ideal 78 / 71 / 62 nA source for MNBL, about 20 mV/us at every corner), the old
    step: 6 / 4 / 5 of 6 decoded (tt / ss_cold / ff_hot). The ss_cold window is still no wider than s.
 2. A finer step (unit L 12 -> 3.3 um: 2.39k, 0.36 of the old) with an ideal offset of about 1.1 old steps
@@ -1230,7 +1236,7 @@ start-up kept pouring current into BX (155 / 210 / 224 nA); the mirror at W = 8 
 ss_cold and starved the loop (W = 128 um, L = 1: 0.98 V); the native model has no bin above L = 25 um.
 
 **What the data tap costs and keeps.** The trim bench runs in the search's mode: its found code and step
-are the search's; trip_of_dip and the figures at the found code are read at the data code, four codes up
+are the search's; trip_of_dip, inv_delay_ns, hl_move_share and env_dip_pct are read at the data code, four codes up
 (measure/dip.py, data_code), since M four units down moves VAVE as far as four codes move L up. The trim
 range is now 16 x 0.375% of ENV (was 16 x 1.05%): the found codes in `make chain-mc` of e5188a1 lay at 7-11
 / 5-9 / 9-13 (tt / ss_cold / ff_hot), inside the ladder but with less room to its ends than before, and
@@ -1238,8 +1244,9 @@ the trim bench reads a found code above 11 as a failure (its data trip would be 
 READY (rows vave_headroom*) is read with M on N7, 0.356 of ENV against the old 0.344; in data M sits at
 0.341 of ENV, 1% below the old M.
 
-**The limiter's samples at ff_hot.** In three of the six ff_hot samples the limiter's knee lies at or
-below VRECT = 4.5 V, so the drive that gives the corner's VRECT is on the clamp: the bench's secant ends at
-its bracket (0.65 V of EMF, two samples) or reaches 4.56 V on the clamp, where the shunt takes the 10% dip
-and DATA never falls (8 bits). That is the limiter (architecture: knee at 10 uA at or above 4.55 V at ff_hot)
-over mismatch, not the demodulator; it stays on the open list.
+**The limiter's samples at ff_hot.** In two of the six ff_hot samples the limiter's knee lies at or below
+VRECT = 4.5 V, so the drive that gives the corner's VRECT is on the clamp: sample 1's secant ends at its
+bracket (0.65 V of EMF, VRECT 4.496 V), sample 3's reaches 4.56 V on the clamp, where the shunt takes the
+10% dip and DATA never falls. In sample 6 VRECT is about 0 V at both ends of the bracket (its cause not
+looked into). That is the limiter and the power path over mismatch (architecture: the limiter's knee at
+10 uA at or above 4.55 V at ff_hot), not the demodulator; it stays on the open list (limiter_knee_mc).
