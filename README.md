@@ -158,16 +158,17 @@ mismatch (make chain-mc of e5188a1, outside CI, docs/chain-mc.md) the 16-bit 10%
 3 of six samples: bit_errors_mc missed. Other runs named in the docs:
 - demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
   LVS match, core_step above, area 27,518 um2 with CF and the flat bleed's reference).
-- The power-up variants (DR3): docs/dr3.md (make dr3, 05:54-06:48); the index range: docs/index-range.md
-  (make index-range of 673fe8b, 06:02-06:22); the noise estimate: the datasheet (make noise, 06:45).
-- The crossings: docs/crossings.md (make crossings of 58d177e, 2026-12-24 03:56-04:05; two LDO misses at
+- The noise estimate: the datasheet (make noise of d693034, 2026-12-25 01:32). Of the demodulator before
+  the mismatch change, not run again: the power-up variants (DR3), docs/dr3.md (make dr3, 2026-12-24
+  05:54-06:48); the index range, docs/index-range.md (make index-range of 673fe8b, 06:02-06:22).
+- The crossings (before the mismatch change): docs/crossings.md (make crossings of 58d177e, 2026-12-24 03:56-04:05; two LDO misses at
   ff, 85 C, resistors and capacitors high, and VREG's ripple at ff, 85 C, VRECT 3.0 V, listed in
   signoff/pending).
 - The attempts on the stacked doubler, the limiter's part 2, the envelope diode and the peak detector's
   bleed (block decks and by-hand runs, not sign-off figures): docs/design-notes.md.
 
 The main curves (VRECT, VREG and DATA through power-up, search and both patterns at tt) are in
-`docs/chain_tt.png`, from the chain's tt run in the CI run of 9075e35 (`make chain-tt` makes it anew); the
+`docs/chain_tt.png`, from the chain's tt run in the CI run of c3037df (`make chain-tt` makes it anew); the
 full datasheet is `docs/datasheet.md`.
 
 ## Use on a fresh machine

@@ -84,8 +84,9 @@ transistor chain's at tt (row `model_index`); bench `model_records` runs it over
 An estimate, not a sign-off figure: ngspice's devices are silent in a transient and it has no periodic noise
 analysis, so `make noise` (benches/noise.sp, measure/noise.py, outside CI) runs a small-signal `.noise` of the
 envelope inverter's input, L - VAVE, about demod_core's operating point (extracted, RF1 held at VRECT + 1.9 V
-through 1 kohm, code 9 on L, VAVE where its diode carries the bleed). Every device of the network reaches it:
-the string's res_high_po, the envelope diode, the peak detector (MPD, the bleed, CF) and the tap switches. The
+through 1 kohm, code 8 on L, M on its data tap (READY high), VAVE where its diode carries the bleed). Every
+device of the network reaches it: the string's res_high_po, the envelope diode, the peak detector (MPD, the
+bleed and its reference, CF) and the tap and M switches. The
 inverter's own input (MPIN over its 50 nA sink, both in weak inversion) is added as two shot noises referred
 by gm = I / (n Ut). The band is 10 kHz to 5 MHz: below it the noise moves slower than a 16-bit frame and is an
 offset that the search trims; above it L's RC (125 kohm, 0.2 pF) and the inverter filter it. The margins are
@@ -93,14 +94,14 @@ those of the row trip_of_dip's band: the dip of L at m = 10% (L x 14.1%, the ENV
 0.3 of it at 10% and 0.2 of it at 5% (a trip at 0.3 of the 10% dip; at half of it or deeper 5% is not decoded
 at all).
 
-| make noise on the tree of 0bbcdbc, 2026-12-24 06:45 UTC | tt | ss_cold | ff_hot |
+| make noise on the tree of d693034, 2026-12-25 01:32 UTC | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| RMS at L - VAVE, 10 kHz-5 MHz (uV) | 301 | 236 | 358 |
-| of which the network / the inverter's input (uV) | 84 / 290 | 72 / 225 | 95 / 346 |
-| network density at 1 MHz (nV/rtHz) | 43 | 38 | 47 |
-| dip of L at 10% (mV) | 249 | 195 | 279 |
-| margin at 10% / 5% (mV) | 75 / 50 | 59 / 39 | 84 / 56 |
-| margin / RMS at 10% / 5% | 248 / 165 | 248 / 165 | 234 / 156 |
+| RMS at L - VAVE, 10 kHz-5 MHz (uV) | 301 | 236 | 359 |
+| of which the network / the inverter's input (uV) | 84 / 290 | 70 / 225 | 97 / 346 |
+| network density at 1 MHz (nV/rtHz) | 44 | 38 | 48 |
+| dip of L at 10% (mV) | 253 | 198 | 284 |
+| margin at 10% / 5% (mV) | 76 / 51 | 59 / 40 | 85 / 57 |
+| margin / RMS at 10% / 5% | 252 / 168 | 252 / 168 | 237 / 158 |
 
 The trip's noise is some 150 to 250 times smaller than its margin at both indices: the bit errors and the 5%
 stretch row are set by the envelope's dynamics (the peak detector's droop and the trip's place, design notes),
@@ -181,7 +182,7 @@ not by noise.
 ## Plots
 
 - `docs/chain_tt.png`: VRECT, VREG, DATA and READY of the whole chain at tt, from the CI run of commit
-  38964b0 (`make chain-tt` makes it anew).
+  c3037df (`make chain-tt` makes it anew).
 - `docs/vreg_dc.png`: VREG against VRECT at 0 and 1 mA (bench ldo_dc), `docs/ldo_loop.png`: the LDO's
   loop gain and phase at tt, 0 / 1 mA and 0 / 100 pF outside (bench ldo_loop), `docs/trip_code.png`: the
   smallest EMF index that flips DATA per trim code (bench trim), `docs/model_index.png`: bit errors over
