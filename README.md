@@ -154,7 +154,7 @@ bits (VREG 1.73 / 1.35 / 1.76 V over it), decode_0ma 2 / 1 / 1, decode_runs 1 / 
 2 / 5 / 5, bit_errors_5pct 8 / 8 / 8 (stretch), untrimmed_index 2.5% at tt and ff_hot (stretch: code 8 over
 the pattern; not bracketed at ss_cold). The transistors' minimum error-free index at tt is 10% (9.5% fails),
 the envelope model's 10% (9.5% fails): model_index 0 pp, index_min_tt missed (limit 8%). Over device
-mismatch (make chain-mc of e5188a1, outside CI, docs/chain-mc.md) the 16-bit 10% pattern decodes in 6 / 5 /
+mismatch (make chain-mc of 1f49446 (the circuit of e5188a1), outside CI, docs/chain-mc.md) the 16-bit 10% pattern decodes in 6 / 5 /
 3 of six samples: bit_errors_mc missed. Other runs named in the docs:
 - demod_core alone passes its own sign-off in the same CI run (SIGNOFF PASS: DRC clean in KLayout and Magic,
   LVS match, core_step above, area 27,518 um2 with CF and the flat bleed's reference).

@@ -39,7 +39,7 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`); the peak diode's headroom at both loads (`vave_headroom`, `vave_headroom_0ma`) | decode at 0 mA (`decode_0ma`) |
 | index | 10% decodes with no error; the data trip (four steps deeper than the found code's, once READY is high) lies at 0.52 of the 10% dip at every corner and 0.45-0.55 over the ten samples (`trip_of_dip`, the CI run of c3037df); 14% decodes at tt and ff_hot with VREG and PGOOD held; the index range at 1 mA is 14% at tt, 10% at ss_cold and 16% at ff_hot (make index-range, docs/index-range.md) | 14% at ss_cold (`decode_14pct`, `vreg_14pct`, `pgood_14pct`: VRECT falls to 1.76 V); the transistors' minimum index at tt is 10% (9.5% fails; `index_min_tt`, limit 8%); 5% (`bit_errors_5pct`, a stretch row) |
 | runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`) |
-| device mismatch | the 16-bit m = 10% pattern at 1 mA decodes in six of six fixed-seed samples at tt (make chain-mc of e5188a1, docs/chain-mc.md) | decoding fails under mismatch at ss_cold and ff_hot: at ss_cold one sample of six loses a single 1 after a 0; at ff_hot three of six do not run at VRECT 4.5 V (two on the limiter's clamp, one with VRECT at 0 V; `bit_errors_mc`, `limiter_knee_mc`) |
+| device mismatch | the 16-bit m = 10% pattern at 1 mA decodes in six of six fixed-seed samples at tt (make chain-mc of 1f49446 (the circuit of e5188a1), docs/chain-mc.md) | decoding fails under mismatch at ss_cold and ff_hot: at ss_cold one sample of six loses a single 1 after a 0; at ff_hot three of six do not run at VRECT 4.5 V (two on the limiter's clamp, one with VRECT at 0 V; `bit_errors_mc`, `limiter_knee_mc`) |
 
 The untrimmed demodulator (code 8, the search's reset code, in the search's mode) reads the 16-bit
 pattern with no error from 2.5% of index at tt and ff_hot (2% fails); at ss_cold the staircase's lowest copy,

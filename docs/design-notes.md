@@ -1216,7 +1216,7 @@ sample is a seed of the netlist it runs, so samples of different netlists are di
    drawn: 6 / 0 / 3: every ss_cold sample lost bit 1, the trip still too shallow there. (c) Four units (N2
    in data): 6 / 6 / 3, every sample off the clamp. (d) The same four units drawn, with M on N7 in the
    search and N3 in data (one unit higher than (c), so that VAVE in data sits at 0.341 of ENV, near the
-   old M's 0.344: R4-4's headroom; the found codes rise by one), `make chain-mc` of e5188a1 (docs/chain-mc.md):
+   old M's 0.344: R4-4's headroom; the found codes rise by one), `make chain-mc` of 1f49446 (docs/chain-mc.md):
    6 / 5 / 3: ss_cold sample 3 (found code 5) lost bit 1. (e) Five units (N2 in data, by hand on (d)'s
    netlist): ss_cold sample 3 decoded, but ss_cold sample 2 and tt sample 6 lost bit 6, a single 0: the trip
    too deep. So at ss_cold the window that decodes, in units of the data tap's offset, is narrower than
@@ -1238,7 +1238,7 @@ ss_cold and starved the loop (W = 128 um, L = 1: 0.98 V); the native model has n
 **What the data tap costs and keeps.** The trim bench runs in the search's mode: its found code and step
 are the search's; trip_of_dip, inv_delay_ns, hl_move_share and env_dip_pct are read at the data code, four codes up
 (measure/dip.py, data_code), since M four units down moves VAVE as far as four codes move L up. The trim
-range is now 16 x 0.375% of ENV (was 16 x 1.05%): the found codes in `make chain-mc` of e5188a1 lay at 7-11
+range is now 16 x 0.375% of ENV (was 16 x 1.05%): the found codes in `make chain-mc` of 1f49446 lay at 7-11
 / 5-9 / 9-13 (tt / ss_cold / ff_hot), inside the ladder but with less room to its ends than before, and
 the trim bench reads a found code above 11 as a failure (its data trip would be past code 15). VAVE at
 READY (rows vave_headroom*) is read with M on N7, 0.356 of ENV against the old 0.344; in data M sits at
