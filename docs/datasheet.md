@@ -43,8 +43,9 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 
 The untrimmed demodulator (code 8, the search's reset code, in the search's mode) reads the 16-bit
 pattern with no error from 2.5% of index at tt and ff_hot (2% fails); at ss_cold the staircase's lowest copy,
-4.5%, already decodes, so no edge is bracketed there (the trim bench's code-8 staircase, row
-`untrimmed_index`, CI run of c3037df).
+4.5%, already decodes, so no edge is bracketed there; at 10% it loses 3 / 2 / 3 bits at tt / ss_cold /
+ff_hot, so it needs the search (the trim bench's code-8 staircase, row `untrimmed_index`, CI run of
+c3037df).
 
 ## Ratings (the limit bench, no load, the drive that gives 7.0 V with the limiter left out)
 
