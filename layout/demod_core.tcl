@@ -205,30 +205,39 @@ m2 [rseg RB 0] 0.5 38.5 0.5
 # are the peak detector's input switches, the same four devices: below.
 set y1 39; set y2 47; set y3 52; set y4 56; set yLbus 43.5; set yTop 59
 proc X {k} {return [expr {46.0 + 4.0 * $k}]}
-for {set k 0} {$k < 16} {incr k} {
+# column K: the switch pair SW (PMOS) and NAT (native) from the tap on track X-1.6 to the output on X+1.6,
+# gated by the inverter NI, PI from the input on X-0.8 (NAT's gate) to X+0.8 (SW's gate); each device's
+# terminals on metal 1 to its tracks
+proc column {k sw nat ni pi} {
+    global y1 y2 y3 y4
     set x [X $k]
-    mos MSW$k sky130_fd_pr__pfet_g5v0d10v5 $x $y1 4 0.5     ;# W = 4u: the tap's on-resistance against the 125k tap
-    mos MSN$k sky130_fd_pr__nfet_05v0_nvt $x $y2 1 1       ;# native NMOS: passes the low taps
-    mos MIN$k sky130_fd_pr__nfet_01v8 $x $y3 0.42 0.15     ;# gate inverter, minimum
-    mos MIP$k sky130_fd_pr__pfet_01v8 $x $y4 0.42 0.15
+    mos $sw sky130_fd_pr__pfet_g5v0d10v5 $x $y1 4 0.5     ;# W = 4u: the tap's on-resistance against the 125k tap
+    mos $nat sky130_fd_pr__nfet_05v0_nvt $x $y2 1 1       ;# native NMOS: passes the low taps
+    mos $ni sky130_fd_pr__nfet_01v8 $x $y3 0.42 0.15      ;# gate inverter, minimum
+    mos $pi sky130_fd_pr__pfet_01v8 $x $y4 0.42 0.15
     set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
-    # MSW: S Nk, D L, G TBk
-    m1 [xs MSW$k 0] $y1 $xN $y1; v1 $xN $y1
-    m1 [xs MSW$k 1] $y1 $xL $y1; v1 $xL $y1
-    m1 $x [yg MSW$k] $xB [yg MSW$k]; v1 $xB [yg MSW$k]
-    # MSN: S Nk, D L, G TAPk
-    m1 [xs MSN$k 0] $y2 $xN $y2; v1 $xN $y2
-    m1 [xs MSN$k 1] $y2 $xL $y2; v1 $xL $y2
-    m1 $x [yg MSN$k] $xA [yg MSN$k]; v1 $xA [yg MSN$k]
-    # MIN: S GND (down to its ring), D TBk, G TAPk
-    m1 [xs MIN$k 0] $y3 $xN $y3; m1 $xN $y3 $xN [expr {$y3 - [get MIN$k ry]}]
-    m1 [xs MIN$k 1] $y3 $xB $y3; v1 $xB $y3
-    m1 $x [yg MIN$k] $xA [yg MIN$k]; v1 $xA [yg MIN$k]
-    # MIP: S VREG (down to its ring), D TBk, G TAPk
-    m1 [xs MIP$k 0] $y4 $xN $y4; m1 $xN $y4 $xN [expr {$y4 - [get MIP$k ry]}]
-    m1 [xs MIP$k 1] $y4 $xB $y4; v1 $xB $y4
-    m1 $x [yg MIP$k] $xA [yg MIP$k]; v1 $xA [yg MIP$k]
-    # tracks
+    # SW: S tap, D output, G inverted input
+    m1 [xs $sw 0] $y1 $xN $y1; v1 $xN $y1
+    m1 [xs $sw 1] $y1 $xL $y1; v1 $xL $y1
+    m1 $x [yg $sw] $xB [yg $sw]; v1 $xB [yg $sw]
+    # NAT: S tap, D output, G input
+    m1 [xs $nat 0] $y2 $xN $y2; v1 $xN $y2
+    m1 [xs $nat 1] $y2 $xL $y2; v1 $xL $y2
+    m1 $x [yg $nat] $xA [yg $nat]; v1 $xA [yg $nat]
+    # NI: S GND (down to its ring), D inverted input, G input
+    m1 [xs $ni 0] $y3 $xN $y3; m1 $xN $y3 $xN [expr {$y3 - [get $ni ry]}]
+    m1 [xs $ni 1] $y3 $xB $y3; v1 $xB $y3
+    m1 $x [yg $ni] $xA [yg $ni]; v1 $xA [yg $ni]
+    # PI: S VREG (down to its ring), D inverted input, G input
+    m1 [xs $pi 0] $y4 $xN $y4; m1 $xN $y4 $xN [expr {$y4 - [get $pi ry]}]
+    m1 [xs $pi 1] $y4 $xB $y4; v1 $xB $y4
+    m1 $x [yg $pi] $xA [yg $pi]; v1 $xA [yg $pi]
+}
+for {set k 0} {$k < 16} {incr k} {
+    column $k MSW$k MSN$k MIN$k MIP$k
+    set x [X $k]
+    set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
+    # tracks: Nk, TAPk, TBk, L
     m2 $xN [yf $k] $xN $y2; v2 $xN [yf $k]
     m2 $xA $yTop $xA [yg MSN$k]
     m2 $xB $y4 $xB [yg MSW$k]
@@ -242,27 +251,10 @@ for {set k 0} {$k < 16} {incr k} {
 # (metal 3) past the columns; the two M tracks join on metal 3 at yM and go down to the analog row's M
 # track; RDB crosses from 16's output to 17's input on metal 3 at yR.
 set yM 45.2; set yR 57.6
-foreach {k tap in out tb} {16 3 READY RDB MSMD 17 7 RDB RD MSMS} {
+foreach {k tap sw nat ni pi} {16 3 MSMD MSND MINR MIPR 17 7 MSMS MSNS MIND MIPD} {
+    column $k $sw $nat $ni $pi
     set x [X $k]
-    set sw [expr {$k == 16 ? "MSMD" : "MSMS"}]; set nat [expr {$k == 16 ? "MSND" : "MSNS"}]
-    set ni [expr {$k == 16 ? "MINR" : "MIND"}]; set pi [expr {$k == 16 ? "MIPR" : "MIPD"}]
-    mos $sw sky130_fd_pr__pfet_g5v0d10v5 $x $y1 4 0.5     ;# as MSWk
-    mos $nat sky130_fd_pr__nfet_05v0_nvt $x $y2 1 1       ;# as MSNk
-    mos $ni sky130_fd_pr__nfet_01v8 $x $y3 0.42 0.15
-    mos $pi sky130_fd_pr__pfet_01v8 $x $y4 0.42 0.15
     set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
-    m1 [xs $sw 0] $y1 $xN $y1; v1 $xN $y1
-    m1 [xs $sw 1] $y1 $xL $y1; v1 $xL $y1
-    m1 $x [yg $sw] $xB [yg $sw]; v1 $xB [yg $sw]
-    m1 [xs $nat 0] $y2 $xN $y2; v1 $xN $y2
-    m1 [xs $nat 1] $y2 $xL $y2; v1 $xL $y2
-    m1 $x [yg $nat] $xA [yg $nat]; v1 $xA [yg $nat]
-    m1 [xs $ni 0] $y3 $xN $y3; m1 $xN $y3 $xN [expr {$y3 - [get $ni ry]}]
-    m1 [xs $ni 1] $y3 $xB $y3; v1 $xB $y3
-    m1 $x [yg $ni] $xA [yg $ni]; v1 $xA [yg $ni]
-    m1 [xs $pi 0] $y4 $xN $y4; m1 $xN $y4 $xN [expr {$y4 - [get $pi ry]}]
-    m1 [xs $pi 1] $y4 $xB $y4; v1 $xB $y4
-    m1 $x [yg $pi] $xA [yg $pi]; v1 $xA [yg $pi]
     # the tap: its fan-out line carried on to this column
     m3 [expr {[X $tap] - 1.6}] [yf $tap] $xN [yf $tap]; v2 $xN [yf $tap]
     m2 $xN [yf $tap] $xN $y2
@@ -306,10 +298,13 @@ set row {
 set tracks {M 21.0 L 20.3 VAVE 19.6 IB 18.9 PGOOD 18.2 PGB 17.5 DATA 16.8 OB1 16.1 VREG 15.4 GND 14.7 OUT 9.0}
 array set T $tracks
 array set TX {}
-proc to_track {net x y} {
-    m2 $x $y $x $::T($net); v2 $x $::T($net)
-    if {![info exists ::TX($net)]} {set ::TX($net) [list $x $x]}
-    set ::TX($net) [list [expr {min($x, [lindex $::TX($net) 0])}] [expr {max($x, [lindex $::TX($net) 1])}]]
+# a riser on metal 2 from (x, y) to net's track, and the track's extent widened to x; the track set is
+# the analog row's (T, TX) unless another is named (the flat bleed's block: BT, BTX)
+proc to_track {net x y {tr T} {ext TX}} {
+    upvar #0 $tr trk $ext span
+    m2 $x $y $x $trk($net); v2 $x $trk($net)
+    if {![info exists span($net)]} {set span($net) [list $x $x]}
+    set span($net) [list [expr {min($x, [lindex $span($net) 0])}] [expr {max($x, [lindex $span($net) 1])}]]
 }
 set ya 7.0
 set cur 39.3
@@ -351,11 +346,7 @@ set xb 136.5
 set btracks {GND 30.0 VREG 30.7 BX 31.4 BPD 32.1 BSU 32.8 BG1 33.5 BB 34.2}
 array set BT $btracks
 array set BTX {}
-proc to_btrack {net x y} {
-    m2 $x $y $x $::BT($net); v2 $x $::BT($net)
-    if {![info exists ::BTX($net)]} {set ::BTX($net) [list $x $x]}
-    set ::BTX($net) [list [expr {min($x, [lindex $::BTX($net) 0])}] [expr {max($x, [lindex $::BTX($net) 1])}]]
-}
+proc to_btrack {net x y} {to_track $net $x $y BT BTX}
 # the block's ground: down to GND's track at its left edge
 to_track GND $xb $BT(GND); to_btrack GND $xb $T(GND)
 
