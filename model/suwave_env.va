@@ -128,8 +128,9 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
     // that much is taken off the drop, so that ENV settles at RF1 - v_env - k_env ENV, as the fit measured)
     I(ENV, GND) <+ (env - (tau_env / tau_env_up) * softplus(rf1 - v_env - k_env * env - env * (1 - tau_env_up / tau_env), 0.005))
                    + tau_env * ddt(env);
-    m = (f_m - (f7 - f3) * sigm(V(READY, GND) - 0.5 * (vreg + 0.01), 0.05)) * env;
-    wsum = 0; fsum = 0; vt = 0.5 * (vreg + 0.01);
+    vt = 0.5 * (vreg + 0.01);           // a logic input is high above half of VREG
+    m = (f_m - (f7 - f3) * sigm(V(READY, GND) - vt, 0.05)) * env;
+    wsum = 0; fsum = 0;
     w = sigm(V(TAP0, GND) - vt, 0.05);  wsum = wsum + w; fsum = fsum + w * f0;
     w = sigm(V(TAP1, GND) - vt, 0.05);  wsum = wsum + w; fsum = fsum + w * f1;
     w = sigm(V(TAP2, GND) - vt, 0.05);  wsum = wsum + w; fsum = fsum + w * f2;
