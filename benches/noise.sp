@@ -6,7 +6,7 @@
 * VAVE sits where its diode carries the bleed, M is on its data tap (READY high), and the tap of the code
 * {code} (the trim bench's found code at tt) is on L. The output is L - VAVE: every device's noise reaches
 * it, the string's res_high_po (through the tap and the switches), the envelope diode, the peak detector
-* (MPD, the bleed and its reference, CF) and the tap switches; the inverter's own input (MPIN and its
+* (MPD, the bleed and its reference, CF) and the tap and M switches; the inverter's own input (MPIN and its
 * sink) is added by measure/noise.py from its current. measure/noise.py integrates the spectrum over the
 * demodulator's band and compares it with the trip's margin at 10% and 5% (the post of sweeps/noise.toml).
 * (no KLU: ngspice runs .noise with its default sparse solver only)

@@ -1229,7 +1229,8 @@ VREG (a helper's first cut, its notes taken here): the string RBL (11 x 47.7k) f
 1:1 mirror MBP1, MBP2 close the loop), so MNBL carries an eighth. A plain Vgs/R gave 77 / 71 / 62 nA: the
 natives' Vgs falls 1.58 times from ss_cold to ff_hot and the resistors only 1.25 times. BB sits on a native
 diode MBD, which follows the native threshold, shunted by RBP (5 x 47.7k), which sets how much of it
-reaches the string: 72 / 72 / 74 nA (block deck, nominal; 69-75 nA over six mismatch seeds), flat to 2.5%
+reaches the string: 72 / 72 / 74 nA (the helper's block deck of its SPICE netlist, schematic, nominal; 69-75 nA
+over six mismatch seeds), flat to 2.5%
 over VAVE 0.3-1.4 V, 1.2-1.4 uA from VREG, started within 2.7 us of a 1 us VREG ramp. Its own failures on
 the way: a thin-oxide kill of the start-up (gated from BG1, 0.45 V at ss_cold) never turned off, so the
 start-up kept pouring current into BX (155 / 210 / 224 nA); the mirror at W = 8 um needed 1.16 V of Vsg at
