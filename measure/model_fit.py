@@ -47,7 +47,7 @@ demod (demod_core on a bench carrier; model_demod.txt) - L, M, ENV are averages 
               (within 20 ns each, or the fit fails); where the deck's DATA stays idle through one of them,
               the model's must too (to its window's end); n_in starts from 1.4 kT/q at SIGNOFF_TEMP;
               inv_events_falling counts the events at which the deck's DATA fell
-Not fitted, design values (said in model/suwave_env.va): v_do 0.2 V (dropout budget), v_hys 0.05 V,
+Not fitted, design values (said in model/suwave_env.va): v_do 0.15 V (dropout), v_hys 0.05 V,
 v_buf 0.8 V (the buffer's first stage), r_o and c_o (the LDO's output), t_rst, v_sd.
 Anything that can't be read or fitted fails (exit 1): a missing file or vector, a crossing that does not
 happen, a window with no points, a fit that does not converge, a parameter outside its physical range.

@@ -57,7 +57,7 @@ module suwave_env(EMF, VRECT, VREG, PGOOD, DATA,
   parameter real tau_ldo = 2e-6;      // LDO start-up: VREG's rise time constant
   parameter real i_q = 45e-6;         // the core's quiescent current from VRECT
   parameter real v_pg = 1.52;         // VREG at which PGOOD rises
-  parameter real v_hys = 0.05;        // PGOOD hysteresis
+  parameter real v_hys = 0.05;        // PGOOD hysteresis: the POR's design value, not fitted
   // ---- demodulator: ENV is a peak detector on RF1 (drop v_env) discharged by the string (tau_env); the
   // string puts L = f_code ENV on the inverter's source and M = f_m ENV on the peak detector, whose diode
   // (drop v_pd at the bleed current i_bl, slope n_vt) charges CF; the starved inverter pulls OUT towards L

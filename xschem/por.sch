@@ -138,7 +138,7 @@ N 200 589 200 609 {lab=HT}
 C {devices/lab_pin.sym} 200 609 0 1 {name=l50 sig_type=std_logic lab=HT}
 N 180 559 160 559 {lab=GND}
 C {devices/lab_pin.sym} 160 559 0 0 {name=l51 sig_type=std_logic lab=GND}
-T {RH 65k: 50 mV hysteresis, shorted by MH once PGOOD is high} 160 629 0 0 0.15 0.15 {}
+T {RH 65k: 50 mV hysteresis by design (VREF RH/RB at VREF 0.90 V), shorted by MH once PGOOD is high} 160 629 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 559 0 0 {name=MH W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 580 529 580 509 {lab=VREG}
 C {devices/lab_pin.sym} 580 509 0 1 {name=l52 sig_type=std_logic lab=VREG}

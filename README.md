@@ -162,8 +162,8 @@ mismatch (make chain-mc of 1f49446 (the circuit of e5188a1), outside CI, docs/ch
   the mismatch change, not run again: the power-up variants (DR3), docs/dr3.md (make dr3, 2026-12-24
   05:54-06:48); the index range, docs/index-range.md (make index-range of 673fe8b, 06:02-06:22).
 - The crossings (before the mismatch change): docs/crossings.md (make crossings of 58d177e, 2026-12-24 03:56-04:05; two LDO misses at
-  ff, 85 C, resistors and capacitors high, and VREG's ripple at ff, 85 C, VRECT 3.0 V, listed in
-  signoff/pending).
+  ff, 85 C, resistors and capacitors high, and VREG's ripple at 85 C, VRECT 3.0 V (at ff; at ss too, as
+  issue 20 reports, not run here), listed in signoff/pending).
 - The attempts on the stacked doubler, the limiter's part 2, the envelope diode and the peak detector's
   bleed (block decks and by-hand runs, not sign-off figures): docs/design-notes.md.
 

@@ -16,11 +16,20 @@ before its mismatch change (a 6.68k step, M on N8, the bleed from IB) and were n
 | VRECT | output | 3.0-5.0 V | rectified supply (storage 2 x 300 pF on chip) |
 | VREG | output | 1.60-1.95 V | regulated rail, 0 to 1 mA for the tag logic, 800 pF on chip |
 | CLK | input | VREG | 1 MHz search clock |
-| PGOOD | output | VREG | power good (VREG through about 1.55 V, 50 mV hysteresis) |
-| DATA | output | VREG | downlink bits, 1 on full carrier |
+| PGOOD | output | VREG | power good (VREG through about 1.55 V, with hysteresis) |
+| DATA | output | VREG | downlink bits, 1 on full carrier; read each bit at its middle, timed from DATA's first fall in a frame (below) |
 | READY | output | VREG | trim search done, about 37 clocks after PGOOD |
 | TRIM3..TRIM0 | output | VREG | the trim code the search found |
 | GND | | | ground |
+
+How the bit-error rows read DATA (measure/chain.py): a frame's bit windows are timed from DATA's first
+fall in it, which comes after the field's first 1 to 0 by the chain's latency (532 / 626 / 458 ns at tt /
+ss_cold / ff_hot with 1 mA, 692 / 766 / 585 ns at 0 mA, in the CI run of c3037df; 460-723 ns over the
+mismatch samples that ran in make chain-mc of 1f49446), and each bit is read at its window's middle.
+DATA's rise after a 0 lags its fall, so a single 1 after a 0 is narrower than a bit: in the pattern's bit
+1, DATA rises 261 / 382 / 211 ns into the window (the same CI run), and at ss_cold up to 451 ns in over the
+samples (in sample 3 not at all: `bit_errors_mc`). A receiver that reads earlier than the middle (before
+382 ns at ss_cold, 451 ns in one sample) loses those single 1s at ss_cold.
 
 ## Conditions
 
@@ -35,7 +44,7 @@ What the rows below hold at every corner (tt, ss_cold, ff_hot), and what they do
 
 | | signed off | not yet (signoff/pending) |
 |---|---|---|
-| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`limiter`, `vrect_peak`, `limit_release`, `limit_dip`, `limit_settle`, `limit_ring`), and every 5 V device stays inside its 5.5 V rating from field-on through a 1.5x step (`stress`, `stress_step`; the envelope diode's 11 V, `denv_reverse`); decode 50 us after the field falls from the strongest to the nominal drive (`decode_field_step`); power-up with 1 us and 100 us field ramps and a pattern 150 us after READY decodes as the chain does (`make dr3`, docs/dr3.md) | decode at the strongest field (`decode_strong`); VREG's ripple at ff, 85 C, VRECT 3.0 V (57.7 mV, a crossing) |
+| field | the weakest, VRECT = 3.0 V at ss_cold with 1 mA, to VRECT 4.5 V at ff_hot; at the strongest field (the drive that gives 7.0 V with the limiter left out) VRECT stays clamped (`limiter`, `vrect_peak`, `limit_release`, `limit_dip`, `limit_settle`, `limit_ring`), and every 5 V device stays inside its 5.5 V rating from field-on through a 1.5x step (`stress`, `stress_step`; the envelope diode's 11 V, `denv_reverse`); decode 50 us after the field falls from the strongest to the nominal drive (`decode_field_step`); power-up with 1 us and 100 us field ramps and a pattern 150 us after READY decodes as the chain does (`make dr3`, docs/dr3.md) | decode at the strongest field (`decode_strong`); VREG's ripple at 85 C, VRECT 3.0 V (57.7 mV at ff, a crossing; it also fails at ss with resistors and capacitors high, as issue 20 reports: a crossing not among make crossings' corners, not run here) |
 | load | 1 mA on VREG at every corner (`bit_errors`, `ripple`); the 0 to 1 mA step (`decode_load_step`, `load_step_*`); the peak diode's headroom at both loads (`vave_headroom`, `vave_headroom_0ma`) | decode at 0 mA (`decode_0ma`) |
 | index | 10% decodes with no error; the data trip (four steps deeper than the found code's, once READY is high) lies at 0.52 of the 10% dip at every corner and 0.45-0.55 over the ten samples (`trip_of_dip`, the CI run of c3037df); 14% decodes at tt and ff_hot with VREG and PGOOD held; the index range at 1 mA is 14% at tt, 10% at ss_cold and 16% at ff_hot (make index-range, docs/index-range.md) | 14% at ss_cold (`decode_14pct`, `vreg_14pct`, `pgood_14pct`: VRECT falls to 1.76 V); the transistors' minimum index at tt is 10% (9.5% fails; `index_min_tt`, limit 8%); 5% (`bit_errors_5pct`, a stretch row) |
 | runs of equal bits | the 16-bit pattern's run of four | runs of 12 with a single bit after each (`decode_runs`) |

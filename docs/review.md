@@ -60,3 +60,4 @@ named; three figures are tt / ss_cold / ff_hot; demod_core is simulated from its
 | R4-6 the untrimmed index is a flip at 0.16 % | the trim bench holds code 8 over six copies of the 16-bit pattern (10%, then 0.5 points apart around twice its flipping dip): the smallest error-free index with a failing copy 0.5 below, or no figure with its reason | closed: 3.5 / 4.5 / 2.0% at tt / ss_cold / ff_hot (the CI run of 9075e35; failing at 3 / 4 / 1.5% in the helper's runs, 05:56-06:13; code 8 also loses a bit at 10%: it decodes only inside a window of index) |
 | R4-7 the deepest index is not known | project rows decode_14pct, vreg_14pct, pgood_14pct (the chain's 1 mA run: the 16-bit pattern at 14% after the runs); make index-range (docs/index-range.md) | open at ss_cold: 14% takes VRECT to 1.76 V, VREG to 1.35 V and PGOOD down (2 bits lost); met at tt; the range at 1 mA is 14% at tt, 10% at ss_cold, 16% at ff_hot (make index-range of 673fe8b) |
 | Mismatch loses bits (issue 19) | make chain-mc (bit_errors_mc); finer step, M four taps lower in data, flat bleed | open: 6 / 5 / 3 of 6 samples decode (1f49446); ff_hot's misses are the power path's (limiter_knee_mc) |
+| Documents mislead (issue 20) | documents alone | closed: the ripple miss at 85 C, VRECT 3.0 V named at ss too; PGOOD's 50 mV withdrawn; how the rows read DATA; reading before the middle loses single 1s at ss_cold |
