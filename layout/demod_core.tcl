@@ -205,6 +205,8 @@ m2 [rseg RB 0] 0.5 38.5 0.5
 # are the peak detector's input switches, the same four devices: below.
 set y1 39; set y2 47; set y3 52; set y4 56; set yLbus 43.5; set yTop 59
 proc X {k} {return [expr {46.0 + 4.0 * $k}]}
+# column K's four tracks: the tap xN, the input xA, the inverted input xB and the output xL
+proc xtracks {k} {set x [X $k]; list [expr {$x - 1.6}] [expr {$x - 0.8}] [expr {$x + 0.8}] [expr {$x + 1.6}]}
 # column K: the switch pair SW (PMOS) and NAT (native) from the tap on track X-1.6 to the output on X+1.6,
 # gated by the inverter NI, PI from the input on X-0.8 (NAT's gate) to X+0.8 (SW's gate); each device's
 # terminals on metal 1 to its tracks
@@ -215,7 +217,7 @@ proc column {k sw nat ni pi} {
     mos $nat sky130_fd_pr__nfet_05v0_nvt $x $y2 1 1       ;# native NMOS: passes the low taps
     mos $ni sky130_fd_pr__nfet_01v8 $x $y3 0.42 0.15      ;# gate inverter, minimum
     mos $pi sky130_fd_pr__pfet_01v8 $x $y4 0.42 0.15
-    set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
+    lassign [xtracks $k] xN xA xB xL
     # SW: S tap, D output, G inverted input
     m1 [xs $sw 0] $y1 $xN $y1; v1 $xN $y1
     m1 [xs $sw 1] $y1 $xL $y1; v1 $xL $y1
@@ -235,8 +237,7 @@ proc column {k sw nat ni pi} {
 }
 for {set k 0} {$k < 16} {incr k} {
     column $k MSW$k MSN$k MIN$k MIP$k
-    set x [X $k]
-    set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
+    lassign [xtracks $k] xN xA xB xL
     # tracks: Nk, TAPk, TBk, L
     m2 $xN [yf $k] $xN $y2; v2 $xN [yf $k]
     m2 $xA $yTop $xA [yg MSN$k]
@@ -253,10 +254,9 @@ for {set k 0} {$k < 16} {incr k} {
 set yM 45.2; set yR 57.6
 foreach {k tap sw nat ni pi} {16 3 MSMD MSND MINR MIPR 17 7 MSMS MSNS MIND MIPD} {
     column $k $sw $nat $ni $pi
-    set x [X $k]
-    set xN [expr {$x - 1.6}]; set xA [expr {$x - 0.8}]; set xB [expr {$x + 0.8}]; set xL [expr {$x + 1.6}]
+    lassign [xtracks $k] xN xA xB xL
     # the tap: its fan-out line carried on to this column
-    m3 [expr {[X $tap] - 1.6}] [yf $tap] $xN [yf $tap]; v2 $xN [yf $tap]
+    m3 [lindex [xtracks $tap] 0] [yf $tap] $xN [yf $tap]; v2 $xN [yf $tap]
     m2 $xN [yf $tap] $xN $y2
     m2 $xA $yTop $xA [yg $nat]
     m2 $xB $yR $xB [yg $sw]
